@@ -1,0 +1,65 @@
+# =============================================================================
+# Makefile  build, run and test rules of the SAR converter
+# =============================================================================
+
+SHELL     := /bin/bash
+PDK_ROOT  ?= /opt/pdk
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+VLNGGEN   := $(dir $(shell which ngspice))../share/ngspice/scripts/vlnggen
+BUILD     := build
+CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS  := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
+RTL       := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
+COSIM     := $(BUILD)/cosim/sar_ctrl.so
+VENV      := $(BUILD)/venv
+CORNER    ?= tt
+
+.PHONY: all netlists cosim convert test signoff clean
+
+all: netlists cosim
+
+# -----------------------------------------------------------------------------
+# Schematic netlists
+# -----------------------------------------------------------------------------
+# xschem exits 1 with no netlist where HOME has no .xschem folder, so one is made.
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(abspath $(BUILD)/xschem) $*.sch
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Controller library for d_cosim
+# -----------------------------------------------------------------------------
+# vlnggen names its output after a .v file; with .sv sources it writes .so.
+cosim: $(COSIM)
+
+$(COSIM): $(RTL) rtl/sar_ctrl.vlt
+	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice -b $(VLNGGEN) -- --x-initial unique \
+	    ../../rtl/sar_ctrl.vlt $(addprefix ../../,$(RTL)) \
+	    --top-module sar_ctrl_cosim > vlnggen.log 2>&1
+	@test -s $(BUILD)/cosim/.so || { tail -20 $(BUILD)/cosim/vlnggen.log; exit 1; }
+	mv $(BUILD)/cosim/.so $@
+
+# -----------------------------------------------------------------------------
+# Main job and tests
+# -----------------------------------------------------------------------------
+convert: all
+	signoff sim signoff/adc.toml convert --corner $(CORNER)
+
+$(VENV)/bin/pytest:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet pytest numpy
+
+test: $(VENV)/bin/pytest
+	$(VENV)/bin/pytest tests
+
+signoff: all
+	signoff run signoff/adc.toml
+
+clean:
+	rm -rf $(BUILD)

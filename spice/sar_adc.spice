@@ -1,0 +1,74 @@
+* =============================================================================
+* sar_adc.spice  top level of the 10-bit SAR converter
+* =============================================================================
+
+.subckt sar_adc vdd vss vinp vinn vrefp vrefn ibias clk_in rst_n
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid
+
+* -----------------------------------------------------------------------------
+* Analog blocks
+* -----------------------------------------------------------------------------
+xbias       vdd vss ibias nbias pbias vcm istrobe bias
+
+xcdac       vdd vss vinp vinn vrefp vrefn topp topn sample sampleb
++           bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 cdac
+
+xcomparator vdd vss topp topn vcm nbias pbias rst1 rst1b rst2 rst2b rst3 rst3b
++           iso isob strobe outp outn comparator
+
+xsequencer  vdd vss clk_in istrobe reset_phase track_phase sample_phase
++           strobe_enable rst1 rst1b rst2 rst2b rst3 rst3b iso isob strobe
++           sample sampleb outp outn comp clk sequencer
+
+* -----------------------------------------------------------------------------
+* Wire loads between blocks
+* -----------------------------------------------------------------------------
+* Estimates for the floorplan of the datasheet: the top plates run about
+* 150 um from the array to the comparator, the bias lines about 200 um.
+cwire_topp    topp    vss 15f
+cwire_topn    topn    vss 15f
+cwire_vcm     vcm     vss 20f
+cwire_nbias   nbias   vss 20f
+cwire_pbias   pbias   vss 20f
+cwire_istrobe istrobe vss 20f
+cwire_outp    outp    vss 5f
+cwire_outn    outn    vss 5f
+cwire_comp    comp    vss 5f
+cwire_clk     clk     vss 10f
+
+* -----------------------------------------------------------------------------
+* Controller through d_cosim
+* -----------------------------------------------------------------------------
+* Port lists are most significant bit first: in[2] is rst_n, out[24] is
+* reset_phase and out[0] is valid.
+abridge_in  [rst_n comp clk] [digital_rst_n digital_comp digital_clk] sar_to_digital
+acontroller [digital_rst_n digital_comp digital_clk]
++           [digital_reset_phase digital_track_phase digital_sample_phase
++            digital_strobe_enable
++            digital_bit9 digital_bit8 digital_bit7 digital_bit6 digital_bit5
++            digital_bit4 digital_bit3 digital_bit2 digital_bit1 digital_bit0
++            digital_dout9 digital_dout8 digital_dout7 digital_dout6 digital_dout5
++            digital_dout4 digital_dout3 digital_dout2 digital_dout1 digital_dout0
++            digital_valid] sar_controller
+abridge_out [digital_reset_phase digital_track_phase digital_sample_phase
++            digital_strobe_enable
++            digital_bit9 digital_bit8 digital_bit7 digital_bit6 digital_bit5
++            digital_bit4 digital_bit3 digital_bit2 digital_bit1 digital_bit0
++            digital_dout9 digital_dout8 digital_dout7 digital_dout6 digital_dout5
++            digital_dout4 digital_dout3 digital_dout2 digital_dout1 digital_dout0
++            digital_valid]
++           [reset_phase track_phase sample_phase strobe_enable
++            bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0
++            dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
++            valid] sar_to_analog
+
+* Bridge delays are set to 10 ps on purpose: the XSPICE default of 1 ns
+* would shift every phase against the clock buffer's own delay.
+.model sar_to_digital adc_bridge (in_low = {vdd/2} in_high = {vdd/2}
++                                 rise_delay = 10p fall_delay = 10p)
+.model sar_to_analog  dac_bridge (out_low = 0 out_high = {vdd}
++                                 t_rise = 0.2n t_fall = 0.2n)
+.model sar_controller d_cosim (simulation = "$ROOT/build/cosim/sar_ctrl.so"
++                              delay = 10p)
+
+.ends sar_adc
