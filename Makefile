@@ -24,7 +24,8 @@ all: netlists cosim
 # xschem exits 1 with no netlist where HOME has no .xschem folder, so one is made.
 netlists: $(NETLISTS)
 
-$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+# Every netlist depends on every schematic, since a parent expands its subcells.
+$(BUILD)/xschem/%.spice: $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' \

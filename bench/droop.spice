@@ -20,15 +20,15 @@ rreset      reset_source rst_n  100
 * -----------------------------------------------------------------------------
 * Input
 * -----------------------------------------------------------------------------
-* rst2 opens at 1197.5 ns and rst3 6 ns later. The input droops by 100 mV
-* differential from 3 ns before that edge to 7 ns after it, then holds for
-* the sample of the second conversion. The third conversion takes the same
-* final input with no droop, as the reference code.
+* rst2 of the first conversion opens at 197.5 ns and rst3 6 ns later. The
+* input droops by 100 mV differential from 3 ns before that edge to 7 ns
+* after it, then holds. The second conversion takes the same final input
+* with no droop, as the reference code.
 .param vcm_in = 0.9  high = 0.3  low = 0.2
-vinp_src inp_source 0 pwl(0 {vcm_in+high/2} 1194.5n {vcm_in+high/2}
-+                         1204.5n {vcm_in+low/2})
-vinn_src inn_source 0 pwl(0 {vcm_in-high/2} 1194.5n {vcm_in-high/2}
-+                         1204.5n {vcm_in-low/2})
+vinp_src inp_source 0 pwl(0 {vcm_in+high/2} 194.5n {vcm_in+high/2}
++                         204.5n {vcm_in+low/2})
+vinn_src inn_source 0 pwl(0 {vcm_in-high/2} 194.5n {vcm_in-high/2}
++                         204.5n {vcm_in-low/2})
 rinp inp_source vinp 50
 rinn inn_source vinn 50
 
@@ -38,16 +38,16 @@ xadc vdd 0 vinp vinn vrefp vrefn ibias clk_in rst_n
 .control
 save v(vdd) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3)
 +    v(dout2) v(dout1) v(dout0)
-tran 0.2n 3200n
+tran 0.2n 2200n
 
-* codes at the middle of the second and third result cycles
+* codes at the middle of the first and second result cycles
 let half = v(vdd)[1] / 2
 let drooped = 0
 let steady = 0
 let weight = 512
 foreach node dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-  meas tran level_drooped find v($node) at=2166n
-  meas tran level_steady  find v($node) at=3166n
+  meas tran level_drooped find v($node) at=1166n
+  meas tran level_steady  find v($node) at=2166n
   if level_drooped > half
     let drooped = drooped + weight
   end

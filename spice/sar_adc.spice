@@ -2,8 +2,9 @@
 * sar_adc.spice  top level of the 10-bit SAR converter
 * =============================================================================
 
-.subckt sar_adc vdd vss vinp vinn vrefp vrefn ibias clk_in rst_n
-+ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid
+.subckt sar_core vdd vss vinp vinn vrefp vrefn ibias clk_in
++ reset_phase track_phase sample_phase strobe_enable
++ bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 comp clk
 
 * -----------------------------------------------------------------------------
 * Analog blocks
@@ -23,10 +24,8 @@ xsequencer  vdd vss clk_in istrobe reset_phase track_phase sample_phase
 * -----------------------------------------------------------------------------
 * Wire loads between blocks
 * -----------------------------------------------------------------------------
-* Estimates for the floorplan of the datasheet: the top plates run about
-* 150 um from the array to the comparator, the bias lines about 200 um.
-cwire_topp    topp    vss 15f
-cwire_topn    topn    vss 15f
+* Bias lines run about 200 um from the bias cell to the comparator and the
+* sequencer. The top-plate wiring is counted inside cdac and comparator.
 cwire_vcm     vcm     vss 20f
 cwire_nbias   nbias   vss 20f
 cwire_pbias   pbias   vss 20f
@@ -35,6 +34,18 @@ cwire_outp    outp    vss 5f
 cwire_outn    outn    vss 5f
 cwire_comp    comp    vss 5f
 cwire_clk     clk     vss 10f
+
+.ends sar_core
+
+.subckt sar_adc vdd vss vinp vinn vrefp vrefn ibias clk_in rst_n
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid
+
+* -----------------------------------------------------------------------------
+* Analog core
+* -----------------------------------------------------------------------------
+xcore vdd vss vinp vinn vrefp vrefn ibias clk_in
++     reset_phase track_phase sample_phase strobe_enable
++     bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 comp clk sar_core
 
 * -----------------------------------------------------------------------------
 * Controller through d_cosim
