@@ -27,7 +27,7 @@ rclock      clock_source clk_in 100
 vreset_phase  reset_phase   0 pwl(0 {vdd} 72.5n {vdd} {72.5n+e} 0
 +                                 1010n 0 {1010n+e} {vdd} 1072.5n {vdd} {1072.5n+e} 0)
 vtrack_phase  track_phase   0 pwl(0 {vdd} 353.75n {vdd} {353.75n+e} 0
-+                                 1041.25n 0 {1041.25n+e} {vdd} 1353.75n {vdd} {1353.75n+e} 0)
++                                 1010n 0 {1010n+e} {vdd} 1353.75n {vdd} {1353.75n+e} 0)
 vsample_phase sample_phase  0 pwl(0 0 103.75n 0 {103.75n+e} {vdd} 353.75n {vdd} {353.75n+e} 0
 +                                 1103.75n 0 {1103.75n+e} {vdd} 1353.75n {vdd} {1353.75n+e} 0)
 vstrobe_en    strobe_enable 0 pwl(0 0 10n 0 {10n+e} {vdd})
@@ -64,7 +64,7 @@ save v(vdd) v(bit8) v(comp) v(xcore.vcm)
 +    v(xcore.xcomparator.o1p) v(xcore.xcomparator.o1n)
 +    v(xcore.xcomparator.o2p) v(xcore.xcomparator.o2n)
 +    v(xcore.xcomparator.o3p) v(xcore.xcomparator.o3n)
-tran 0.1n 1510n
+tran 0.5n 1510n
 
 * DAC step of trial 8, then the decision held by the SR latch
 let half = v(vdd)[1] / 2

@@ -21,8 +21,9 @@ rclock      clock_source clk_in 100
 * The sources play the controller's outputs for one conversion: cycle 14 at
 * 10 ns, rst2 opens at 72.5 ns, tracking from 103.75 ns, the sampling
 * instant at 353.75 ns, and trials 9 to 0 from 385 to 947.5 ns. The codes
-* are the path of an input just above code 665, so the tenth trial compares
-* the input against 665 (0.298828 V) with the earlier trials far from it.
+* are the path of an input at code 665 (0.298828 V): the ninth trial compares
+* it against 666, one LSB above, and the tenth against 665 itself, so the
+* last two trials fall on either side of a small offset.
 .param e = 0.2n
 vreset_phase  reset_phase   0 pwl(0 {vdd} 72.5n {vdd} {72.5n+e} 0)
 vtrack_phase  track_phase   0 pwl(0 {vdd} 353.75n {vdd} {353.75n+e} 0)
@@ -44,6 +45,7 @@ vbit0 bit0 0 pwl(0 0 947.5n 0 {947.5n+e} {vdd})
 * -----------------------------------------------------------------------------
 * Input
 * -----------------------------------------------------------------------------
+* delta moves the input off the tenth trial's level (0 for the sign-off).
 .param vcm_in = 0.9  trial_level = 0.298828125  delta = 0
 vinp_src inp_source 0 {vcm_in + (trial_level + delta) / 2}
 vinn_src inn_source 0 {vcm_in - (trial_level + delta) / 2}
@@ -59,137 +61,90 @@ save v(vdd) v(xcore.strobe) v(comp) v(xcore.topp) v(xcore.topn)
 +    v(xcore.xcomparator.o1p) v(xcore.xcomparator.o1n)
 +    v(xcore.xcomparator.o2p) v(xcore.xcomparator.o2n)
 +    v(xcore.xcomparator.o3p) v(xcore.xcomparator.o3n)
++    v(xcore.xcomparator.lp) v(xcore.xcomparator.ln)
+tran 0.5n 992n
 
 * -----------------------------------------------------------------------------
-* Search of the flip
+* Last two trials
 * -----------------------------------------------------------------------------
-* Each run converts once at an input step delta and records, at the tenth
-* strobe, the top-plate differential x, the three stage outputs and the held
-* decision. The first run also records the stage outputs at 72 ns, when
-* every stage input is still on vcm, which are the stored output offsets.
-* The step widens from 0.6 mV until the decision changes, three runs at most.
-let runs = 0
-let run_delta = vector(6)
-let run_x = vector(6)
-let run_s1 = vector(6)
-let run_s2 = vector(6)
-let run_s3 = vector(6)
-let run_decision = vector(6)
-let stored_s1 = 0
-let stored_s2 = 0
-let stored_s3 = 0
-let delta_next = 0
-let step = 0.6e-3
-let phase = 0
+* Each trial is read 0.5 ns before its strobe crosses half supply, before the
+* latch regenerates: the top-plate differential x, the stage outputs and the
+* latch input. The held decisions come just before the next strobe.
+let half = v(vdd)[1] / 2
+meas tran strobe_ninth when v(xcore.strobe)=$&half rise=1 td=885n
+meas tran strobe_tenth when v(xcore.strobe)=$&half rise=1 td=947.5n
+let read_ninth = strobe_ninth - 0.5n
+let read_tenth = strobe_tenth - 0.5n
+meas tran topp_ninth find v(xcore.topp) at=$&read_ninth
+meas tran topn_ninth find v(xcore.topn) at=$&read_ninth
+meas tran s1p_ninth find v(xcore.xcomparator.o1p) at=$&read_ninth
+meas tran s1n_ninth find v(xcore.xcomparator.o1n) at=$&read_ninth
+meas tran s2p_ninth find v(xcore.xcomparator.o2p) at=$&read_ninth
+meas tran s2n_ninth find v(xcore.xcomparator.o2n) at=$&read_ninth
+meas tran s3p_ninth find v(xcore.xcomparator.o3p) at=$&read_ninth
+meas tran s3n_ninth find v(xcore.xcomparator.o3n) at=$&read_ninth
+meas tran lp_ninth find v(xcore.xcomparator.lp) at=$&read_ninth
+meas tran ln_ninth find v(xcore.xcomparator.ln) at=$&read_ninth
 
-dowhile phase < 2
-  alterparam delta = $&delta_next
-  reset
-  tran 0.1n 1015n
-  let half = v(vdd)[1] / 2
-  meas tran strobe_time when v(xcore.strobe)=$&half rise=1 td=947.5n
-  meas tran topp_level find v(xcore.topp) at=$&strobe_time
-  meas tran topn_level find v(xcore.topn) at=$&strobe_time
-  meas tran s1p find v(xcore.xcomparator.o1p) at=$&strobe_time
-  meas tran s1n find v(xcore.xcomparator.o1n) at=$&strobe_time
-  meas tran s2p find v(xcore.xcomparator.o2p) at=$&strobe_time
-  meas tran s2n find v(xcore.xcomparator.o2n) at=$&strobe_time
-  meas tran s3p find v(xcore.xcomparator.o3p) at=$&strobe_time
-  meas tran s3n find v(xcore.xcomparator.o3n) at=$&strobe_time
-  meas tran held find v(comp) at=1005n
-  if runs = 0
-    meas tran z1p find v(xcore.xcomparator.o1p) at=72n
-    meas tran z1n find v(xcore.xcomparator.o1n) at=72n
-    meas tran z2p find v(xcore.xcomparator.o2p) at=72n
-    meas tran z2n find v(xcore.xcomparator.o2n) at=72n
-    meas tran z3p find v(xcore.xcomparator.o3p) at=72n
-    meas tran z3n find v(xcore.xcomparator.o3n) at=72n
-    let stored_s1 = z1p - z1n
-    let stored_s2 = z2p - z2n
-    let stored_s3 = z3p - z3n
-  end
-  let run_delta[runs] = delta_next
-  let run_x[runs] = topp_level - topn_level
-  let run_s1[runs] = s1p - s1n
-  let run_s2[runs] = s2p - s2n
-  let run_s3[runs] = s3p - s3n
-  let run_decision[runs] = 0
-  if held > half
-    let run_decision[runs] = 1
-  end
-  destroy all
+meas tran topp_tenth find v(xcore.topp) at=$&read_tenth
+meas tran topn_tenth find v(xcore.topn) at=$&read_tenth
+meas tran s1p_tenth find v(xcore.xcomparator.o1p) at=$&read_tenth
+meas tran s1n_tenth find v(xcore.xcomparator.o1n) at=$&read_tenth
+meas tran s2p_tenth find v(xcore.xcomparator.o2p) at=$&read_tenth
+meas tran s2n_tenth find v(xcore.xcomparator.o2n) at=$&read_tenth
+meas tran s3p_tenth find v(xcore.xcomparator.o3p) at=$&read_tenth
+meas tran s3n_tenth find v(xcore.xcomparator.o3n) at=$&read_tenth
+meas tran lp_tenth find v(xcore.xcomparator.lp) at=$&read_tenth
+meas tran ln_tenth find v(xcore.xcomparator.ln) at=$&read_tenth
+meas tran held_ninth find v(comp) at=945n
+meas tran held_tenth find v(comp) at=990n
 
-  * bracket: comp = 1 means x lies below the flip, so the input is lowered
-  if phase = 0
-    let changed = 0
-    if runs > 0
-      if run_decision[runs] <> run_decision[runs - 1]
-        let changed = 1
-      end
-    end
-    if changed = 1
-      let phase = 2
-      let low = runs - 1
-      let high = runs
-    else
-      if runs >= 2
-        let phase = 2
-        let low = runs - 1
-        let high = runs
-      else
-        if run_decision[runs] = 1
-          let delta_next = run_delta[runs] - step
-        else
-          let delta_next = run_delta[runs] + step
-        end
-        let step = 2 * step
-      end
-    end
-  end
-
-  let runs = runs + 1
-end
+* stored stage output offsets, every stage input still on vcm
+meas tran z1p find v(xcore.xcomparator.o1p) at=72n
+meas tran z1n find v(xcore.xcomparator.o1n) at=72n
+meas tran z2p find v(xcore.xcomparator.o2p) at=72n
+meas tran z2n find v(xcore.xcomparator.o2n) at=72n
+meas tran z3p find v(xcore.xcomparator.o3p) at=72n
+meas tran z3n find v(xcore.xcomparator.o3n) at=72n
 
 * -----------------------------------------------------------------------------
 * Figures
 * -----------------------------------------------------------------------------
-* The flip is read on the top plates, at the comparator's own inputs, by the
-* secant of the stage 3 output over the last bracket. Where no decision
-* changed, the figure is the last x and the bracket flag says so.
-let x_low = run_x[low]
-let x_high = run_x[high]
-let y_low = run_s3[low]
-let y_high = run_s3[high]
-let fraction = 0.5
-if abs(y_high - y_low) > 1e-9
-  let fraction = -y_low / (y_high - y_low)
+* The flip is the top-plate differential at which the latch input crosses
+* zero, interpolated between the last two trials, so it is read at the
+* comparator's own inputs. The latch's own offset is left out of the
+* interpolation; the two held decisions show whether they bracket the flip.
+let x_ninth = topp_ninth - topn_ninth
+let x_tenth = topp_tenth - topn_tenth
+let l_ninth = lp_ninth - ln_ninth
+let l_tenth = lp_tenth - ln_tenth
+let flip = x_tenth - l_tenth * (x_ninth - x_tenth) / (l_ninth - l_tenth)
+let decision_ninth = 0
+let decision_tenth = 0
+if held_ninth > half
+  let decision_ninth = 1
 end
-if fraction < 0
-  let fraction = 0
+if held_tenth > half
+  let decision_tenth = 1
 end
-if fraction > 1
-  let fraction = 1
-end
-let flip = x_low + fraction * (x_high - x_low)
 let bracket_found = 0
-if run_decision[low] <> run_decision[high]
+if decision_ninth <> decision_tenth
   let bracket_found = 1
 end
 
-* gains between the two ends of the bracket, coupling ratios included
-let a1 = (run_s1[high] - run_s1[low]) / (x_high - x_low)
-let a2 = (run_s2[high] - run_s2[low]) / (run_s1[high] - run_s1[low])
-let a3 = (run_s3[high] - run_s3[low]) / (run_s2[high] - run_s2[low])
-let raw = -(stored_s1 / a1 + stored_s2 / (a1 * a2) + stored_s3 / (a1 * a2 * a3))
+* gains between the last two trials, coupling ratios included
+let a1 = ((s1p_ninth - s1n_ninth) - (s1p_tenth - s1n_tenth)) / (x_ninth - x_tenth)
+let a2 = ((s2p_ninth - s2n_ninth) - (s2p_tenth - s2n_tenth)) / (a1 * (x_ninth - x_tenth))
+let a3 = ((s3p_ninth - s3n_ninth) - (s3p_tenth - s3n_tenth)) / (a1 * a2 * (x_ninth - x_tenth))
+let raw = -((z1p - z1n) / a1 + (z2p - z2n) / (a1 * a2) + (z3p - z3n) / (a1 * a2 * a3))
 
 let vos_mv = 1e3 * flip
 let vos_raw_mv = 1e3 * raw
-let bracket_mv = 1e3 * abs(x_high - x_low)
+let step_mv = 1e3 * (x_ninth - x_tenth)
 echo "vos_mv = $&vos_mv"
 echo "vos_raw_mv = $&vos_raw_mv"
-echo "bracket_mv = $&bracket_mv"
+echo "trial_step_mv = $&step_mv"
 echo "bracket_found = $&bracket_found"
-echo "runs = $&runs"
 echo "a1 = $&a1"
 echo "a2 = $&a2"
 echo "a3 = $&a3"

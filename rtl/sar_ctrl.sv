@@ -28,6 +28,7 @@ module sar_ctrl (
     logic [3:0] next_cycle;
     logic [3:0] bit_index;
     logic       converting;
+    logic       tracking;
 
     assign next_cycle = cycle + 4'd1;
 
@@ -90,12 +91,17 @@ module sar_ctrl (
     // the stage offsets are stored with the bottom plates on the references.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            track_phase  <= 1'b1;
+            tracking     <= 1'b1;
             sample_phase <= 1'b1;
         end else begin
-            track_phase  <= (cycle >= CYCLE_CAPTURE) || (cycle <= 4'd2);
+            tracking     <= (cycle >= CYCLE_CAPTURE) || (cycle <= 4'd2);
             sample_phase <= (cycle == CYCLE_RELEASE) || (cycle <= 4'd2);
         end
     end
+
+    // rst1 closes with rst2 and rst3 at the rising edge of cycle 14, as the
+    // DAC jumps to the mid code: left open for that half cycle, the jump
+    // saturated stage 1, which had not recovered when rst2 opened.
+    assign track_phase = tracking || reset_phase;
 
 endmodule

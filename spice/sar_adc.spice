@@ -74,8 +74,10 @@ abridge_out [digital_reset_phase digital_track_phase digital_sample_phase
 +            valid] sar_to_analog
 
 * Bridge delays are set to 10 ps on purpose: the XSPICE default of 1 ns
-* would shift every phase against the clock buffer's own delay.
-.model sar_to_digital adc_bridge (in_low = {vdd/2} in_high = {vdd/2}
+* would shift every phase against the clock buffer's own delay. A single
+* threshold at half supply made d_cosim fall behind the analog time at each
+* clock edge, so the input bridge has hysteresis.
+.model sar_to_digital adc_bridge (in_low = {0.3*vdd} in_high = {0.7*vdd}
 +                                 rise_delay = 10p fall_delay = 10p)
 .model sar_to_analog  dac_bridge (out_low = 0 out_high = {vdd}
 +                                 t_rise = 0.2n t_fall = 0.2n)
