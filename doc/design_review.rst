@@ -132,3 +132,8 @@ The findings are listed in the order of the review.
        opened, at the falling edge of cycle 15, and track until rst1 opens.
      - droop bench, a row of the project's own configuration at every
        corner
+
+3 Status
+========
+
+The first whole sign-off run on the schematic met the linearity row at tt (0.4 LSB), the noise row at every corner and the project's droop row. It left three rows unmet, each in the pending list of the configuration. The residual offset misses at ff_hot only (3.08 mV), where the top plates swing above the supply. The linearity row at every corner misses at ff_hot for the same reason (29 LSB). The decision row misses at tt, ss_hot and ff_hot because the latch takes the wrong side after the MSB trial, which R3's clamps do not address. The second case of the decision bench also found that rst1 had to close with the jump to the mid code, which the controller now does.
