@@ -6,7 +6,7 @@ The decision bench (schematic, nominal devices, bench-driven phases and codes) g
 
 ## 2 Cause
 
-Not yet found. The latch input had settled to -61 mV before the strobe, which is far beyond any latch offset of nominal devices, so the stage chain is not at fault. At the start of the MSB trial's strobe both outputs rose together for about 0.5 ns before outp won, which set and reset the SR latch in turn. The suspects are the latch's own reset, whose precharge devices are 0.5 um wide, and the common mode of the latch inputs after a saturating trial, which the bench does not yet print.
+Not yet found, but the latch keeps a memory of the saturating trial. During the MSB trial the latch inputs sat at 1.74 V and 0.88 V, since the stage 3 clamps let the difference reach 0.86 V. At the next strobe they had settled to 0.99 V and 1.05 V and the latch still went to outp. At the strobe after that, with the same inputs, it went to outn. At the start of the MSB trial's strobe outn also rose for about 0.5 ns before outp won, which set and reset the SR latch in turn. The suspects are the latch's own reset, whose precharge devices are 0.5 um wide, and charge left on the shared tail node by an input gate near the supply, since the tail is off during reset while the input devices still conduct.
 
 ## 3 Fix
 
