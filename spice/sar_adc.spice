@@ -11,8 +11,26 @@
 * -----------------------------------------------------------------------------
 xbias       vdd vss ibias nbias pbias vcm istrobe bias
 
-xcdac       vdd vss vinp vinn vrefp vrefn topp topn sample sampleb
-+           bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 cdac
+xgating     vdd vss sample sampleb bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2
++           bit1 bit0 pass passb
++           pgate_p9 pgate_p8 pgate_p7 pgate_p6 pgate_p5
++           pgate_p4 pgate_p3 pgate_p2 pgate_p1 pgate_p0
++           ngate_p9 ngate_p8 ngate_p7 ngate_p6 ngate_p5
++           ngate_p4 ngate_p3 ngate_p2 ngate_p1 ngate_p0
++           pgate_n9 pgate_n8 pgate_n7 pgate_n6 pgate_n5
++           pgate_n4 pgate_n3 pgate_n2 pgate_n1 pgate_n0
++           ngate_n9 ngate_n8 ngate_n7 ngate_n6 ngate_n5
++           ngate_n4 ngate_n3 ngate_n2 ngate_n1 ngate_n0 cdac_gating
+
+xcdac       vdd vss vinp vinn vrefp vrefn topp topn pass passb
++           pgate_p9 pgate_p8 pgate_p7 pgate_p6 pgate_p5
++           pgate_p4 pgate_p3 pgate_p2 pgate_p1 pgate_p0
++           ngate_p9 ngate_p8 ngate_p7 ngate_p6 ngate_p5
++           ngate_p4 ngate_p3 ngate_p2 ngate_p1 ngate_p0
++           pgate_n9 pgate_n8 pgate_n7 pgate_n6 pgate_n5
++           pgate_n4 pgate_n3 pgate_n2 pgate_n1 pgate_n0
++           ngate_n9 ngate_n8 ngate_n7 ngate_n6 ngate_n5
++           ngate_n4 ngate_n3 ngate_n2 ngate_n1 ngate_n0 cdac
 
 xcomparator vdd vss topp topn vcm nbias pbias rst1 rst1b rst2 rst2b rst3 rst3b
 +           iso isob strobe outp outn comparator

@@ -76,3 +76,13 @@ T {metal3 plate to substrate with its
 fringe and feed, 1.2 fF a unit
 (8 % of a 2.5 um unit), plus 10 fF
 of route to the switches} 1330 200 0 0 0.2 0.2 {}
+
+T {Gate lines} 1260 300 0 0 0.3 0.3 {}
+C {capa.sym} 1300 420 0 0 {name=cwire_pdrive value=10f}
+C {lab_pin.sym} 1300 390 0 1 {name=l19 lab=pdrive}
+C {lab_pin.sym} 1300 450 0 1 {name=l20 lab=vss}
+C {capa.sym} 1500 420 0 0 {name=cwire_ndrive value=10f}
+C {lab_pin.sym} 1500 390 0 1 {name=l21 lab=ndrive}
+C {lab_pin.sym} 1500 450 0 1 {name=l22 lab=vss}
+T {each gate line from the gating cell,
+100 um at 0.1 fF/um} 1330 460 0 0 0.2 0.2 {}
