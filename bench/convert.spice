@@ -52,7 +52,12 @@ save v(vdd) i(vsupply) v(vrefp) i(vrefp_src) v(vrefn) i(vrefn_src)
 +    i(vbias_meter) v(inp_source) v(inn_source) v(valid)
 +    v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3)
 +    v(dout2) v(dout1) v(dout0)
-tran 0.2n 6250n
+* Time step: the print step does not cap it. The error control shortens it
+* on every edge, and it grows to 0.5 ns at most between edges, because the
+* strobe delay's ramp is a slow linear discharge whose error the control
+* does not see: with 2 ns the strobe came up to 3 ns early and the codes
+* went wrong.
+tran 1n 6250n 0 0.5n
 let vin = v(inp_source) - v(inn_source)
 wrdata convert.txt v(vdd) i(vsupply) v(vrefp) i(vrefp_src) v(vrefn)
 +    i(vrefn_src) i(vbias_meter) vin v(valid)

@@ -38,7 +38,12 @@ xadc vdd 0 vinp vinn vrefp vrefn ibias clk_in rst_n
 .control
 save v(vdd) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3)
 +    v(dout2) v(dout1) v(dout0)
-tran 0.2n 2200n
+* Time step: the print step does not cap it. The error control shortens it
+* on every edge, and it grows to 0.5 ns at most between edges, because the
+* strobe delay's ramp is a slow linear discharge whose error the control
+* does not see: with 2 ns the strobe came up to 3 ns early and the codes
+* went wrong.
+tran 1n 2200n 0 0.5n
 
 * codes at the middle of the first and second result cycles
 let half = v(vdd)[1] / 2

@@ -106,7 +106,10 @@ def average_power(time, sources, start, stop):
     """
     if not (time[0] <= start < stop <= time[-1]):
         raise MeasurementError(f"window {start} to {stop} s outside the run")
-    grid = np.linspace(start, stop, 20001)
+    # The simulator's own time points, so that no edge's charge falls between
+    # the points of a coarser grid where the step was short.
+    inside = time[(time > start) & (time < stop)]
+    grid = np.concatenate(([start], inside, [stop]))
     total = np.zeros_like(grid)
     for voltage, current in sources:
         total -= np.interp(grid, time, voltage) * np.interp(grid, time, current)

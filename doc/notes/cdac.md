@@ -2,9 +2,11 @@
 
 ## 1 Design
 
-The cdac holds, for each side, a binary array of cap_mim_m3_1 units (512, 256, ..., 2, 1 and a dummy unit, 1024 in all) whose capm plates (c0) join on topp or topn. Each metal3 plate (c1) belongs to one `cdac_slice`, which holds the plate's input gate, its reference driver and its parasitic. The input gate connects the plate to vinp or vinn while sample is high. The driver puts the plate on vrefp or vrefn by its bit while sampleb is high, and holds both of its devices off while sampleb is low. Kit standard cells buffer sample, sampleb and the bits, and gate the drivers.
+The cdac holds, for each side, a binary array of cap_mim_m3_1 units (512, 256, ..., 2, 1 and a dummy unit, 1024 in all) whose capm plates (c0) join on topp or topn. Each metal3 plate (c1) belongs to one `cdac_slice`, which holds the plate's input gate, its reference driver, its parasitic and the wire load of its two gate lines. The input gate connects the plate to vinp or vinn while pass is high and passb low. The driver puts the plate on vrefp when its pfet's gate line is low and on vrefn when its nfet's gate line is high.
 
-The unit is 2.5 um square, 14.05 fF at tt. Every weight is built from unit devices, one instance each, because a single device of N units' area does not track the unit over the capacitance corners (see the note on the DAC capacitor ratio). `xschem/generate_cdac.py` types out `cdac.sch` and `cdac.sym`, while `cdac_slice.sch` is written by hand.
+The gating in front of the drivers sits in a cell of its own, `cdac_gating`, so the comparator benches can drive the forty gate lines from bench sources. The note on the DAC gating gives its design.
+
+The unit is 2.5 um square, 14.05 fF at tt. Every weight is built from unit devices, one instance each, because a single device of N units' area does not track the unit over the capacitance corners (see the note on the DAC capacitor ratio). The schematic draws each weight as one vector instance (`name=Cp9[511:0]` for the 512 units of bit 9 on the p side), which xschem expands into one device a unit with its own mismatch draw. Both `cdac.sch` and `cdac_slice.sch` are drawn by hand.
 
 ## 2 Ports
 
@@ -16,17 +18,19 @@ The cell's ports are listed below in netlist order.
 | vinp, vinn | inout | inputs, 0.4 to 1.4 V each |
 | vrefp, vrefn | inout | references, 1.4 V and 0.4 V |
 | topp, topn | inout | top plates, to the comparator |
-| sample | in | high turns the input gates on |
-| sampleb | in | high enables the reference drivers |
-| bit9 ... bit0 | in | DAC code, bit9 the 512-unit plate |
+| pass, passb | in | pass high and passb low turn the input gates on, and hold the dummy drivers off |
+| pgate_p9 ... pgate_p0 | in | low puts the p-side plate of the bit on vrefp |
+| ngate_p9 ... ngate_p0 | in | high puts the p-side plate of the bit on vrefn |
+| pgate_n9 ... pgate_n0 | in | low puts the n-side plate of the bit on vrefp |
+| ngate_n9 ... ngate_n0 | in | high puts the n-side plate of the bit on vrefn |
 
-sample and sampleb must never be high together. The input gates are fully off 0.78 ns after sample falls at ss_cold (0.58 ns at tt), so sampleb must rise at least 1 ns after sample falls.
+A driver's pfet and nfet must never conduct together, and no driver may conduct while its input gate is on. The input gates are fully off 0.78 ns after pass falls at ss_cold (0.58 ns at tt).
 
 ## 3 Operation
 
 The table below gives each plate's connection in each phase.
 
-| Plate | sample high | sampleb high, bit = 1 | sampleb high, bit = 0 |
+| Plate | sampling | converting, bit = 1 | converting, bit = 0 |
 |---|---|---|---|
 | p side, bit i | vinp | vrefp | vrefn |
 | n side, bit i | vinn | vrefn | vrefp |
@@ -37,7 +41,7 @@ With both top plates held at vcm while the plates track the input, and then rele
 
     v(topp) - v(topn) = k ((vrefp - vrefn) (2 D / 1024 - 1) - (vinp - vinn))
 
-where k is the ratio of the array to the array plus the top-plate load. Each driver turns on from a delayed copy of its bit (two inverter delays) and off from the direct one, so its pfet and nfet never conduct together.
+where k is the ratio of the array to the array plus the top-plate load. The dummy drivers take their gates from passb (p side, nfet to vrefn) and pass (n side, pfet to vrefp), so they need no gate line of their own.
 
 ## 4 Sizing
 
@@ -50,7 +54,7 @@ Every width scales with the plate's weight, so every plate settles with one time
 | driver to vrefp | pfet_01v8, 0.15 um | 0.25 um | 128 um | 42 Ohm |
 | driver to vrefn | nfet_01v8, 0.15 um | 0.05 um | 25.6 um | 42 Ohm |
 
-The drivers' resistance comes from sweeps of single devices at 1.4 V of gate drive (21.4 kOhm a unit at tt, 25.7 kOhm at ss_cold). With 15.5 fF on a unit plate at tt (MIM, parasitic and junctions) and 18.3 fF at cap high, the driver time constant is 0.33 ns at tt and 0.47 ns at ss_cold. The plates of bits 9 and 8 take buf_4 and buf_2 pre-drivers and bit 7 buf_2 and buf_1. Lower bits drive their gates from the nand3 and nor3 cells directly.
+The drivers' resistance comes from sweeps of single devices at 1.4 V of gate drive (21.4 kOhm a unit at tt, 25.7 kOhm at ss_cold). With 15.5 fF on a unit plate at tt (MIM, parasitic and junctions) and 18.3 fF at cap high, the driver time constant is 0.33 ns at tt and 0.47 ns at ss_cold. The gate lines are driven by inverters of the gating cell whose widths scale with the plate, as the note on the DAC gating gives.
 
 ## 5 Estimated parasitics
 
@@ -60,7 +64,8 @@ The schematic carries the wire loads below as cwire capacitors.
 |---|---|---|
 | cwire_plate, each plate | 1.2 fF a unit plus 10 fF | metal3 plate to substrate with its fringe and feed (8 % of a unit), plus the route to the switches |
 | cwire_topp, cwire_topn | 250 fF | capm grid over 1024 units, about 3 mm of metal4 at 0.07 fF/um, and the feed to the comparator |
-| cwire_pass, cwire_passb, cwire_enable, cwire_enable_b | 40 fF | control lines along both arrays, 400 um at 0.1 fF/um |
+| cwire_pass, cwire_passb | 40 fF | input gate lines along both arrays, 400 um at 0.1 fF/um |
+| cwire_pdrive, cwire_ndrive, each plate | 10 fF | gate line from the gating cell, 100 um at 0.1 fF/um |
 
 ## 6 Results
 
@@ -72,7 +77,7 @@ The capacitance of each side is given below for the three capacitance corners, f
 | ss_cold, ss_hot (cap high) | 16.81 | 17.21 | 0.9840 |
 | ff_hot (cap low) | 11.62 | 11.90 | 0.9767 |
 
-The remaining figures come from a development transient of the schematic, not from a committed bench. It samples a 0.3 V differential input through the input gates while ideal 200 Ohm switches hold the top plates at 0.9 V, releases them, and then steps eleven codes, one a 62.5 ns cycle. The references are ideal sources and each control line has 100 Ohm of source resistance. The error is the distance of the top-plate differential from the expression in section 3, with k fitted from codes 0 and 1023, and the settling times run from the bit's edge, so they include about 0.6 ns of buffering.
+The remaining figures come from a development transient of the first cut's schematic, whose gating was a nand3 and nor3 a plate with delayed bit copies, not from a committed bench. They have not been repeated with the gating cell. It samples a 0.3 V differential input through the input gates while ideal 200 Ohm switches hold the top plates at 0.9 V, releases them, and then steps eleven codes, one a 62.5 ns cycle. The references are ideal sources and each control line has 100 Ohm of source resistance. The error is the distance of the top-plate differential from the expression in section 3, with k fitted from codes 0 and 1023, and the settling times run from the bit's edge, so they include about 0.6 ns of buffering.
 
 | Corner | Worst error, 11 codes (LSB) | Step 0 to 1023, to 0.5 LSB (ns) | Step 1023 to 0 (ns) | Step 511 to 512 (ns) | Step 100 to 900, the slowest tried (ns) |
 |---|---|---|---|---|---|
@@ -87,7 +92,7 @@ The kit gives each cap_mim_m3_1 a mismatch of 0.47 % over the square root of its
 
 ## 7 Cells and cost
 
-The cdac uses the kit standard cells sky130_fd_sc_hd__inv_1, inv_2, inv_4, buf_1, buf_2, buf_4, buf_8, buf_16, nand3_1 and nor3_1. It holds 586 transistors and 2048 MIM devices, and one conversion of the cdac alone takes about 19 s of CPU at tt with a 0.5 ns step.
+The cdac holds 88 transistors (22 slices of four) and 2048 MIM units, and no standard cell. The gating cell holds 174 transistors. The first cut's cdac, with the gating inside, held 586 transistors in kit cells and slices. The CPU cost of the whole converter is given in the note on the DAC gating.
 
 ## 8 Not yet done
 
