@@ -10,72 +10,80 @@ S {}
 E {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -170 0 0 {name=p2 lab=vss}
-C {ipin.sym} -300 -130 0 0 {name=p3 lab=inp}
-C {ipin.sym} -300 -100 0 0 {name=p4 lab=inn}
-C {opin.sym} -300 -60 0 0 {name=p5 lab=outp}
-C {opin.sym} -300 -30 0 0 {name=p6 lab=outn}
-C {ipin.sym} -300 10 0 0 {name=p7 lab=nbias}
-C {ipin.sym} -300 40 0 0 {name=p8 lab=pbias}
+C {ipin.sym} -300 -140 0 0 {name=p3 lab=inp}
+C {ipin.sym} -300 -110 0 0 {name=p4 lab=inn}
+C {opin.sym} -300 -80 0 0 {name=p5 lab=outp}
+C {opin.sym} -300 -50 0 0 {name=p6 lab=outn}
+C {ipin.sym} -300 -20 0 0 {name=p7 lab=nbias}
+C {ipin.sym} -300 10 0 0 {name=p8 lab=pbias}
 T {Output outp is the drain of the inn device, so inp to outp is non-inverting.} -300 -280 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8.sym} 100 120 0 0 {name=M5 L=0.15 W=4 nf=1 ad="1.16" pd="8.58" as="1.16" ps="8.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 90 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} 80 120 0 0 {name=l2 lab=outn}
-C {lab_pin.sym} 120 150 0 1 {name=l3 lab=outn}
-C {lab_pin.sym} 120 120 0 1 {name=l4 lab=vdd}
-T {load, 10 uA at 2.5 uA/um} 20 170 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8.sym} 300 120 0 0 {name=M4 L=0.15 W=4 nf=1 ad="1.16" pd="8.58" as="1.16" ps="8.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 90 0 1 {name=l5 lab=vdd}
-C {lab_pin.sym} 280 120 0 0 {name=l6 lab=outp}
-C {lab_pin.sym} 320 150 0 1 {name=l7 lab=outp}
-C {lab_pin.sym} 320 120 0 1 {name=l8 lab=vdd}
-T {load, 10 uA at 2.5 uA/um} 220 170 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8.sym} 500 120 0 0 {name=M6 L=1 W=10 nf=10 ad="1.45" pd="12.9" as="1.74" ps="15.48" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 90 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 480 120 0 0 {name=l10 lab=pbias}
-C {lab_pin.sym} 520 150 0 1 {name=l11 lab=outn}
-C {lab_pin.sym} 520 120 0 1 {name=l12 lab=vdd}
-T {bleed, 20 uA from pbias, 2/3 of the side} 420 170 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8.sym} 700 120 0 0 {name=M7 L=1 W=10 nf=10 ad="1.45" pd="12.9" as="1.74" ps="15.48" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 90 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 680 120 0 0 {name=l14 lab=pbias}
-C {lab_pin.sym} 720 150 0 1 {name=l15 lab=outp}
-C {lab_pin.sym} 720 120 0 1 {name=l16 lab=vdd}
-T {bleed, 20 uA from pbias, 2/3 of the side} 620 170 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=M1 L=0.15 W=30 nf=2 ad="4.35" pd="30.58" as="8.7" ps="61.16" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 270 0 1 {name=l17 lab=outn}
-C {lab_pin.sym} 80 300 0 0 {name=l18 lab=inp}
-C {lab_pin.sym} 120 330 0 1 {name=l19 lab=tail}
-C {lab_pin.sym} 120 300 0 1 {name=l20 lab=vss}
-T {pair, 1 uA/um for headroom, 4.5 um2 for matching} 20 350 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M2 L=0.15 W=30 nf=2 ad="4.35" pd="30.58" as="8.7" ps="61.16" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 270 0 1 {name=l21 lab=outp}
-C {lab_pin.sym} 280 300 0 0 {name=l22 lab=inn}
-C {lab_pin.sym} 320 330 0 1 {name=l23 lab=tail}
-C {lab_pin.sym} 320 300 0 1 {name=l24 lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=M8 L=0.25 W=4 nf=1 ad="1.16" pd="8.58" as="1.16" ps="8.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 270 0 1 {name=l25 lab=outp}
-C {lab_pin.sym} 480 300 0 0 {name=l26 lab=outp}
-C {lab_pin.sym} 520 330 0 1 {name=l27 lab=tail}
-C {lab_pin.sym} 520 300 0 1 {name=l28 lab=vss}
-T {clamp to the tail, takes the bleed current of a cut-off side} 420 350 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=M9 L=0.25 W=4 nf=1 ad="1.16" pd="8.58" as="1.16" ps="8.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 270 0 1 {name=l29 lab=outn}
-C {lab_pin.sym} 680 300 0 0 {name=l30 lab=outn}
-C {lab_pin.sym} 720 330 0 1 {name=l31 lab=tail}
-C {lab_pin.sym} 720 300 0 1 {name=l32 lab=vss}
-T {same device type as the pair, so it tracks it and stays off at the stored offset} 620 370 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/nfet_01v8.sym} 200 460 0 0 {name=M3 L=1 W=15 nf=6 ad="2.175" pd="16.74" as="2.9" ps="22.32" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 430 0 1 {name=l33 lab=tail}
-C {lab_pin.sym} 180 460 0 0 {name=l34 lab=nbias}
-C {lab_pin.sym} 220 490 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 220 460 0 1 {name=l36 lab=vss}
-T {tail, 60 uA from nbias} 120 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 120 0 0 {name=M4 L=0.25 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 90 0 1 {name=l98 lab=vdd}
+C {lab_pin.sym} 80 120 0 0 {name=l99 lab=outp}
+C {lab_pin.sym} 120 150 0 1 {name=l100 lab=outp}
+C {lab_pin.sym} 120 120 0 1 {name=l101 lab=vdd}
+T {load, 6 uA at the density of the stage 1 load per square} 20 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 120 0 0 {name=M5 L=0.25 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 90 0 1 {name=l102 lab=vdd}
+C {lab_pin.sym} 280 120 0 0 {name=l103 lab=outn}
+C {lab_pin.sym} 320 150 0 1 {name=l104 lab=outn}
+C {lab_pin.sym} 320 120 0 1 {name=l105 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 500 120 0 0 {name=M6 L=1 W=12 nf=12 ad="1.74" pd="15.48" as="2.03" ps="18.06" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 90 0 1 {name=l106 lab=vdd}
+C {lab_pin.sym} 480 120 0 0 {name=l107 lab=pbias}
+C {lab_pin.sym} 520 150 0 1 {name=l108 lab=outn}
+C {lab_pin.sym} 520 120 0 1 {name=l109 lab=vdd}
+T {bleed, 24 uA from pbias, 80 % of the side} 420 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 120 0 0 {name=M7 L=1 W=12 nf=12 ad="1.74" pd="15.48" as="2.03" ps="18.06" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 90 0 1 {name=l110 lab=vdd}
+C {lab_pin.sym} 680 120 0 0 {name=l111 lab=pbias}
+C {lab_pin.sym} 720 150 0 1 {name=l112 lab=outp}
+C {lab_pin.sym} 720 120 0 1 {name=l113 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=M1 L=0.15 W=24 nf=4 ad="3.48" pd="25.16" as="5.22" ps="37.74" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 270 0 1 {name=l114 lab=outn}
+C {lab_pin.sym} 80 300 0 0 {name=l115 lab=inp}
+C {lab_pin.sym} 120 330 0 1 {name=l116 lab=tail}
+C {lab_pin.sym} 120 300 0 1 {name=l117 lab=vss}
+T {pair, 1.25 uA/um as stage 1, 3.6 um2 for its unstored offset} 20 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M2 L=0.15 W=24 nf=4 ad="3.48" pd="25.16" as="5.22" ps="37.74" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 270 0 1 {name=l118 lab=outp}
+C {lab_pin.sym} 280 300 0 0 {name=l119 lab=inn}
+C {lab_pin.sym} 320 330 0 1 {name=l120 lab=tail}
+C {lab_pin.sym} 320 300 0 1 {name=l121 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 460 0 0 {name=M3 L=1 W=60 nf=12 ad="8.7" pd="63.48" as="10.15" ps="74.06" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 430 0 1 {name=l122 lab=tail}
+C {lab_pin.sym} 180 460 0 0 {name=l123 lab=nbias}
+C {lab_pin.sym} 220 490 0 1 {name=l124 lab=vss}
+C {lab_pin.sym} 220 460 0 1 {name=l125 lab=vss}
+T {tail, 60 uA from nbias at 1 uA/um} 120 510 0 0 0.2 0.2 {}
+T {Output clamp: a pfet across the outputs whose gate sits one pfet below a load copy, so it} 900 -40 0 0 0.2 0.2 {}
+T {conducts only when an output rises about 0.3 V above the common mode, at every corner.} 900 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 120 0 0 {name=M8 L=0.25 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 90 0 1 {name=l126 lab=vdd}
+C {lab_pin.sym} 980 120 0 0 {name=l127 lab=cmcopy}
+C {lab_pin.sym} 1020 150 0 1 {name=l128 lab=cmcopy}
+C {lab_pin.sym} 1020 120 0 1 {name=l129 lab=vdd}
+T {load copy, 2 uA, gives the output common mode} 920 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=M9 L=0.15 W=4 nf=1 ad="1.16" pd="8.58" as="1.16" ps="8.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 270 0 1 {name=l130 lab=cmcopy}
+C {lab_pin.sym} 980 300 0 0 {name=l131 lab=vclamp}
+C {lab_pin.sym} 1020 330 0 1 {name=l132 lab=vclamp}
+C {lab_pin.sym} 1020 300 0 1 {name=l133 lab=vdd}
+T {clamp reference, as wide as a clamp} 920 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 460 0 0 {name=M10 L=1 W=2 nf=1 ad="0.58" pd="4.58" as="0.58" ps="4.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 430 0 1 {name=l134 lab=vclamp}
+C {lab_pin.sym} 980 460 0 0 {name=l135 lab=nbias}
+C {lab_pin.sym} 1020 490 0 1 {name=l136 lab=vss}
+C {lab_pin.sym} 1020 460 0 1 {name=l137 lab=vss}
+T {reference sink, 2 uA} 920 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M11 L=0.15 W=4 nf=1 ad="1.16" pd="8.58" as="1.16" ps="8.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 1 {name=l138 lab=outp}
+C {lab_pin.sym} 1180 300 0 0 {name=l139 lab=vclamp}
+C {lab_pin.sym} 1220 330 0 1 {name=l140 lab=outn}
+C {lab_pin.sym} 1220 300 0 1 {name=l141 lab=vdd}
+T {clamps, under 1 % of the load current at balance} 1120 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 300 0 0 {name=M12 L=0.15 W=4 nf=1 ad="1.16" pd="8.58" as="1.16" ps="8.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 270 0 1 {name=l142 lab=outn}
+C {lab_pin.sym} 1380 300 0 0 {name=l143 lab=vclamp}
+C {lab_pin.sym} 1420 330 0 1 {name=l144 lab=outp}
+C {lab_pin.sym} 1420 300 0 1 {name=l145 lab=vdd}
