@@ -59,10 +59,10 @@ C {lab_pin.sym} 920 40 0 0 {name=lx2g lab=nbias}
 C {lab_pin.sym} 920 60 0 0 {name=lx2h lab=pbias}
 T {stage 2, 60 uA} 960 120 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=lc3a lab=i3p}
 C {lab_pin.sym} 1200 30 0 1 {name=lc3b lab=o2p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 0 0 0 {name=C4 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 0 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 1 {name=lc4a lab=i3n}
 C {lab_pin.sym} 1280 30 0 1 {name=lc4b lab=o2n}
 T {C23, 0.4 pF} 1160 60 0 0 0.2 0.2 {}
