@@ -3,23 +3,48 @@
 * noise.spice  comparator input-referred noise, amplifying and reset states
 * =============================================================================
 * The figure is an estimate from .noise, since ngspice has no periodic noise
-* analysis and its devices are silent in transient.
+* analysis and its devices are silent in transient. Every figure is read from
+* node voltages and bench copies of devices, so the deck serves the extracted
+* core as it serves the schematic.
 
 * -----------------------------------------------------------------------------
-* Supply, bias and loads
+* Supply, references and bias
 * -----------------------------------------------------------------------------
-vdd     vdd     0       {vdd}
-ibias   vdd     ibias   10u
-xbias   vdd 0 ibias nbias pbias vcm istrobe bias
-xstrobe istrobe istrobe 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+vdd       vdd        0         {vdd}
+vrefp_src vrefp_in   0         {vrefp}
+vrefn_src vrefn_in   0         {vrefn}
+rrefp     vrefp_in   vrefp     10
+rrefn     vrefn_in   vrefn     10
+ibias     vdd        ibias     10u
+xbias     vdd 0 ibias nbias pbias vcm istrobe bias
+xstrobe   istrobe istrobe 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* DAC estimate, 12 pF a side, bottom plates driven by the test source
-vin     vd      0       dc 0 ac 1
-vbottom bottom  0       0.9
-ep      dp      bottom  vd 0  0.5
-en      dn      bottom  vd 0 -0.5
-cdacp   dp      topp    12p
-cdacn   dn      topn    12p
+* -----------------------------------------------------------------------------
+* DAC array in the conversion state, mid code
+* -----------------------------------------------------------------------------
+* The input gates are off and every bottom plate sits on a reference through
+* its own driver: bit 9 of the p side and bits 8 to 0 of the n side on vrefp,
+* the rest on vrefn. The driver gates come from bench sources through 100 Ohm.
+vgate_on  gate_on_in  0 {vdd}
+vgate_off gate_off_in 0 0
+rgate_on  gate_on_in  gate_on  100
+rgate_off gate_off_in gate_off 100
+xdac vdd 0 vinp vinn vrefp vrefn topp topn gate_off gate_on
++    gate_off gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on
++    gate_off gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on
++    gate_on  gate_off gate_off gate_off gate_off gate_off gate_off gate_off gate_off gate_off
++    gate_on  gate_off gate_off gate_off gate_off gate_off gate_off gate_off gate_off gate_off
++    cdac
+vinp_src  vinp 0 0.9
+vinn_src  vinn 0 0.9
+
+* test signal onto the top plates through small kit capacitors
+vin       vd         0         dc 0 ac 1
+ein_p     drive_p    vinj      vd 0  0.5
+ein_n     drive_n    vinj      vd 0 -0.5
+vinj      vinj       0         0.9
+xinj_p    drive_p    topp      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+xinj_n    drive_n    topn      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 
 * -----------------------------------------------------------------------------
 * Reset gate bias
@@ -56,9 +81,62 @@ e12b    c12m    0       xdut.i2n xdut.i2p 1
 e23a    c23     c23m    xdut.o2p xdut.o2n 1
 e23b    c23m    0       xdut.i3n xdut.i3p 1
 
-* The noise operating point iterates under itl2; more iterations keep ngspice
-* off its silent transient operating point.
-.options itl1=500 itl2=500
+* -----------------------------------------------------------------------------
+* Bench copies for the operating point
+* -----------------------------------------------------------------------------
+* Each copy is one finger of the stage device with its terminals forced to the
+* node voltages of that device, so its current density and saturation voltage
+* are the device's own. Copies carry no signal and draw from their own supply,
+* so the vdd current is that of the bias cell and the comparator.
+vcopy    vcopy    0  {vdd}
+* stage 1: pair finger 6 um, tail finger 5 um, load 0.5 / 0.15 um, bleed finger 1 um
+etail1   tail1_d  0  xdut.x1.tail 0 1
+eout1    out1_d   0  xdut.o1p 0 1
+xpair1   out1_d vcm tail1_d 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtail1   tail1_d nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vload1   vcopy load1_s 0
+xload1   out1_d out1_d load1_s vcopy sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+vbleed1  vcopy bleed1_s 0
+xbleed1  out1_d pbias bleed1_s vcopy sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* stages 2 and 3: pair finger 6 um, tail finger 5 um, load 0.42 / 0.25 um
+etail2   tail2_d  0  xdut.x2.tail 0 1
+eout2    out2_d   0  xdut.o2p 0 1
+xpair2   out2_d vcm tail2_d 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtail2   tail2_d nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vload2   vcopy load2_s 0
+xload2   out2_d out2_d load2_s vcopy sky130_fd_pr__pfet_01v8 L=0.25 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vbleed2  vcopy bleed2_s 0
+xbleed2  out2_d pbias bleed2_s vcopy sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+etail3   tail3_d  0  xdut.x3.tail 0 1
+eout3    out3_d   0  xdut.o3p 0 1
+xpair3   out3_d vcm tail3_d 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtail3   tail3_d nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vload3   vcopy load3_s 0
+xload3   out3_d out3_d load3_s vcopy sky130_fd_pr__pfet_01v8 L=0.25 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vbleed3  vcopy bleed3_s 0
+xbleed3  out3_d pbias bleed3_s vcopy sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* latch input pair finger, source on vdd as when the strobed tail is on
+elatch   latch_d  0  xdut.lp 0 1
+xlatch   0 latch_d vcopy vcopy sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* -----------------------------------------------------------------------------
+* Latch input resistor noise check
+* -----------------------------------------------------------------------------
+* ngspice has lost the noise of some kit poly resistors, so a copy of the
+* latch input resistor is run alone and its noise set against an ideal bench
+* resistor of the same value.
+ires     0       res_a   dc 1u ac 1
+xres     res_a   0       0 sky130_fd_pr__res_high_po W=0.35 L=7.7
+iref     0       ref_a   dc 1u ac 1
+rref     ref_a   0       8k
+
+* The noise operating point iterates under itl2; more iterations and a 1 TOhm
+* shunt on every node keep ngspice off its silent transient operating point,
+* which it took at ss_cold without the shunt. The shunt is four decades above
+* the reset gates' hold resistance.
+.options itl1=500 itl2=500 rshunt=1e12
 
 .control
 set num_threads=1
@@ -67,22 +145,52 @@ set num_threads=1
 * Operating point, amplifying state
 * -----------------------------------------------------------------------------
 op
+let vdd_v    = v(vdd)
 let vcm_v    = v(vcm)
-let vocm1_v  = (v(xdut.o1p)+v(xdut.o1n))/2
-let vds1     = v(xdut.o1n)-v(xdut.x1.tail)
-let vdsat1   = @m.xdut.x1.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let pair1_margin_v = vds1-vdsat1
-let tail1_margin_v = v(xdut.x1.tail)-@m.xdut.x1.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let tail2_margin_v = v(xdut.x2.tail)-@m.xdut.x2.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let vclose = v(vdd)-v(hold)
-set vcm_v          = "$&vcm_v"
-set vocm1_v        = "$&vocm1_v"
-set pair1_margin_v = "$&pair1_margin_v"
+let vgs1     = v(vcm)-v(xdut.x1.tail)
+
+* window of the reset level: the tail's VDsat and 0.1 V under vcm less the
+* pair's gate-source voltage, and the top plates 0.5 V above vcm kept 0.2 V
+* under vdd
+let window_low_v  = vcm_v-(vgs1+@m.xtail1.msky130_fd_pr__nfet_01v8[vdsat]+0.1)
+let window_high_v = (vdd_v-0.2)-(vcm_v+0.5)
+
+* tail and pair margins, VDS less VDsat
+let tail1_margin_v = v(xdut.x1.tail)-@m.xtail1.msky130_fd_pr__nfet_01v8[vdsat]
+let tail2_margin_v = v(xdut.x2.tail)-@m.xtail2.msky130_fd_pr__nfet_01v8[vdsat]
+let tail3_margin_v = v(xdut.x3.tail)-@m.xtail3.msky130_fd_pr__nfet_01v8[vdsat]
+let pair1_margin_v = v(xdut.o1p)-v(xdut.x1.tail)-@m.xpair1.msky130_fd_pr__nfet_01v8[vdsat]
+let pair2_margin_v = v(xdut.o2p)-v(xdut.x2.tail)-@m.xpair2.msky130_fd_pr__nfet_01v8[vdsat]
+let pair3_margin_v = v(xdut.o3p)-v(xdut.x3.tail)-@m.xpair3.msky130_fd_pr__nfet_01v8[vdsat]
+
+* diode share of the side current, bleeds scaled from one finger
+let diode1_share = i(vload1)/(i(vload1)+24*i(vbleed1))
+let diode2_share = i(vload2)/(i(vload2)+12*i(vbleed2))
+let diode3_share = i(vload3)/(i(vload3)+12*i(vbleed3))
+
+* latch input common mode and the overdrive of its pfet pair
+let latch_cm_v        = (v(xdut.lp)+v(xdut.ln))/2
+let latch_overdrive_v = vdd_v-latch_cm_v-abs(@m.xlatch.msky130_fd_pr__pfet_01v8_lvt[vth])
+let vclose = vdd_v-v(hold)
+let supply_ua = -1e6*i(vdd)
+
+set vdd_v = "$&vdd_v"
+set vcm_v = "$&vcm_v"
+set vclose = "$&vclose"
+set window_low_v = "$&window_low_v"
+set window_high_v = "$&window_high_v"
 set tail1_margin_v = "$&tail1_margin_v"
 set tail2_margin_v = "$&tail2_margin_v"
-set vclose         = "$&vclose"
-let vdd_v = v(vdd)
-set vdd_v = "$&vdd_v"
+set tail3_margin_v = "$&tail3_margin_v"
+set pair1_margin_v = "$&pair1_margin_v"
+set pair2_margin_v = "$&pair2_margin_v"
+set pair3_margin_v = "$&pair3_margin_v"
+set diode1_share = "$&diode1_share"
+set diode2_share = "$&diode2_share"
+set diode3_share = "$&diode3_share"
+set latch_cm_v = "$&latch_cm_v"
+set latch_overdrive_v = "$&latch_overdrive_v"
+set supply_ua = "$&supply_ua"
 
 * -----------------------------------------------------------------------------
 * Gains and chain bandwidth
@@ -103,6 +211,7 @@ let k12      = gk12[60]
 let a2       = ga2[60]
 let k23      = gk23[60]
 let a3       = ga3[60]
+let chain    = at[60]
 let a_source = gtop[60]
 
 * upper -3 dB edge of the whole chain, interpolated in log frequency
@@ -121,6 +230,7 @@ set a2       = "$&a2"
 set a3       = "$&a3"
 set k12      = "$&k12"
 set k23      = "$&k23"
+set chain    = "$&chain"
 set a_source = "$&a_source"
 set bw_mhz   = "$&bw_mhz"
 set fstop    = "$&fstop"
@@ -169,6 +279,21 @@ let vn_frozen_uv = 1e6*onoise_total/($a1*$k12*$a2)
 set vn_frozen_uv = "$&vn_frozen_uv"
 
 * -----------------------------------------------------------------------------
+* Resistor noise check
+* -----------------------------------------------------------------------------
+* noise density over 1 MHz of the resistor copy against the ideal resistor
+op
+let r_ohm = v(res_a)/1e-6
+set r_ohm = "$&r_ohm"
+alter rref = $r_ohm
+noise v(res_a) ires lin 2 1e6 2e6
+let res_nv = 1e9*onoise_total/1e3
+set res_nv = "$&res_nv"
+noise v(ref_a) iref lin 2 1e6 2e6
+let ref_nv = 1e9*onoise_total/1e3
+set ref_nv = "$&ref_nv"
+
+* -----------------------------------------------------------------------------
 * Figures
 * -----------------------------------------------------------------------------
 * the larger of the two frozen estimates is taken
@@ -187,11 +312,25 @@ echo "a2 = $a2"
 echo "a3 = $a3"
 echo "k12 = $k12"
 echo "k23 = $k23"
+echo "chain_gain = $chain"
 echo "bw_mhz = $bw_mhz"
 echo "vcm_v = $vcm_v"
-echo "vocm1_v = $vocm1_v"
-echo "pair1_margin_v = $pair1_margin_v"
+echo "window_low_margin_v = $window_low_v"
+echo "window_high_margin_v = $window_high_v"
 echo "tail1_margin_v = $tail1_margin_v"
 echo "tail2_margin_v = $tail2_margin_v"
+echo "tail3_margin_v = $tail3_margin_v"
+echo "pair1_margin_v = $pair1_margin_v"
+echo "pair2_margin_v = $pair2_margin_v"
+echo "pair3_margin_v = $pair3_margin_v"
+echo "diode1_share = $diode1_share"
+echo "diode2_share = $diode2_share"
+echo "diode3_share = $diode3_share"
+echo "latch_cm_v = $latch_cm_v"
+echo "latch_overdrive_v = $latch_overdrive_v"
+echo "supply_ua = $supply_ua"
+echo "res_ohm = $r_ohm"
+echo "res_noise_nv = $res_nv"
+echo "res_ideal_nv = $ref_nv"
 .endc
 .end

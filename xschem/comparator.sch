@@ -65,7 +65,7 @@ C {lab_pin.sym} 1200 30 0 1 {name=lc3b lab=o2p}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 0 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 1 {name=lc4a lab=i3n}
 C {lab_pin.sym} 1280 30 0 1 {name=lc4b lab=o2n}
-T {C23, 0.4 pF} 1160 60 0 0 0.2 0.2 {}
+T {C23, 0.8 pF, sets the noise frozen when rst3 opens} 1160 60 0 0 0.2 0.2 {}
 
 C {preamp.sym} 1600 0 0 0 {name=x3}
 C {lab_pin.sym} 1600 -100 0 1 {name=lx3a lab=vdd}
