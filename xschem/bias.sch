@@ -67,7 +67,7 @@ C {lab_pin.sym} 1180 120 0 0 {name=l29 lab=pbias}
 C {lab_pin.sym} 1220 150 0 1 {name=l30 lab=vcm}
 C {lab_pin.sym} 1220 120 0 1 {name=l31 lab=vdd}
 T {replica current, 10 uA from pbias} 1120 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M7 L=0.15 W=8 nf=2 ad="1.16" pd="8.58" as="2.32" ps="17.16" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M7 L=0.3 W=8 nf=2 ad="1.16" pd="8.58" as="2.32" ps="17.16" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l32 lab=vcm}
 C {lab_pin.sym} 1180 300 0 0 {name=l33 lab=vcm}
 C {lab_pin.sym} 1220 330 0 1 {name=l34 lab=rtail}

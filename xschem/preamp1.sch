@@ -17,13 +17,13 @@ C {opin.sym} -300 -50 0 0 {name=p6 lab=outn}
 C {ipin.sym} -300 -20 0 0 {name=p7 lab=nbias}
 C {ipin.sym} -300 10 0 0 {name=p8 lab=pbias}
 T {Output outp is the drain of the inn device, so inp to outp is non-inverting.} -300 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 120 0 0 {name=M4 L=0.15 W=0.5 nf=1 ad="0.145" pd="1.58" as="0.145" ps="1.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 120 0 0 {name=M4 L=0.3 W=1.5 nf=1 ad="0.435" pd="3.58" as="0.435" ps="3.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 90 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} 80 120 0 0 {name=l51 lab=outp}
 C {lab_pin.sym} 120 150 0 1 {name=l52 lab=outp}
 C {lab_pin.sym} 120 120 0 1 {name=l53 lab=vdd}
-T {load, 12 uA in strong inversion, gain near 9} 20 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 120 0 0 {name=M5 L=0.15 W=0.5 nf=1 ad="0.145" pd="1.58" as="0.145" ps="1.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {load, 9 uA in strong inversion, gain near 11, 0.45 um2 for matching} 20 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 120 0 0 {name=M5 L=0.3 W=1.5 nf=1 ad="0.435" pd="3.58" as="0.435" ps="3.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 90 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} 280 120 0 0 {name=l55 lab=outn}
 C {lab_pin.sym} 320 150 0 1 {name=l56 lab=outn}
@@ -39,13 +39,13 @@ C {lab_pin.sym} 720 90 0 1 {name=l62 lab=vdd}
 C {lab_pin.sym} 680 120 0 0 {name=l63 lab=pbias}
 C {lab_pin.sym} 720 150 0 1 {name=l64 lab=outp}
 C {lab_pin.sym} 720 120 0 1 {name=l65 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=M1 L=0.15 W=48 nf=8 ad="6.96" pd="50.32" as="8.7" ps="62.9" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=M1 L=0.3 W=48 nf=8 ad="6.96" pd="50.32" as="8.7" ps="62.9" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 270 0 1 {name=l66 lab=outn}
 C {lab_pin.sym} 80 300 0 0 {name=l67 lab=inp}
 C {lab_pin.sym} 120 330 0 1 {name=l68 lab=tail}
 C {lab_pin.sym} 120 300 0 1 {name=l69 lab=vss}
-T {pair, 1.25 uA/um, 7.2 um2 for an offset sigma near 2 mV} 20 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M2 L=0.15 W=48 nf=8 ad="6.96" pd="50.32" as="8.7" ps="62.9" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {pair, 1.25 uA/um, 14 um2 for an offset sigma near 2 mV} 20 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M2 L=0.3 W=48 nf=8 ad="6.96" pd="50.32" as="8.7" ps="62.9" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 270 0 1 {name=l70 lab=outp}
 C {lab_pin.sym} 280 300 0 0 {name=l71 lab=inn}
 C {lab_pin.sym} 320 330 0 1 {name=l72 lab=tail}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 220 460 0 1 {name=l77 lab=vss}
 T {tail, 120 uA from nbias at 1 uA/um} 120 510 0 0 0.2 0.2 {}
 T {Output clamp: a pfet across the outputs whose gate sits one pfet below a load copy, so it} 900 -40 0 0 0.2 0.2 {}
 T {conducts only when an output rises about 0.3 V above the common mode, at every corner.} 900 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 120 0 0 {name=M8 L=0.15 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 120 0 0 {name=M8 L=0.3 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 90 0 1 {name=l78 lab=vdd}
 C {lab_pin.sym} 980 120 0 0 {name=l79 lab=cmcopy}
 C {lab_pin.sym} 1020 150 0 1 {name=l80 lab=cmcopy}
