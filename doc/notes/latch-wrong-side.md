@@ -4,10 +4,26 @@
 
 The decision bench (schematic, nominal devices, bench-driven phases and codes) gave the right decision within 21.3 ns in both directions at ss_cold, but not at tt, ss_hot and ff_hot. At tt the MSB trial (+0.48 V on the top plates, +0.86 V at the latch input) decided right, and the next trial, at -1.06 mV on the top plates and -61 mV at the latch input, went to outp, which is the wrong side. The strobe one cycle later, with the same input, went to outn. The held decision was therefore right only 81.5 ns after the DAC step.
 
-## 2 Cause
+## 2 Reproduction
 
-Not yet found, but the latch keeps a memory of the saturating trial. During the MSB trial the latch inputs sat at 1.74 V and 0.88 V, since the stage 3 clamps let the difference reach 0.86 V. At the next strobe they had settled to 0.99 V and 1.05 V and the latch still went to outp. At the strobe after that, with the same inputs, it went to outn. At the start of the MSB trial's strobe outn also rose for about 0.5 ns before outp won, which set and reset the SR latch in turn. The suspects are the latch's own reset, whose precharge devices are 0.5 um wide, and charge left on the shared tail node by an input gate near the supply, since the tail is off during reset while the input devices still conduct.
+A development copy of the tt decision deck of the first cut, with the latch's inner nodes saved, repeated the failure. The node voltages just before each strobe of the first conversion are given below (latch input differential lp - ln).
 
-## 3 Fix
+| Strobe | Tail node (V) | lp, ln (V) | Decision |
+|---|---|---|---|
+| MSB trial | 1.207 | 1.744, 0.910 | outp, right |
+| trial 8 | 1.134 | 1.020, 1.077 | outp, wrong |
+| trial 7 | 0.628 | 1.001, 1.054 | outn, right |
 
-Open. The row stands in the pending list with its figures. The next step is a latch-only bench that replays the latch input waveform of this run and prints the internal nodes at each strobe.
+Every other inner node (xa, xb, oa, ob) sat at vdd before each strobe. A standalone development deck with the same comparator, ideal phase sources and 12 pF DAC estimates also left the tail node at 1.13 V before trial 8 but decided right there, so the wrong side depends on small asymmetries of the real sequence and not on a stored voltage of its own.
+
+## 3 Cause
+
+The nfet latch left its tail node floating while strobe was low. During the MSB trial one input gate sat at 1.74 V, so the input device charged the tail node to about 1.2 V, above both gates of the next trial. When the strobe turned the tail device on, the input pair started cut off, both of its drains collapsed within about 1 ns, and the cross-coupled pairs decided from whatever imbalance the moment held instead of from the input. The input level itself added to this, since an nfet pair at a stage 3 output near 1 V and 0.6 V at ss_cold had little overdrive (design review finding V7).
+
+## 4 Fix
+
+The latch is now a strobed sense amplifier with a pfet_01v8_lvt input pair and a strobed pfet tail. While strobe is low, nfet reset devices hold every inner node at vss, the tail node included (tail, xn, xp, on, op), so each strobe starts from one fixed state. At the strobe the tail rises from vss, the input pair turns on first and pulls up its drains, and the cross-coupled pairs take over only once those drains pass a pfet threshold, so the input pair is in control until then. Each output node drives one kit buf_1, so both see the same fixed load whatever the hold latch holds. The pfet pair keeps 0.70 V (ss_cold) to 0.93 V of overdrive at the stage 3 output level (noise bench printout).
+
+## 5 Result
+
+In the standalone development deck (schematic netlists, +0.5 V trial then -1 mV, and the mirror case, strobed Td after the DAC step) every inner node sat within 20 uV of vss before each strobe, and no decision went wrong at tt, ss_cold, ss_hot, ff_hot and ff at 110 C and 1.7 V for Td of 15 ns or more. The shortest Td that decided right in both directions was 15 ns at ss_cold and 12 ns or less at the other corners (runs tran_s_12 to tran_s_16). The decision bench of the project, run by signoff at tt after the change, resolved both directions in 19.4 ns.

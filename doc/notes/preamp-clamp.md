@@ -2,21 +2,22 @@
 
 ## 1 Failure
 
-The plan clamps each stage's differential output with back-to-back nfet_01v8_lvt diodes conducting near 0.3 V. In the schematic such clamps (W = 2 to 10 um, L = 0.15 um) held the output difference only at about 0.65 to 0.75 V. After a +0.5 V trial the cut-off side of stage 1 rose to vdd, and it came back only on the load's share of the side current (12 uA) in about 10 ns. At tt the -1 mV that followed decided right only for a strobe delay of 19.1 ns or more, against 16 ns at the short end of the strobe delay range.
+The plan clamps each stage's differential output with back-to-back nfet_01v8_lvt diodes conducting near 0.3 V. In the first cut such clamps held the output difference only at about 0.65 to 0.75 V, so the first cut used an nfet_01v8 diode from each output to its own stage's tail node. That clamp relies on the output common mode sitting at vcm, which the gain repair ended: the stage 1 output now sits 0.45 V under vcm at ss_cold and 0.25 V above it at ff_hot, so a clamp to the tail would never conduct at one corner and would load the stage at the other.
+
+Back-to-back pfet_01v8_lvt diodes, each in its own well, were tried next. They held the stage 1 output difference at 0.9 V at ss_cold and leaked about 0.4 uA at 50 mV at ff_hot, which took the stage 2 gain at ff_hot to 5.8, against 6.9 with the clamp below.
 
 ## 2 Cause
 
-The clamp's source sits at the output common mode, 0.88 to 1.48 V over the corners, and its body at vss. The body effect lifts its threshold to about 0.6 to 0.7 V. With its body tied to its source the nfet_01v8_lvt still carries only 0.7 nA/um (L = 1 um) to 2 nA/um (L = 0.15 um) at 0.3 V at tt, against the 48 uA bleed current that the clamp must take. A pfet_01v8_lvt in its own well behaves alike and carries 0.4 nA/um at 0.3 V at ss_cold.
+Any clamp that turns on at a device threshold inherits the threshold's spread over corners (for an 8 um pfet_01v8_lvt, 0.12 V for 1 uA at ff_hot and 0.62 V for 10 uA at ss_cold), while the voltage that matters is the output's distance from its own common mode.
 
 ## 3 Fix
 
-Each output has an nfet_01v8 diode to its own stage's tail node (stage 1: 2 / 0.5 um, stages 2 and 3: 4 / 0.25 um). At balance its gate-source voltage equals the pair's, so it carries little (1.4 uA in stage 1 and 0.05 uA in stage 2 at tt) and tracks the pair over corners. When one side cuts off, that output rises until the clamp takes the bleed current, and stage 1's output difference settles near 0.57 V at tt (0.49 to 0.58 V over the corners) instead of 0.75 V. When the input reverses, the tail node falls back and the clamp discharges the high side into the tail. The cost is a lower stage 1 gain (5.0 against 5.9 at tt).
+Each stage carries a small reference leg: a copy of the load (0.42 um wide, at the load's length) from vdd gives the output common mode on node cmcopy, a pfet_01v8 diode (4 / 0.15 um) under it gives vclamp, and an nfet from nbias sinks 2 uA. Two pfet_01v8 devices of the same size as the diode connect outp and outn with their gates on vclamp. At balance their source-gate voltage is that of the diode at a lower density, so they carry under 1 % of the load current, and they conduct when either output rises about 0.3 V over the common mode at every corner. The clamp current flows into the low side, which also keeps that side from falling onto the pair's tail. The body of every pfet is on vdd.
 
 ## 4 Result
 
-The shortest strobe delay for a right decision, from the development transient deck of section 4 of the comparator note, is given below.
+After the +0.5 V trial the stage 1 output difference settled at 0.78 V at ss_cold and 0.62 V at ff_hot, against 0.92 V and 1.07 V with the pfet_01v8_lvt diodes. With all three stages clamped this way, the shortest strobe delay that decides a -1 mV input right after the +0.5 V trial in both directions is given below (standalone development deck, schematic of commit 4037de7, runs tran_s_12 to tran_s_16).
 
-| Clamp | tt (ns) | ss_cold (ns) | ss_hot (ns) | ff_hot (ns) |
-|---|---|---|---|---|
-| back-to-back nfet_01v8_lvt (3 and 2 um, L = 0.15 um) | 19.1 | 24.8 | 19.1 | not run |
-| nfet_01v8 to the tail | 13.1 | 12.4 | 15.4 | 7.1 |
+| Corner | tt | ss_cold | ss_hot | ff_hot | ff, 110 C, 1.7 V |
+|---|---|---|---|---|---|
+| shortest Td (ns) | 12 or less | 15 | 12 or less | 12 or less | 12 or less |

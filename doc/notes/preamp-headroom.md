@@ -2,18 +2,26 @@
 
 ## 1 Failure
 
-With an 80 % bleed, a gain near 10 needs the load at a gm/Id near 9, which is about 8 uA/um for a pfet_01v8 of 0.15 um. Its source-gate voltage is then 1.04 V at ss_cold, so vcm is 0.66 V at 1.7 V. The pair at 1 to 2 uA/um needs 0.69 to 0.74 V of gate-source voltage there, which leaves the tail no drain voltage at all. The pair's own VDS minus VDsat is never the limit, because vcm from the replica puts the input and output common modes together and the pair keeps its full gate-source voltage as VDS.
-
-A 90 % bleed with a load in weak inversion gave a gain of 11 at tt, but at ss_cold the tails fell out of saturation (0.03 to 0.06 V of VDS minus VDsat), the tail current dropped by 8 %, the load current by half or more and the gain rose to 16 to 20 with half the bandwidth. The slow recovery of such a stage also missed the decision time.
+With vcm taken from a replica of the pfet load, the input and output common modes of every stage were the same node voltage. A gain near 10 needs the load at a source-gate voltage that at ss_cold and 1.7 V left the tails no drain voltage, so the first cut ran its stages at a gain of 3 to 6.5, and the chain gain to the latch input was 34 to 82. A 90 % bleed with a load in weak inversion gave a gain of 11 at tt but put the tails 0.03 to 0.06 V from triode at ss_cold, where the load current fell by half.
 
 ## 2 Cause
 
-The budget at ss_cold and 1.7 V is vdd less the load's source-gate voltage, the pair's gate-source voltage and the tail's VDsat (0.16 V). The short pfet_01v8 threshold is near 0.8 V at ss_cold and the nfet_01v8 in moderate inversion needs near 0.7 V, so about 0.05 V is left for overdrive on both. The gain of a stage is the ratio of the pair's gm/Id to the load's, divided by the load's share of the side current, so a load in weak inversion at an 80 % bleed gives only about 5.
+The budget at ss_cold and 1.7 V was vdd less the load's source-gate voltage, the pair's gate-source voltage and the tail's VDsat, because the reset level tied the pair's gate to the load's output. The pair's own VDS was never the limit.
 
 ## 3 Fix
 
-The stage 1 load runs at 0.5 uA/um in weak inversion and the pairs at 1 uA/um, which holds 0.02 V of tail margin in stages 1 and 2 at ss_cold with the tails near saturation. Stage 1 keeps the 80 % bleed and has a gain of 4.6 to 6.5 over the corners. Stages 2 and 3 bleed 2/3 of the side current into a 2.5 uA/um load and have a gain of 3.0 to 3.9, which keeps their recovery fast. Their output common mode sits about 0.1 V below vcm, which their pairs tolerate. The product of the stage gains and coupling ratios, the chain gain to the latch input, is 34 (ff_hot) to 82 (ss_cold). A first cut of stages 2 and 3 with the pair at 2 uA/um put their tails 0.014 V into triode at ss_cold and gave a noise operating point with another gain, so their pairs were widened to 30 um.
+With vcm from the nfet replica (see the note on the vcm range) the stage input sits where the tail needs it and the output is free to sit lower, so the load can take the source-gate voltage of strong inversion. Each stage runs 80 % of its side current in a pfet bleed (L = 1 um, mirrored from pbias, which the bias cell derives from the nbias branch that also sets the tails), and the load carries 15 to 17 % in strong inversion. The pairs of all three stages run at 1.25 uA/um, so the one vcm leaves all tails the same margin.
 
-## 4 Remaining margin
+An attempt with the pairs at 0.625 uA/um (96 and 48 um wide) lowered vcm by 25 mV but slowed the overload recovery by about 2 ns, because the stage output and the next stage's input grew with the width. The loads of stages 2 and 3 are 0.42 / 0.25 um, at the stage 1 load's current per square, since a 0.5 / 0.15 um load gave them a gain under 6 at ff_hot.
 
-Over 20 mismatch samples at ss_cold the stage 1 load current ranged from 2.8 to 11 uA, because it is the small difference of the tail and bleed currents. The load current stayed positive in every sample, and the sigma of stage 1's input offset was 1.13 mV.
+## 4 Result
+
+The operating point from `bench/noise.spice` on the schematic (development stand-in for the DAC array, schematic of commit 4037de7) is given below. Margins are VDS less VDsat, with VDsat from bench copies of one finger driven to the device's node voltages.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff, 110 C, 1.7 V |
+|---|---|---|---|---|---|
+| a1, a2 = a3 | 12.5, 8.1 | 12.1, 9.1 | 10.8, 8.4 | 10.7, 6.9 | 10.4, 6.0 |
+| chain gain to the latch input | 703 | 870 | 664 | 439 | 325 |
+| tail margin, stage 1, 2, 3 (V) | 0.13, 0.16, 0.16 | 0.12, 0.12, 0.12 | 0.16, 0.17, 0.17 | 0.15, 0.22, 0.22 | 0.14, 0.20, 0.20 |
+| pair margin, stage 1, 2, 3 (V) | 0.40, 0.40, 0.40 | 0.23, 0.24, 0.24 | 0.31, 0.33, 0.33 | 0.61, 0.59, 0.59 | 0.41, 0.40, 0.40 |
+| diode share, stage 1, 2, 3 | 0.15, 0.16, 0.16 | 0.17, 0.17, 0.17 | 0.17, 0.17, 0.17 | 0.14, 0.15, 0.15 | 0.15, 0.16, 0.16 |

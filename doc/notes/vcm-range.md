@@ -2,11 +2,11 @@
 
 ## 1 Failure
 
-vcm from the replica is 0.883 V at ss_cold, 1.128 V at tt, 1.145 V at ss_hot and 1.482 V at ff_hot (bench/noise.spice, schematic). At ff_hot and 1.9 V, a top plate at vcm + 0.5 V is 1.98 V, above vdd. In the development decision deck the +0.5 V trial (top plates at vcm plus or minus 0.25 V) moved the differential top-plate voltage by 2 mV in about 110 ns at ff_hot, so the -1 mV that followed read as -3.06 mV.
+vcm from the first cut's replica of the load was 0.883 V at ss_cold, 1.128 V at tt, 1.145 V at ss_hot and 1.482 V at ff_hot (bench/noise.spice, schematic). At ff_hot and 1.9 V, a top plate at vcm + 0.5 V is 1.98 V, above vdd. In the development decision deck the +0.5 V trial (top plates at vcm plus or minus 0.25 V) moved the differential top-plate voltage by 2 mV in about 110 ns at ff_hot, so the -1 mV that followed read as -3.06 mV.
 
 ## 2 Cause
 
-The load is a short pfet_01v8 in weak inversion, whose source-gate voltage falls from 0.82 V at ss_cold to 0.42 V at ff_hot, and vcm follows it. A top plate above vcm makes the source of the rst1 pfet_01v8_lvt (160 / 0.35 um) the top plate itself, with its gate at vdd. The leakage of one off rst1 gate at ff_hot, from a DC run of the gate alone with its vcm side at 1.482 V, is given below.
+The load is a short pfet_01v8, whose source-gate voltage falls from 0.82 V at ss_cold to 0.42 V at ff_hot, and vcm followed it the wrong way. A top plate above vcm makes the source of the rst1 pfet_01v8_lvt (160 / 0.35 um) the top plate itself, with its gate at vdd. The leakage of one off rst1 gate at ff_hot, from a DC run of the gate alone with its vcm side at 1.482 V, is given below.
 
 | Top plate (V) | rst1 pfet L = 0.35 um (A) | L = 0.5 um (A) |
 |---|---|---|
@@ -14,8 +14,22 @@ The load is a short pfet_01v8 in weak inversion, whose source-gate voltage falls
 | vcm + 0.25 | 0.38 u | 0.03 u |
 | vcm + 0.5 | 85 u | 14 u |
 
-On 12 pF, 0.38 uA is 32 mV/us, and at vcm + 0.5 V the gate is partly on.
+## 3 Fix
 
-## 3 Status
+vcm now comes from an nfet replica of the input pair. One 10 uA current from pbias runs through a diode-connected copy of a stage 1 pair device (8 / 0.3 um, the pair's 1.25 uA/um) and then through a copy of the tail held in triode (1 / 1.1 um), whose gate is also on vcm, as in a wide-swing cascode bias. The triode copy sets its own drain voltage to about the tail's VDsat plus 0.1 V, so vcm is the pair's gate-source voltage plus that, which is high where the tail needs headroom and low where the top plates need room. A pair replica fed from one mirror over a tail replica fed from another would set vcm by the small difference of the two currents, so the stack has a single current.
 
-Not fixed. The tail headroom at ss_cold needs vcm high, and the top-plate swing needs vdd - vcm above 0.5 V plus the pfet_01v8_lvt threshold margin at ff_hot. The short pfet load's spread over corners (0.4 V) is wider than the window between the two. A smaller top-plate swing (an attenuated DAC), a longer and wider rst1 pfet, or a top-plate reset level apart from the stage common mode would each need a change to the plan or its conventions.
+The tails moved from 4 uA/um to 1 uA/um (L = 1 um), which lowers their VDsat from 0.14 V to 0.08 V at ss_cold and opens the window at the bottom.
+
+## 4 Result
+
+The window's lower bound is the pair's gate-source voltage plus the tail's VDsat plus 0.1 V. Its upper bound keeps the top plates at vcm + 0.5 V at least 0.2 V under vdd. The margins below come from `bench/noise.spice` on the schematic, with a development stand-in for the DAC array (run nb_* of the development folder, schematic of commit 4037de7).
+
+| Corner | vdd (V) | vcm (V) | lower margin (V) | upper margin (V) |
+|---|---|---|---|---|
+| tt | 1.8 | 0.930 | 0.033 | 0.170 |
+| ss_cold | 1.7 | 0.956 | 0.025 | 0.044 |
+| ss_hot | 1.7 | 0.958 | 0.062 | 0.042 |
+| ff_hot | 1.9 | 0.903 | 0.049 | 0.297 |
+| ff, 110 C, 1.7 V | 1.7 | 0.899 | 0.043 | 0.101 |
+
+vcm now spans 0.90 to 0.96 V over the corners instead of 0.88 to 1.48 V. At ff, 110 C and 1.7 V the top plates reach at most 1.40 V, so the rst1 pfet sees a source 0.3 V under its gate.
