@@ -89,13 +89,13 @@ e23b    c23m    0       xdut.i3n xdut.i3p 1
 * are the device's own. Copies carry no signal and draw from their own supply,
 * so the vdd current is that of the bias cell and the comparator.
 vcopy    vcopy    0  {vdd}
-* stage 1: pair finger 6 um, tail finger 5 um, load 0.5 / 0.15 um, bleed finger 1 um
+* stage 1: pair finger 6 um, tail finger 5 um, load 1 / 0.3 um, bleed finger 1 um
 etail1   tail1_d  0  xdut.x1.tail 0 1
 eout1    out1_d   0  xdut.o1p 0 1
-xpair1   out1_d vcm tail1_d 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair1   out1_d vcm tail1_d 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtail1   tail1_d nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vload1   vcopy load1_s 0
-xload1   out1_d out1_d load1_s vcopy sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xload1   out1_d out1_d load1_s vcopy sky130_fd_pr__pfet_01v8 L=0.3 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 vbleed1  vcopy bleed1_s 0
 xbleed1  out1_d pbias bleed1_s vcopy sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -86,11 +86,11 @@ C {lab_pin.sym} 1320 450 0 1 {name=l192 lab=op}
 C {lab_pin.sym} 1280 480 0 0 {name=l193 lab=strobeb}
 C {lab_pin.sym} 1320 510 0 1 {name=l194 lab=vss}
 C {lab_pin.sym} 1320 480 0 1 {name=l195 lab=vss}
-C {sky130_stdcells/buf_1.sym} 600 200 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/buf_2.sym} 600 200 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 560 200 0 0 {name=l196 lab=op}
 C {lab_pin.sym} 640 200 0 1 {name=l197 lab=outp}
 T {output buffers, one fixed load on each side} 560 240 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_1.sym} 600 300 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/buf_2.sym} 600 300 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 560 300 0 0 {name=l198 lab=on}
 C {lab_pin.sym} 640 300 0 1 {name=l199 lab=outn}
 C {capa.sym} 800 200 0 0 {name=cwire_op value=2f m=1}
