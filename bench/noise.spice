@@ -49,15 +49,18 @@ xinj_n    drive_n    topn      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 * -----------------------------------------------------------------------------
 * Reset gate bias
 * -----------------------------------------------------------------------------
-* In the amplifying state each reset gate is held at about 130 MOhm for 1 um of
+* In the amplifying state each reset gate is held at about 1.3 MOhm for 1 um of
 * width, so the floating nodes have a defined operating point and their
-* high-pass corners sit between 2 and 5 kHz, below the 10 kHz start of the
-* integral. The gate voltage comes from a bench copy of the reset nfet, 10 um
-* wide and carrying 10 Ut/R, so it tracks the corner. A weaker copy leaves the
-* operating point to the solver tolerance, and ngspice then falls back to a
-* transient operating point with other gains.
-ihold   vdd     hold    2n
-xhold   hold hold vcm 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* high-pass corners sit between 150 and 400 kHz, below 1 MHz and two decades
+* under the chain bandwidth. The gate voltage comes from a bench copy of the
+* reset nfet, 10 um wide and carrying 10 Ut/R, so it tracks the corner. A copy
+* ten or a hundred times weaker left the operating point to the solver
+* tolerance with the DAC array in place, and ngspice then fell back to a
+* transient operating point with other gains at ss_cold.
+* The copy sits on a buffered vcm, so its current does not load the replica.
+ihold   vdd     hold    200n
+evcm    vcm_buffered 0 vcm 0 1
+xhold   hold hold vcm_buffered 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vrst1   rst1    hold    0
 vrst2   rst2    hold    0
 vrst3   rst3    hold    0
@@ -132,11 +135,9 @@ xres     res_a   0       0 sky130_fd_pr__res_high_po W=0.35 L=7.7
 iref     0       ref_a   dc 1u ac 1
 rref     ref_a   0       8k
 
-* The noise operating point iterates under itl2; more iterations and a 1 TOhm
-* shunt on every node keep ngspice off its silent transient operating point,
-* which it took at ss_cold without the shunt. The shunt is four decades above
-* the reset gates' hold resistance.
-.options itl1=500 itl2=500 rshunt=1e12
+* The noise operating point iterates under itl2; more iterations keep ngspice
+* off its silent transient operating point.
+.options itl1=500 itl2=500
 
 .control
 set num_threads=1
@@ -245,6 +246,7 @@ let gain_noise = noise1.onoise_spectrum/noise1.inoise_spectrum
 let a_noise    = gain_noise[40]/$a_source
 let vn_amp_uv  = 1e6*onoise_total/a_noise
 set vn_amp_uv  = "$&vn_amp_uv"
+set a_noise    = "$&a_noise"
 
 * -----------------------------------------------------------------------------
 * Reset state, rst1 to rst3 closed at their real on-resistance
@@ -302,7 +304,16 @@ if $vn_frozen_uv^2 > frozen_sq
   let frozen_sq = $vn_frozen_uv^2
 end
 let vn_uv = sqrt($vn_amp_uv^2+frozen_sq)
-echo "vn_uv = $&vn_uv"
+
+* A noise sweep whose gain disagrees with the chain gain of the AC sweep ran
+* on another operating point, so the figure is withheld and the row fails.
+let gain_ratio = $a_noise/$chain
+echo "noise_gain_ratio = $&gain_ratio"
+if abs(gain_ratio-1) < 0.05
+  echo "vn_uv = $&vn_uv"
+else
+  echo "noise operating point differs from the AC operating point"
+end
 echo "vn_amp_uv = $vn_amp_uv"
 echo "vn_c12_uv = $vn_c12_uv"
 echo "vn_c23_uv = $vn_c23_uv"
