@@ -2,16 +2,34 @@
 
 ## 1 Failure
 
-The plan's stage 1 thermal noise of 60 uV and frozen C12 term of 55 uV assume a channel noise factor near 2/3. The kit's BSIM4 models give a drain noise of 1.3 to 2.6 times 4kT gm for the pair in weak and moderate inversion (nfet_01v8, 60 um, 48 uA, L = 0.15 to 1 um, at tt), and the bleed pfets add about a fifth of the pair's noise power. With C12 at 250 fF, C23 at 150 fF and no band limit after stage 3, a development run at tt gave 113 uV in the amplifying state and 65 uV frozen on C12, 131 uV in all.
+The plan's stage 1 thermal noise of 60 uV and frozen C12 term of 55 uV assume a channel noise factor near 2/3. The kit's BSIM4 models give a drain noise of 1.3 to 2.6 times 4kT gm for the pair in weak and moderate inversion, and the bleed pfets add about a fifth of the pair's noise power. The first cut, with stage gains of 3 to 5, gave 100.7 uV at tt and 131.5 uV at ff_hot.
 
 ## 2 Cause
 
-The noise frozen on a coupling capacitor is about 2 kT gamma / (A C) referred to the stage's input, with A the stage gain and C the load at reset, so it needs a large A C. The amplifying-state term is the input noise density (7.5 nV per root hertz at ss_cold) over the chain's noise bandwidth, which the slew-limited overload recovery does not allow to be made much smaller.
+The noise frozen on a coupling capacitor is about 2 kT gamma / (A C) referred to the stage's input, with A the stage gain and C the load at reset, so it needs a large A C. The amplifying-state term is the input noise density over the chain's noise bandwidth, which the overload recovery does not allow to be made much smaller. Low stage gains also let stages 2 and 3 add to both terms.
 
 ## 3 Fix
 
-C12 is 1.2 pF and C23 0.4 pF, which also raise the coupling ratios to 0.95 and 0.87. An 8 kOhm high_po resistor and a 150 fF MIM at each latch input set the last pole at every corner, and the resistor keeps that capacitor off stage 3's own output node. The bench counts the frozen noise twice over, once as the plan asks (rst1 and rst2 closed across C12, then rst3 closed across C23) and once in the release sequence itself (rst2 open, rst3 closed, across C23, where the rst2 noise cancels and stage 1's output noise stays seen through stage 2), and it takes the larger.
+With the gain repair (A1 of 10.4 to 12.5, A2 and A3 of 6.0 to 9.1) the later stages add little, and C23 grew from 0.4 to 0.8 pF, which lowers the term frozen in the release sequence. The attempts toward the stretch figure of 80 uV are given below, with the figure at tt and ff_hot (bench/noise.spice, schematic).
+
+| Attempt | Change | tt (uV) | ff_hot (uV) |
+|---|---|---|---|
+| 1 | gain-9 stages, C12 1.2 pF, C23 0.4 pF | 94.7 | 103.0 |
+| 2 | C12 doubled to 2.4 pF | 94.4 | 102.5 |
+| 3 | C23 at 0.8 pF, C12 back at 1.2 pF | 91.0 | 96.5 |
+| 4 | stage 1 pair 48 / 0.3 um, load 1.5 / 0.3 um, A1 near 11 | 82.4 | 99.7 |
+
+Doubling C12 moved the figure by 0.3 uV, because the larger of the two frozen estimates is the release-sequence term, which C12 does not set. Attempt 4 was made for the offset of stage 1 (see the note on stage 1 offset) and lowered the tt figure with its higher A1. The stretch figure is met at ss_cold only. The remaining terms are the amplifying state (65 to 81 uV over the chain's 23 to 37 MHz) and the frozen terms near 50 to 60 uV, and each needs more stage 1 current or a narrower band, which the power budget and the decision time do not leave.
 
 ## 4 Result
 
-At the schematic level `bench/noise.spice` gives 100.7 uV rms at tt, 82.5 at ss_cold, 106.6 at ss_hot and 131.5 at ff_hot, all within the specification's 150 uV. The plan's 85 uV is met only at ss_cold, and the stretch of 80 uV at no corner. ff_hot is the worst corner because its chain bandwidth is the widest (58 MHz) and its gains the lowest.
+The figures below come from `bench/noise.spice` on the schematic with the DAC array in the conversion state, run by signoff sim at the four corners and by a development copy of the deck at ff, 110 C and 1.7 V.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff, 110 C, 1.7 V |
+|---|---|---|---|---|---|
+| vn_uv (uV rms) | 82.4 | 73.0 | 87.8 | 99.7 | 101.4 |
+| amplifying state (uV) | 64.8 | 58.5 | 70.1 | 78.8 | 81.2 |
+| across C12 and C23 (uV) | 50.2, 8.0 | 42.4, 10.3 | 51.7, 11.1 | 60.4, 9.3 | 59.8, 10.9 |
+| release sequence (uV) | 49.0 | 39.8 | 47.6 | 60.4 | 60.5 |
+
+Every figure is within the specification's 150 uV. The 8.6 kOhm res_high_po at the latch input makes its thermal noise in ngspice, since a copy of it gave the same density as an ideal resistor of its value at every corner (11.96 nV per root hertz at tt). With C12 planted at a tenth of its area (the project's planted fault), the figure rose to 116.7 uV at tt, 97.0 at ss_cold, 127.4 at ss_hot and 151.3 at ff_hot, so the noise row fails at ff_hot.

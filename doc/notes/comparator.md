@@ -2,15 +2,17 @@
 
 ## 1 Design
 
-The comparator amplifies the top-plate difference through three AC-coupled preamplifier stages with output offset storage and decides it in a strobed latch. Each stage is an nfet_01v8 pair with diode-connected pfet_01v8 loads of 0.15 um length, pfet_01v8 bleed sources from pbias and an nfet_01v8 tail from nbias. Stage 1 (`preamp1`) carries 120 uA and is sized for offset and noise; stages 2 and 3 (`preamp`) carry 60 uA each. In every stage the output outp is the drain of the inn device, so each stage is non-inverting from inp to outp and outp of the latch rises when topp is above topn.
+The comparator amplifies the top-plate difference through three AC-coupled preamplifier stages with output offset storage and decides it in a strobed latch. Each stage is an nfet_01v8 pair with diode-connected pfet_01v8 loads, pfet_01v8 bleed sources from pbias that carry 80 % of each side's current, and an nfet_01v8 tail from nbias. Stage 1 (`preamp1`) carries 120 uA and is sized for offset and noise, and stages 2 and 3 (`preamp`) carry 60 uA each. All three pairs run at 1.25 uA/um. In every stage the output outp is the drain of the inn device, so each stage is non-inverting from inp to outp, and outp of the latch rises when topp is above topn.
 
-Each stage output has an nfet_01v8 clamp diode to the stage's own tail node. After a large trial the cut-off side rises until its clamp carries the bleed current, which holds stage 1's output difference near 0.57 V at tt, and when the input reverses the clamp discharges that side into the tail. The clamp is the same device type as the pair, so its threshold follows the pair's across corners and it stays off at the stored offset. The plan's back-to-back nfet_01v8_lvt clamps are not used (see the note on the preamplifier clamp).
+The reset level vcm comes from an nfet replica in the bias cell. One 10 uA current from pbias runs through a diode-connected copy of a stage 1 pair device (8 / 0.3 um, 1.25 uA/um) over a copy of the tail whose gate is also on vcm (1 / 1.1 um), so the tail copy runs in triode at about the tail's VDsat plus 0.1 V, as in a wide-swing cascode bias. vcm therefore sits at the pair's gate-source voltage plus that margin at every corner, and the load is free to take the source-gate voltage of strong inversion that a gain near 10 needs. The stage 1 output common mode lies 0.47 V under vcm at ss_cold, 0.24 V under it at tt and 0.05 V over it at ff_hot.
 
-The coupling capacitors are cap_mim_m3_1, C12 of 1.2 pF and C23 of 0.4 pF, with the capm plate on the floating stage input and the metal3 plate on the driven output. Their size is set by the noise that stays on them at reset (see the note on comparator noise). The reset switches are transmission gates of nfet_01v8_lvt and pfet_01v8_lvt: rst1 ties topp and topn to vcm, rst2 ties the stage 2 inputs and rst3 the stage 3 inputs. Stage 3 drives the latch inputs through a high_po resistor of about 8 kOhm and an isolation gate, onto a 150 fF MIM capacitor per side. This RC limits the noise bandwidth at every corner and holds the latch input against kickback while iso is low.
+Each stage output carries a clamp referred to its own common mode. A copy of the load (0.42 um wide, at the load's length) gives the common mode, a pfet diode under it and a 2 uA sink from nbias give vclamp, and two pfet_01v8 of the diode's size join outp and outn with their gates on vclamp. They stay in weak inversion at balance and conduct when either output rises about 0.3 V above the common mode, so a saturated stage holds its output difference at 0.45 V (ff_hot) to 0.77 V (ss_cold) and recovers quickly.
 
-The latch is a strobed sense amplifier with a cross-coupled pair, precharge pfets and a kit buf_2 on the strobe. Its internal nodes are precharged to vdd while the strobe is low, so both outputs (kit inv_1 cells) are low in reset, and exactly one rises during the strobe.
+The coupling capacitors are cap_mim_m3_1, C12 of 1.2 pF and C23 of 0.8 pF, with the capm plate on the floating stage input. The reset switches are transmission gates of nfet_01v8_lvt and pfet_01v8_lvt to vcm: rst1 on topp and topn, rst2 on the stage 2 inputs and rst3 on the stage 3 inputs. Stage 3 drives the latch inputs through a high_po resistor of about 8.6 kOhm and an isolation gate, onto a 150 fF MIM capacitor per side, which sets the last pole at every corner and holds the latch input against kickback while iso is low.
 
-The bias cell takes the 10 uA bench current into an nfet_01v8 diode (W = 2.5 um, L = 1 um). A 52 kOhm high_po resistor and 1.6 pF of MIM filter the diode's gate voltage onto nbias. An nfet mirror sinks 10 uA from a pfet diode (W = 5 um, L = 1 um) that gives pbias, decoupled to vdd, and a matching pfet sources istrobe. vcm comes from a replica of one half of stage 1 at one sixth of its widths (tail, pair device, bleed and load, 10 uA), with the pair's gate tied to its output and 4 pF of MIM on vcm. Mirror fingers are 2.5 um (nfet) and 1 um (pfet) wide in the bias cell and in the stages, so narrow-width effects do not skew the ratios.
+The latch is a strobed sense amplifier with a pfet_01v8_lvt input pair, a strobed pfet tail, cross-coupled pfet and nfet pairs, and nfet reset devices that hold every inner node at vss while strobe is low, the tail node included. A kit inv_2 makes the local strobe complement, and each output node drives a kit buf_2, so both outputs are low in reset, exactly one rises during the strobe, and both see the same load whatever the hold latch holds. The pfet pair keeps 0.69 V or more of overdrive at the stage 3 output level, which is 0.49 V at ss_cold and 0.99 V at ff_hot.
+
+The bias cell takes the 10 uA bench current into an nfet_01v8 diode (10 / 1 um, 1 uA/um), whose gate a 52 kOhm high_po resistor and 1.6 pF of MIM filter onto nbias. An nfet copy sinks 10 uA from a pfet diode (5 / 1 um) that gives pbias, decoupled to vdd, and a matching pfet sources istrobe. vcm carries 4 pF of MIM.
 
 ## 2 Ports
 
@@ -22,7 +24,7 @@ The comparator ports are listed below in netlist order.
 | topp, topn | in | DAC top plates |
 | vcm | in | reset level from the bias cell |
 | nbias, pbias | in | tail and bleed gate voltages |
-| rst1, rst1b | in | top-plate reset, high (complement low) closes; gate loads about 0.1 pF (rst1) and 0.5 pF (rst1b) |
+| rst1, rst1b | in | top-plate reset, high (complement low) closes |
 | rst2, rst2b, rst3, rst3b | in | stage 2 and stage 3 input resets, high closes |
 | iso, isob | in | isolation gates, closed while iso is high |
 | strobe | in | latch enable |
@@ -34,49 +36,57 @@ The bias ports are listed below in netlist order.
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V and ground |
 | ibias | in | 10 uA bench current into the input diode |
-| nbias | out | 4 uA per um for an nfet_01v8 of L = 1 um |
+| nbias | out | 1 uA per um for an nfet_01v8 of L = 1 um |
 | pbias | out | 2 uA per um for a pfet_01v8 of L = 1 um |
-| vcm | out | replica output common mode |
+| vcm | out | reset level from the pair and tail replica |
 | istrobe | out | 10 uA sourced into the sequencer's diode |
 
 ## 3 Sizes
 
-The main devices are given below. Every width of a mirror device is a whole number of its bias cell finger.
+The preamplifier devices are given below. Widths of mirror devices are whole numbers of 5 um (nfet) or 1 um (pfet) fingers, as in the bias cell.
 
 | Device | Stage 1 | Stages 2 and 3 |
 |---|---|---|
-| pair, nfet_01v8 | 60 / 0.5 um, 6 fingers, 1 uA/um | 30 / 0.15 um, 2 fingers, 1 uA/um |
-| load, pfet_01v8 | 24 / 0.15 um, 12 uA | 4 / 0.15 um, 10 uA |
-| bleed, pfet_01v8 | 24 / 1 um, 48 uA (80 %) | 10 / 1 um, 20 uA (2/3) |
-| tail, nfet_01v8 | 30 / 1 um, 120 uA | 15 / 1 um, 60 uA |
-| clamp to tail, nfet_01v8 | 2 / 0.5 um | 4 / 0.25 um |
+| pair, nfet_01v8 | 48 / 0.3 um, 8 fingers, 1.25 uA/um | 24 / 0.15 um, 4 fingers, 1.25 uA/um |
+| load, pfet_01v8 | 1.5 / 0.3 um, about 9 uA | 0.42 / 0.25 um, about 5 uA |
+| bleed, pfet_01v8 | 24 / 1 um, 48 uA | 12 / 1 um, 24 uA |
+| tail, nfet_01v8 | 120 / 1 um, 24 fingers | 60 / 1 um, 12 fingers |
+| clamp reference | load copy 0.42 um, diode 4 / 0.15 um, sink 2 / 1 um | load copy 0.42 / 0.25 um, diode 4 / 0.15 um, sink 2 / 1 um |
+| clamps, pfet_01v8 | two of 4 / 0.15 um | two of 4 / 0.15 um |
+
+The latch devices are given below.
+
+| Device | Size |
+|---|---|
+| strobed tail, pfet_01v8 | 4 / 0.15 um |
+| input pair, pfet_01v8_lvt | 4 / 0.35 um, 2 fingers |
+| cross-coupled pfets, nfets | 2 / 0.15 um, 1 / 0.15 um |
+| reset nfets (tail, xn, xp, on, op) | 0.5 / 0.15 um |
 
 ## 4 Results
 
-The figures below come from the schematic through `bench/noise.spice`, run by signoff sim at each corner. Noise is an estimate from .noise.
+The figures below come from the schematic through `bench/noise.spice` with the DAC array in the conversion state, run by signoff sim at the four corners and by a development copy of the same deck at ff, 110 C and 1.7 V (schematic of commit 4037de7 with the noise bench of this note's commit). Noise is an estimate from .noise.
 
-| Figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| vn_uv (uV rms) | 100.7 | 82.5 | 106.6 | 131.5 |
-| vn_amp_uv | 77.5 | 66.3 | 82.9 | 98.7 |
-| vn_c12_uv, vn_c23_uv | 51.7, 30.7 | 41.8, 21.6 | 54.5, 32.9 | 66.5, 38.4 |
-| vn_frozen_uv (release sequence) | 64.2 | 49.1 | 67.0 | 86.9 |
-| a1, a2, a3 | 5.04, 3.37, 3.37 | 6.53, 3.87, 3.87 | 4.93, 3.75, 3.75 | 4.61, 3.01, 3.01 |
-| k12, k23 | 0.95, 0.87 | 0.95, 0.88 | 0.96, 0.88 | 0.95, 0.86 |
-| chain bandwidth (MHz) | 50.6 | 43.4 | 37.4 | 57.7 |
-| vcm, stage 1 output common mode (V) | 1.128, 1.128 | 0.883, 0.879 | 1.145, 1.142 | 1.482, 1.485 |
-| stage 1 pair VDS minus VDsat (V) | 0.65 | 0.65 | 0.61 | 0.63 |
-| stage 1 and 2 tail VDS minus VDsat (V) | 0.24, 0.29 | 0.02, 0.03 | 0.24, 0.27 | 0.56, 0.66 |
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff, 110 C, 1.7 V |
+|---|---|---|---|---|---|
+| vn_uv (uV rms) | 82.4 | 73.0 | 87.8 | 99.7 | 101.4 |
+| amplifying state, frozen on C12, release sequence (uV) | 64.8, 50.2, 49.0 | 58.5, 42.4, 39.8 | 70.1, 51.7, 47.6 | 78.8, 60.4, 60.4 | 81.2, 59.8, 60.5 |
+| a1, a2, a3 | 12.5, 8.1, 8.1 | 12.1, 9.1, 9.1 | 10.7, 8.4, 8.4 | 10.7, 6.9, 6.9 | 10.4, 6.0, 6.0 |
+| k12, k23 | 0.94, 0.91 | 0.94, 0.92 | 0.94, 0.92 | 0.93, 0.91 | 0.94, 0.91 |
+| chain gain to the latch input | 699 | 866 | 659 | 435 | 321 |
+| chain bandwidth (MHz) | 29.5 | 27.1 | 23.3 | 33.8 | 36.8 |
+| vcm (V) | 0.930 | 0.956 | 0.958 | 0.903 | 0.899 |
+| window margins, lower and upper (V) | 0.033, 0.170 | 0.025, 0.044 | 0.062, 0.042 | 0.050, 0.297 | 0.043, 0.101 |
+| tail margin, stage 1, 2, 3 (V) | 0.13, 0.16, 0.16 | 0.12, 0.12, 0.12 | 0.16, 0.17, 0.17 | 0.15, 0.22, 0.22 | 0.14, 0.20, 0.20 |
+| pair margin, stage 1, 2, 3 (V) | 0.40, 0.40, 0.40 | 0.23, 0.24, 0.24 | 0.31, 0.33, 0.33 | 0.61, 0.59, 0.59 | 0.41, 0.40, 0.40 |
+| diode share, stage 1, 2, 3 | 0.15, 0.16, 0.16 | 0.17, 0.17, 0.17 | 0.17, 0.17, 0.17 | 0.14, 0.15, 0.15 | 0.15, 0.16, 0.16 |
+| latch input common mode, overdrive (V) | 0.71, 0.80 | 0.49, 0.70 | 0.68, 0.79 | 0.99, 0.91 | 0.77, 0.93 |
+| bias and comparator supply current (uA) | 271 | 264 | 277 | 277 | 276 |
 
-The decision figures below come from a development transient deck of the schematic (bias, comparator, bench phase sources through 100 Ohm, 12 pF a side of DAC estimate driven through 100 Ohm). It releases rst2, rst3 6 ns later and rst1 last, applies +0.5 V and then -1 mV (and the mirror case), and strobes Td after each step. The time runs from the DAC step to the output crossing vdd/2. The shortest Td is the least strobe delay that still decides right, found to 0.4 ns.
+The shortest strobe delay that decides a -1 mV input right after a +0.5 V trial, in both directions, is 15 ns at ss_cold and 12 ns or less at the other corners (standalone development deck, see the note on the output clamp). The decision bench of the project gave 19.5 ns at tt (signoff sim, schematic of commit 4037de7 before the DAC array split).
 
-| Figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| decision time at Td = 18 ns (ns) | 18.5 | 18.8 | 18.6 | 18.4 |
-| shortest Td for a right decision (ns) | 13.1 | 12.4 | 15.4 | 7.1 |
-
-Stage 1's input-referred offset over 20 fixed-seed mismatch samples of the schematic (stage 1 with the bias cell) has a sigma of 1.26 mV at tt and 1.13 mV at ss_cold. The comparator draws 231 uA and the bias cell 29 uA from vdd at tt, besides the 10 uA bench current.
+Stage 1's input offset sigma is about 2.3 mV, from 20 fixed-seed mismatch draws of its pair (2.0 mV) and load (13 mV at the output, divided by A1) at ss_cold. The latch pair's threshold difference has a sigma of 14 mV over 20 draws at tt, which the smallest chain gain (321) refers to 0.045 mV at the top plates.
 
 ## 5 Open items
 
-vcm spans 0.88 V (ss_cold) to 1.48 V (ff_hot), which lets the top plates rise above vdd during full-scale trials at ff_hot (see the note on the vcm range). The noise target of 85 uV rms is met only at ss_cold (see the note on comparator noise).
+The noise stays above the stretch figure of 80 uV at tt, ss_hot, ff_hot and at ff, 110 C and 1.7 V (see the note on comparator noise). The offset and decision rows have not been rerun on the DAC array split, whose comparator benches belong to the offset and decision decks.

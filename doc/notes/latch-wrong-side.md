@@ -22,8 +22,8 @@ The nfet latch left its tail node floating while strobe was low. During the MSB 
 
 ## 4 Fix
 
-The latch is now a strobed sense amplifier with a pfet_01v8_lvt input pair and a strobed pfet tail. While strobe is low, nfet reset devices hold every inner node at vss, the tail node included (tail, xn, xp, on, op), so each strobe starts from one fixed state. At the strobe the tail rises from vss, the input pair turns on first and pulls up its drains, and the cross-coupled pairs take over only once those drains pass a pfet threshold, so the input pair is in control until then. Each output node drives one kit buf_1, so both see the same fixed load whatever the hold latch holds. The pfet pair keeps 0.70 V (ss_cold) to 0.93 V of overdrive at the stage 3 output level (noise bench printout).
+The latch is now a strobed sense amplifier with a pfet_01v8_lvt input pair and a strobed pfet tail. While strobe is low, nfet reset devices hold every inner node at vss, the tail node included (tail, xn, xp, on, op), so each strobe starts from one fixed state. At the strobe the tail rises from vss, the input pair turns on first and pulls up its drains, and the cross-coupled pairs take over only once those drains pass a pfet threshold, so the input pair is in control until then. Each output node drives one kit buf_2, so both see the same fixed load whatever the hold latch holds. The pfet pair keeps 0.69 V (ss_cold) to 0.93 V of overdrive at the stage 3 output level (noise bench printout).
 
 ## 5 Result
 
-In the standalone development deck (schematic netlists, +0.5 V trial then -1 mV, and the mirror case, strobed Td after the DAC step) every inner node sat within 20 uV of vss before each strobe, and no decision went wrong at tt, ss_cold, ss_hot, ff_hot and ff at 110 C and 1.7 V for Td of 15 ns or more. The shortest Td that decided right in both directions was 15 ns at ss_cold and 12 ns or less at the other corners (runs tran_s_12 to tran_s_16). The decision bench of the project, run by signoff at tt after the change, resolved both directions in 19.4 ns.
+In the standalone development deck (schematic netlists, +0.5 V trial then -1 mV, and the mirror case, strobed Td after the DAC step) every inner node sat within 1 mV of vss before each strobe (0.63 mV at most, on the tail node at ff_hot, where the off tail device leaks), and no decision went wrong at tt, ss_cold, ss_hot, ff_hot and ff at 110 C and 1.7 V for Td of 15 ns or more. The shortest Td that decided right in both directions was 15 ns at ss_cold and 12 ns or less at the other corners (runs tran_s_12 to tran_s_16). The decision bench of the project, run by signoff at tt on the final sizes with the DAC array split merged, resolved both directions in 19.7 ns (19.5 ns before the split).

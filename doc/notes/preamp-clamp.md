@@ -2,7 +2,7 @@
 
 ## 1 Failure
 
-The plan clamps each stage's differential output with back-to-back nfet_01v8_lvt diodes conducting near 0.3 V. In the first cut such clamps held the output difference only at about 0.65 to 0.75 V, so the first cut used an nfet_01v8 diode from each output to its own stage's tail node. That clamp relies on the output common mode sitting at vcm, which the gain repair ended: the stage 1 output now sits 0.45 V under vcm at ss_cold and 0.25 V above it at ff_hot, so a clamp to the tail would never conduct at one corner and would load the stage at the other.
+The plan clamps each stage's differential output with back-to-back nfet_01v8_lvt diodes conducting near 0.3 V. In the first cut such clamps held the output difference only at about 0.65 to 0.75 V, so the first cut used an nfet_01v8 diode from each output to its own stage's tail node. That clamp relies on the output common mode sitting at vcm, which the gain repair ended: the stage 1 output now sits 0.47 V under vcm at ss_cold and 0.05 V above it at ff_hot, so a clamp to the tail would never conduct at ss_cold and would conduct at balance at ff_hot.
 
 Back-to-back pfet_01v8_lvt diodes, each in its own well, were tried next. They held the stage 1 output difference at 0.9 V at ss_cold and leaked about 0.4 uA at 50 mV at ff_hot, which took the stage 2 gain at ff_hot to 5.8, against 6.9 with the clamp below.
 
@@ -16,7 +16,7 @@ Each stage carries a small reference leg: a copy of the load (0.42 um wide, at t
 
 ## 4 Result
 
-After the +0.5 V trial the stage 1 output difference settled at 0.78 V at ss_cold and 0.62 V at ff_hot, against 0.92 V and 1.07 V with the pfet_01v8_lvt diodes. With all three stages clamped this way, the shortest strobe delay that decides a -1 mV input right after the +0.5 V trial in both directions is given below (standalone development deck, schematic of commit 4037de7, runs tran_s_12 to tran_s_16).
+After the +0.5 V trial the stage 1 output difference settled at 0.77 V at ss_cold and 0.47 V at ff_hot (standalone development deck, schematic of commit 4037de7). With the pfet_01v8_lvt diodes on an earlier sizing of the same stage it had settled at 0.92 V and 1.07 V. With all three stages clamped this way, the shortest strobe delay that decides a -1 mV input right after the +0.5 V trial in both directions is given below (standalone development deck, schematic of commit 4037de7, runs tran_s_12 to tran_s_16).
 
 | Corner | tt | ss_cold | ss_hot | ff_hot | ff, 110 C, 1.7 V |
 |---|---|---|---|---|---|
