@@ -96,27 +96,27 @@ C {lab_pin.sym} 2080 280 0 1 {name=lc6b lab=vss}
 T {latch input hold, 150 fF, band limit with R1 and R2, holds the input against kickback} 1960 300 0 0 0.2 0.2 {}
 
 T {reset and isolation transmission gates} 80 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 400 0 0 {name=M1a L=0.15 W=40 nf=8 ad="5.8" pd="42.32" as="7.25" ps="52.9" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 400 0 0 {name=M1a L=0.15 W=400 nf=40 ad="58" pd="411.6" as="60.9" ps="432.18" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 370 0 1 {name=l1a lab=topp}
 C {lab_pin.sym} 80 400 0 0 {name=l1b lab=rst1}
 C {lab_pin.sym} 120 430 0 1 {name=l1c lab=vcm}
 C {lab_pin.sym} 120 400 0 1 {name=l1d lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 550 0 0 {name=M1b L=0.35 W=160 nf=16 ad="23.2" pd="164.64" as="26.1" ps="185.22" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 550 0 0 {name=M1b L=0.5 W=80 nf=8 ad="11.6" pd="82.32" as="14.5" ps="102.9" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 520 0 1 {name=l1e lab=vcm}
 C {lab_pin.sym} 80 550 0 0 {name=l1f lab=rst1b}
 C {lab_pin.sym} 120 580 0 1 {name=l1g lab=topp}
 C {lab_pin.sym} 120 550 0 1 {name=l1h lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=M2a L=0.15 W=40 nf=8 ad="5.8" pd="42.32" as="7.25" ps="52.9" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=M2a L=0.15 W=400 nf=40 ad="58" pd="411.6" as="60.9" ps="432.18" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l2a lab=topn}
 C {lab_pin.sym} 280 400 0 0 {name=l2b lab=rst1}
 C {lab_pin.sym} 320 430 0 1 {name=l2c lab=vcm}
 C {lab_pin.sym} 320 400 0 1 {name=l2d lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 550 0 0 {name=M2b L=0.35 W=160 nf=16 ad="23.2" pd="164.64" as="26.1" ps="185.22" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 550 0 0 {name=M2b L=0.5 W=80 nf=8 ad="11.6" pd="82.32" as="14.5" ps="102.9" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 520 0 1 {name=l2e lab=vcm}
 C {lab_pin.sym} 280 550 0 0 {name=l2f lab=rst1b}
 C {lab_pin.sym} 320 580 0 1 {name=l2g lab=topn}
 C {lab_pin.sym} 320 550 0 1 {name=l2h lab=vdd}
-T {rst1, 0.13 kOhm at ss_cold on the DAC} 60 620 0 0 0.2 0.2 {}
+T {rst1, 0.10 kOhm at ss_cold on the DAC, mostly nfet, so the pfet can be long and leak under 1 nA at vcm + 0.5 V} 60 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 400 0 0 {name=M3a L=0.15 W=2 nf=1 ad="0.58" pd="4.58" as="0.58" ps="4.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 370 0 1 {name=l3a lab=i2p}
 C {lab_pin.sym} 480 400 0 0 {name=l3b lab=rst2}
