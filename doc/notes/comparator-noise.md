@@ -19,17 +19,17 @@ With the gain repair (A1 of 10.4 to 12.5, A2 and A3 of 6.0 to 9.1) the later sta
 | 3 | C23 at 0.8 pF, C12 back at 1.2 pF | 91.0 | 96.5 |
 | 4 | stage 1 pair 48 / 0.3 um, load 1.5 / 0.3 um, A1 near 11 | 82.4 | 99.7 |
 
-Doubling C12 moved the figure by 0.3 uV, because the larger of the two frozen estimates is the release-sequence term, which C12 does not set. Attempt 4 was made for the offset of stage 1 (see the note on stage 1 offset) and lowered the tt figure with its higher A1. The stretch figure is met at ss_cold only. The remaining terms are the amplifying state (65 to 81 uV over the chain's 23 to 37 MHz) and the frozen terms near 50 to 60 uV, and each needs more stage 1 current or a narrower band, which the power budget and the decision time do not leave.
+Doubling C12 moved the figure by 0.3 uV, because the larger of the two frozen estimates is the release-sequence term, which C12 does not set. Attempt 4 was made for the offset of stage 1 (see the note on stage 1 offset) and lowered the tt figure with its higher A1. The stretch figure is met at ss_cold only. The remaining terms are the amplifying state (59 to 83 uV over the chain's 23 to 37 MHz) and the frozen terms near 50 to 60 uV, and each needs more stage 1 current or a narrower band, which the power budget and the decision time do not leave.
 
 ## 4 Result
 
-The figures below come from `bench/noise.spice` on the schematic with the DAC array in the conversion state, run by signoff sim at the four corners and by a development copy of the deck at ff, 110 C and 1.7 V.
+The figures below come from `bench/noise.spice` on the schematic with the DAC array in the conversion state, run by signoff sim at the four corners and by a development copy of the deck at ff, 110 C and 1.7 V (schematic of commit 859cfef).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff, 110 C, 1.7 V |
 |---|---|---|---|---|---|
-| vn_uv (uV rms) | 82.4 | 73.0 | 87.8 | 99.7 | 101.4 |
-| amplifying state (uV) | 64.8 | 58.5 | 70.1 | 78.8 | 81.2 |
-| across C12 and C23 (uV) | 50.2, 8.0 | 42.4, 10.3 | 51.7, 11.1 | 60.4, 9.3 | 59.8, 10.9 |
-| release sequence (uV) | 49.0 | 39.8 | 47.6 | 60.4 | 60.5 |
+| vn_uv (uV rms) | 83.1 | 73.4 | 88.5 | 101.1 | 102.8 |
+| amplifying state (uV) | 65.9 | 59.0 | 71.1 | 80.7 | 83.1 |
+| across C12 and C23 (uV) | 50.0, 8.0 | 42.4, 10.3 | 51.6, 11.1 | 60.3, 9.3 | 59.6, 10.9 |
+| release sequence (uV) | 48.9 | 39.8 | 47.5 | 60.3 | 60.3 |
 
 Every figure is within the specification's 150 uV. The 8.6 kOhm res_high_po at the latch input makes its thermal noise in ngspice, since a copy of it gave the same density as an ideal resistor of its value at every corner (11.96 nV per root hertz at tt). With C12 planted at a tenth of its area (the project's planted fault), the figure rose to 116.7 uV at tt, 97.0 at ss_cold, 127.4 at ss_hot and 151.3 at ff_hot, so the noise row fails at ff_hot.

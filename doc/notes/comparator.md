@@ -8,7 +8,7 @@ The reset level vcm comes from an nfet replica in the bias cell. One 10 uA curre
 
 Each stage output carries a clamp referred to its own common mode. A copy of the load (0.42 um wide, at the load's length) gives the common mode, a pfet diode under it and a 2 uA sink from nbias give vclamp, and two pfet_01v8 of the diode's size join outp and outn with their gates on vclamp. They stay in weak inversion at balance and conduct when either output rises about 0.3 V above the common mode, so a saturated stage holds its output difference at 0.45 V (ff_hot) to 0.77 V (ss_cold) and recovers quickly.
 
-The coupling capacitors are cap_mim_m3_1, C12 of 1.2 pF and C23 of 0.8 pF, with the capm plate on the floating stage input. The reset switches are transmission gates of nfet_01v8_lvt and pfet_01v8_lvt to vcm: rst1 on topp and topn, rst2 on the stage 2 inputs and rst3 on the stage 3 inputs. Stage 3 drives the latch inputs through a high_po resistor of about 8.6 kOhm and an isolation gate, onto a 150 fF MIM capacitor per side, which sets the last pole at every corner and holds the latch input against kickback while iso is low.
+The coupling capacitors are cap_mim_m3_1, C12 of 1.2 pF and C23 of 0.8 pF, with the capm plate on the floating stage input. The reset switches are transmission gates of nfet_01v8_lvt and pfet_01v8_lvt to vcm: rst1 on topp and topn, rst2 on the stage 2 inputs and rst3 on the stage 3 inputs. rst1 is mostly nfet (400 / 0.15 um) with a 80 / 0.5 um pfet, which gives 0.10 kOhm at ss_cold and leaks under 1 nA with a top plate at vcm + 0.5 V at ff, 110 C and 1.7 V (see the note on the vcm range). Stage 3 drives the latch inputs through a high_po resistor of about 8.6 kOhm and an isolation gate, onto a 150 fF MIM capacitor per side, which sets the last pole at every corner and holds the latch input against kickback while iso is low.
 
 The latch is a strobed sense amplifier with a pfet_01v8_lvt input pair, a strobed pfet tail, cross-coupled pfet and nfet pairs, and nfet reset devices that hold every inner node at vss while strobe is low, the tail node included. A kit inv_2 makes the local strobe complement, and each output node drives a kit buf_2, so both outputs are low in reset, exactly one rises during the strobe, and both see the same load whatever the hold latch holds. The pfet pair keeps 0.69 V or more of overdrive at the stage 3 output level, which is 0.49 V at ss_cold and 0.99 V at ff_hot.
 
@@ -24,7 +24,7 @@ The comparator ports are listed below in netlist order.
 | topp, topn | in | DAC top plates |
 | vcm | in | reset level from the bias cell |
 | nbias, pbias | in | tail and bleed gate voltages |
-| rst1, rst1b | in | top-plate reset, high (complement low) closes |
+| rst1, rst1b | in | top-plate reset, high (complement low) closes; gate loads about 0.69 pF (rst1) and 0.55 pF (rst1b) |
 | rst2, rst2b, rst3, rst3b | in | stage 2 and stage 3 input resets, high closes |
 | iso, isob | in | isolation gates, closed while iso is high |
 | strobe | in | latch enable |
@@ -65,12 +65,12 @@ The latch devices are given below.
 
 ## 4 Results
 
-The figures below come from the schematic through `bench/noise.spice` with the DAC array in the conversion state, run by signoff sim at the four corners and by a development copy of the same deck at ff, 110 C and 1.7 V (schematic of commit 4037de7 with the noise bench of this note's commit). Noise is an estimate from .noise.
+The figures below come from the schematic through `bench/noise.spice` with the DAC array in the conversion state, run by signoff sim at the four corners and by a development copy of the same deck at ff, 110 C and 1.7 V (schematic of commit 859cfef). Noise is an estimate from .noise.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff, 110 C, 1.7 V |
 |---|---|---|---|---|---|
-| vn_uv (uV rms) | 82.4 | 73.0 | 87.8 | 99.7 | 101.4 |
-| amplifying state, frozen on C12, release sequence (uV) | 64.8, 50.2, 49.0 | 58.5, 42.4, 39.8 | 70.1, 51.7, 47.6 | 78.8, 60.4, 60.4 | 81.2, 59.8, 60.5 |
+| vn_uv (uV rms) | 83.1 | 73.4 | 88.5 | 101.1 | 102.8 |
+| amplifying state, frozen on C12, release sequence (uV) | 65.9, 50.0, 48.9 | 59.0, 42.4, 39.8 | 71.1, 51.6, 47.5 | 80.7, 60.3, 60.3 | 83.1, 59.6, 60.3 |
 | a1, a2, a3 | 12.5, 8.1, 8.1 | 12.1, 9.1, 9.1 | 10.7, 8.4, 8.4 | 10.7, 6.9, 6.9 | 10.4, 6.0, 6.0 |
 | k12, k23 | 0.94, 0.91 | 0.94, 0.92 | 0.94, 0.92 | 0.93, 0.91 | 0.94, 0.91 |
 | chain gain to the latch input | 699 | 866 | 659 | 435 | 321 |
@@ -83,7 +83,7 @@ The figures below come from the schematic through `bench/noise.spice` with the D
 | latch input common mode, overdrive (V) | 0.71, 0.80 | 0.49, 0.70 | 0.68, 0.79 | 0.99, 0.91 | 0.77, 0.93 |
 | bias and comparator supply current (uA) | 271 | 264 | 277 | 277 | 276 |
 
-The shortest strobe delay that decides a -1 mV input right after a +0.5 V trial, in both directions, is 15 ns at ss_cold and 12 ns or less at the other corners (standalone development deck, see the note on the output clamp). The decision bench of the project gave 19.5 ns at tt (signoff sim, schematic of commit 4037de7 before the DAC array split).
+The shortest strobe delay that decides a -1 mV input right after a +0.5 V trial, in both directions, is 15 ns at ss_cold and 12 ns or less at the other corners (standalone development deck, see the note on the output clamp). The decision bench of the project, run by signoff sim on the schematic of commit 859cfef with the DAC array split merged, gave 19.6 ns at tt, 21.3 ns at ss_cold, 19.5 ns at ss_hot and 18.3 ns at ff_hot.
 
 Stage 1's input offset sigma is about 2.3 mV, from 20 fixed-seed mismatch draws of its pair (2.0 mV) and load (13 mV at the output, divided by A1) at ss_cold. The latch pair's threshold difference has a sigma of 14 mV over 20 draws at tt, which the smallest chain gain (321) refers to 0.045 mV at the top plates.
 

@@ -32,4 +32,16 @@ The window's lower bound is the pair's gate-source voltage plus the tail's VDsat
 | ff_hot | 1.9 | 0.903 | 0.049 | 0.297 |
 | ff, 110 C, 1.7 V | 1.7 | 0.899 | 0.043 | 0.101 |
 
-vcm now spans 0.90 to 0.96 V over the corners instead of 0.88 to 1.48 V. At ff, 110 C and 1.7 V the top plates reach at most 1.40 V, so the rst1 pfet sees a source 0.3 V under its gate.
+vcm now spans 0.90 to 0.96 V over the corners instead of 0.88 to 1.48 V. At ff, 110 C and 1.7 V the top plates reach at most 1.40 V, 0.3 V under vdd.
+
+## 5 Leakage of the off rst1 gate
+
+At that corner the first cut's rst1 pfet_01v8_lvt (160 / 0.35 um) still leaked 18.6 nA with its gate at vdd and the top plate at vcm + 0.5 V, which misses the 1 nA that the window's upper bound asks. The pfet is needed at ss_cold, where the nfet_01v8_lvt (40 / 0.15 um) with its source near 0.96 V had 1.4 kOhm and the pfet carried the reset. rst1 is therefore now mostly nfet (400 / 0.15 um) with a pfet of 80 / 0.5 um. The DC runs of one gate (development deck leak, vcm of the table above) are given below.
+
+| rst1 | on-resistance at ss_cold (Ohm) | off leakage at ff, 110 C, 1.7 V, top at vcm + 0.5 V (nA) |
+|---|---|---|
+| nfet 40 / 0.15, pfet 160 / 0.35 um | 99 | 18.6 |
+| nfet 40 / 0.15, pfet 560 / 0.75 um | 103 | 0.70 |
+| nfet 400 / 0.15, pfet 80 / 0.5 um | 103 | 0.46 |
+
+The last row is kept. Its gate loads are about 0.69 pF on rst1 and 0.55 pF on rst1b when on, against 0.07 pF and 0.84 pF before, while the long wide pfet of the second row would have put 5.3 pF on rst1b. At the other corners it stays under 0.04 nA, and with the top plate at vcm - 0.5 V under 0.1 nA at every corner.
