@@ -18,6 +18,7 @@ With the gain repair (A1 of 10.4 to 12.5, A2 and A3 of 6.0 to 9.1) the later sta
 | 2 | C12 doubled to 2.4 pF | 94.4 | 102.5 |
 | 3 | C23 at 0.8 pF, C12 back at 1.2 pF | 91.0 | 96.5 |
 | 4 | stage 1 pair 48 / 0.3 um, load 1.5 / 0.3 um, A1 near 11 | 82.4 | 99.7 |
+| kept | attempt 4 with rst1 mostly nfet (see the note on the vcm range) | 83.1 | 101.1 |
 
 Doubling C12 moved the figure by 0.3 uV, because the larger of the two frozen estimates is the release-sequence term, which C12 does not set. Attempt 4 was made for the offset of stage 1 (see the note on stage 1 offset) and lowered the tt figure with its higher A1. The stretch figure is met at ss_cold only. The remaining terms are the amplifying state (59 to 83 uV over the chain's 23 to 37 MHz) and the frozen terms near 50 to 60 uV, and each needs more stage 1 current or a narrower band, which the power budget and the decision time do not leave.
 
@@ -32,4 +33,4 @@ The figures below come from `bench/noise.spice` on the schematic with the DAC ar
 | across C12 and C23 (uV) | 50.0, 8.0 | 42.4, 10.3 | 51.6, 11.1 | 60.3, 9.3 | 59.6, 10.9 |
 | release sequence (uV) | 48.9 | 39.8 | 47.5 | 60.3 | 60.3 |
 
-Every figure is within the specification's 150 uV. The 8.6 kOhm res_high_po at the latch input makes its thermal noise in ngspice, since a copy of it gave the same density as an ideal resistor of its value at every corner (11.96 nV per root hertz at tt). With C12 planted at a tenth of its area (the project's planted fault), the figure rose to 116.7 uV at tt, 97.0 at ss_cold, 127.4 at ss_hot and 151.3 at ff_hot, so the noise row fails at ff_hot.
+Every figure is within the specification's 150 uV. The 8.6 kOhm res_high_po at the latch input makes its thermal noise in ngspice, since a copy of it gave the same density as an ideal resistor of its value at every corner (11.96 nV per root hertz at tt). With C12 planted at a tenth of its area (the project's planted fault, applied to a copy of commit 859cfef), the figure rose to 117.5 uV at tt, 97.8 at ss_cold, 128.2 at ss_hot and 152.6 at ff_hot, so the noise row fails at ff_hot only, by a margin of 2.6 uV.

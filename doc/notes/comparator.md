@@ -83,10 +83,10 @@ The figures below come from the schematic through `bench/noise.spice` with the D
 | latch input common mode, overdrive (V) | 0.71, 0.80 | 0.49, 0.70 | 0.68, 0.79 | 0.99, 0.91 | 0.77, 0.93 |
 | bias and comparator supply current (uA) | 271 | 264 | 277 | 277 | 276 |
 
-The shortest strobe delay that decides a -1 mV input right after a +0.5 V trial, in both directions, is 15 ns at ss_cold and 12 ns or less at the other corners (standalone development deck, see the note on the output clamp). The decision bench of the project, run by signoff sim on the schematic of commit 859cfef with the DAC array split merged, gave 19.6 ns at tt, 21.3 ns at ss_cold, 19.5 ns at ss_hot and 18.3 ns at ff_hot.
+The shortest strobe delay that decides a -1 mV input right after a +0.5 V trial, in both directions, is 15 ns at ss_cold and 12 ns or less at the other corners (standalone development deck, see the note on the output clamp). The decision bench of the project, run by signoff sim on the schematic of commit 859cfef with the DAC array split merged, gave 19.6 ns at tt, 21.3 ns at ss_cold, 19.5 ns at ss_hot and 18.3 ns at ff_hot. A development copy of it at ff, 110 C and 1.7 V gave 17.1 ns with its time step capped at 0.05 ns, and a wrong decision with the deck's own 0.5 ns step (see the note on the latch).
 
 Stage 1's input offset sigma is about 2.3 mV, from 20 fixed-seed mismatch draws of its pair (2.0 mV) and load (13 mV at the output, divided by A1) at ss_cold. The latch pair's threshold difference has a sigma of 14 mV over 20 draws at tt, which the smallest chain gain (321) refers to 0.045 mV at the top plates.
 
 ## 5 Open items
 
-The noise stays above the stretch figure of 80 uV at tt, ss_hot, ff_hot and at ff, 110 C and 1.7 V (see the note on comparator noise). The offset and decision rows have not been rerun on the DAC array split, whose comparator benches belong to the offset and decision decks.
+The noise stays above the stretch figure of 80 uV at tt, ss_hot, ff_hot and at ff, 110 C and 1.7 V (see the note on comparator noise). The decision deck's 0.5 ns print step caps ngspice's time step, which does not resolve the latch's regeneration and gave a wrong decision at ff, 110 C and 1.7 V that a 0.05 ns cap removes. The offset row has not been rerun on these sizes.
