@@ -22,7 +22,7 @@ C {lab_pin.sym} 120 90 0 1 {name=l98 lab=vdd}
 C {lab_pin.sym} 80 120 0 0 {name=l99 lab=outp}
 C {lab_pin.sym} 120 150 0 1 {name=l100 lab=outp}
 C {lab_pin.sym} 120 120 0 1 {name=l101 lab=vdd}
-T {load, 6 uA at the density of the stage 1 load per square} 20 170 0 0 0.2 0.2 {}
+T {load, about 5 uA in strong inversion, gain near 8} 20 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 120 0 0 {name=M5 L=0.25 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 90 0 1 {name=l102 lab=vdd}
 C {lab_pin.sym} 280 120 0 0 {name=l103 lab=outn}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 1220 270 0 1 {name=l138 lab=outp}
 C {lab_pin.sym} 1180 300 0 0 {name=l139 lab=vclamp}
 C {lab_pin.sym} 1220 330 0 1 {name=l140 lab=outn}
 C {lab_pin.sym} 1220 300 0 1 {name=l141 lab=vdd}
-T {clamps, under 1 % of the load current at balance} 1120 350 0 0 0.2 0.2 {}
+T {clamps, in weak inversion at balance} 1120 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 300 0 0 {name=M12 L=0.15 W=4 nf=1 ad="1.16" pd="8.58" as="1.16" ps="8.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 1 {name=l142 lab=outn}
 C {lab_pin.sym} 1380 300 0 0 {name=l143 lab=vclamp}

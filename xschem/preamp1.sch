@@ -81,7 +81,7 @@ C {lab_pin.sym} 1220 270 0 1 {name=l90 lab=outp}
 C {lab_pin.sym} 1180 300 0 0 {name=l91 lab=vclamp}
 C {lab_pin.sym} 1220 330 0 1 {name=l92 lab=outn}
 C {lab_pin.sym} 1220 300 0 1 {name=l93 lab=vdd}
-T {clamps, under 1 % of the load current at balance} 1120 350 0 0 0.2 0.2 {}
+T {clamps, in weak inversion at balance} 1120 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 300 0 0 {name=M12 L=0.15 W=4 nf=1 ad="1.16" pd="8.58" as="1.16" ps="8.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 1 {name=l94 lab=outn}
 C {lab_pin.sym} 1380 300 0 0 {name=l95 lab=vclamp}
