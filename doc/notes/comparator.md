@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The comparator amplifies the top-plate difference through three AC-coupled preamplifier stages with output offset storage and decides it in a strobed latch. Each stage is an nfet_01v8 pair with diode-connected pfet_01v8 loads, pfet_01v8 bleed sources from pbias that carry 80 % of each side's current, and an nfet_01v8 tail from nbias. Stage 1 (`preamp1`) carries 120 uA and is sized for offset and noise, and stages 2 and 3 (`preamp`) carry 60 uA each. All three pairs run at 1.25 uA/um. In every stage the output outp is the drain of the inn device, so each stage is non-inverting from inp to outp, and outp of the latch rises when topp is above topn.
+The comparator amplifies the top-plate difference through three AC-coupled preamplifier stages with output offset storage and decides it in a strobed latch. Each stage is an nfet_01v8 pair with diode-connected pfet_01v8 loads, pfet_01v8 bleed sources from pbias that carry 80 % of each side's current, and an nfet_01v8 tail from nbias. Stage 1 (`preamp1`) carries 120 uA and is sized for offset and noise, and stages 2 and 3 (`preamp`) carry 60 uA each. All three pairs run at 1.25 uA per um of width, stage 1 at L = 0.3 um and stages 2 and 3 at 0.15 um, so the tails of stages 2 and 3 keep at least the margin of stage 1 on the one vcm at every corner. In every stage the output outp is the drain of the inn device, so each stage is non-inverting from inp to outp, and outp of the latch rises when topp is above topn.
 
 The reset level vcm comes from an nfet replica in the bias cell. One 10 uA current from pbias runs through a diode-connected copy of a stage 1 pair device (8 / 0.3 um, 1.25 uA/um) over a copy of the tail whose gate is also on vcm (1 / 1.1 um), so the tail copy runs in triode at about the tail's VDsat plus 0.1 V, as in a wide-swing cascode bias. vcm therefore sits at the pair's gate-source voltage plus that margin at every corner, and the load is free to take the source-gate voltage of strong inversion that a gain near 10 needs. The stage 1 output common mode lies 0.47 V under vcm at ss_cold, 0.24 V under it at tt and 0.05 V over it at ff_hot.
 

@@ -22,7 +22,7 @@ The tails moved from 4 uA/um to 1 uA/um (L = 1 um), which lowers their VDsat fro
 
 ## 4 Result
 
-The window's lower bound is the pair's gate-source voltage plus the tail's VDsat plus 0.1 V. Its upper bound keeps the top plates at vcm + 0.5 V at least 0.2 V under vdd. The margins below come from `bench/noise.spice` on the schematic, with a development stand-in for the DAC array (run nb_* of the development folder, schematic of commit 4037de7).
+The window's lower bound is the pair's gate-source voltage plus the tail's VDsat plus 0.1 V. Its upper bound keeps the top plates at vcm + 0.5 V at least 0.2 V under vdd. The margins below come from `bench/noise.spice` on the schematic with the DAC array in the conversion state (signoff sim at the four corners and a development copy of the deck at ff, 110 C and 1.7 V, schematic of commit 859cfef).
 
 | Corner | vdd (V) | vcm (V) | lower margin (V) | upper margin (V) |
 |---|---|---|---|---|
