@@ -248,6 +248,14 @@ let vn_amp_uv  = 1e6*onoise_total/a_noise
 set vn_amp_uv  = "$&vn_amp_uv"
 set a_noise    = "$&a_noise"
 
+* The rst1 hold puts its kT/C on the top plates, well inside the chain's flat
+* band. In the converter that noise is the DAC's sampling kT/C, which the error
+* budget also counts, so the figure is pessimistic by it. It is printed apart,
+* with the figure it would leave.
+noise v(topp,topn) vin dec 20 1e4 $fstop
+let vn_hold_uv = 1e6*onoise_total
+set vn_hold_uv = "$&vn_hold_uv"
+
 * -----------------------------------------------------------------------------
 * Reset state, rst1 to rst3 closed at their real on-resistance
 * -----------------------------------------------------------------------------
@@ -304,6 +312,7 @@ if $vn_frozen_uv^2 > frozen_sq
   let frozen_sq = $vn_frozen_uv^2
 end
 let vn_uv = sqrt($vn_amp_uv^2+frozen_sq)
+let vn_without_hold_uv = sqrt(vn_uv^2-$vn_hold_uv^2)
 
 * A noise sweep whose gain disagrees with the chain gain of the AC sweep ran
 * on another operating point, so the figure is withheld and the row fails.
@@ -315,6 +324,8 @@ else
   echo "noise operating point differs from the AC operating point"
 end
 echo "vn_amp_uv = $vn_amp_uv"
+echo "vn_hold_uv = $vn_hold_uv"
+echo "vn_without_hold_uv = $&vn_without_hold_uv"
 echo "vn_c12_uv = $vn_c12_uv"
 echo "vn_c23_uv = $vn_c23_uv"
 echo "vn_frozen_uv = $vn_frozen_uv"
