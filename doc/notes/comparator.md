@@ -71,6 +71,7 @@ The figures below come from the schematic through `bench/noise.spice` with the D
 |---|---|---|---|---|---|
 | vn_uv (uV rms) | 83.1 | 73.4 | 88.5 | 101.1 | 102.8 |
 | amplifying state, frozen on C12, release sequence (uV) | 65.9, 50.0, 48.9 | 59.0, 42.4, 39.8 | 71.1, 51.6, 47.5 | 80.7, 60.3, 60.3 | 83.1, 59.6, 60.3 |
+| rst1 hold kT/C inside the figure, figure without it (uV) | 23.7, 79.6 | 20.4, 70.5 | 25.8, 84.7 | 29.4, 96.8 | 30.2, 98.3 |
 | a1, a2, a3 | 12.5, 8.1, 8.1 | 12.1, 9.1, 9.1 | 10.7, 8.4, 8.4 | 10.7, 6.9, 6.9 | 10.4, 6.0, 6.0 |
 | k12, k23 | 0.94, 0.91 | 0.94, 0.92 | 0.94, 0.92 | 0.93, 0.91 | 0.94, 0.91 |
 | chain gain to the latch input | 699 | 866 | 659 | 435 | 321 |
