@@ -50,13 +50,15 @@ xinj_n    drive_n    topn      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 * Reset gate bias
 * -----------------------------------------------------------------------------
 * In the amplifying state each reset gate is held at about 1.3 MOhm for 1 um of
-* width, so the floating nodes have a defined operating point and their
-* high-pass corners sit between 150 and 400 kHz, below 1 MHz and two decades
-* under the chain bandwidth. The gate voltage comes from a bench copy of the
-* reset nfet, 10 um wide and carrying 10 Ut/R, so it tracks the corner. A copy
-* ten or a hundred times weaker left the operating point to the solver
-* tolerance with the DAC array in place, and ngspice then fell back to a
-* transient operating point with other gains at ss_cold.
+* width, so the floating nodes have a defined operating point. The high-pass
+* corners of the stage inputs sit between 150 and 400 kHz, and that of the top
+* plates near 4 MHz, because the rst1 nfet is 400 um wide, so the top-plate
+* kT/C of the hold falls inside the integral and is printed apart below. The
+* gate voltage comes from a bench copy of the reset nfet, 10 um wide and
+* carrying 10 Ut/R, so it tracks the corner. A copy ten or a hundred times
+* weaker, also on rst1 alone, left the operating point to the solver tolerance
+* with the DAC array in place, and ngspice then fell back to a transient
+* operating point with other gains at ss_cold or ss_hot.
 * The copy sits on a buffered vcm, so its current does not load the replica.
 ihold   vdd     hold    200n
 evcm    vcm_buffered 0 vcm 0 1
@@ -314,11 +316,12 @@ end
 let vn_uv = sqrt($vn_amp_uv^2+frozen_sq)
 let vn_without_hold_uv = sqrt(vn_uv^2-$vn_hold_uv^2)
 
-* A noise sweep whose gain disagrees with the chain gain of the AC sweep ran
-* on another operating point, so the figure is withheld and the row fails.
+* A noise sweep whose gain disagrees with the chain gain of the AC sweep by 2 %
+* or more ran on another operating point, so the figure is withheld and the row
+* fails. A transient operating point gave ratios of 0.95 to 1.3 here.
 let gain_ratio = $a_noise/$chain
 echo "noise_gain_ratio = $&gain_ratio"
-if abs(gain_ratio-1) < 0.05
+if abs(gain_ratio-1) < 0.02
   echo "vn_uv = $&vn_uv"
 else
   echo "noise operating point differs from the AC operating point"

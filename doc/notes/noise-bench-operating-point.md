@@ -10,4 +10,4 @@ The operating point of .noise is computed again after that of .op and .ac. On no
 
 ## 3 Fix
 
-The hold copy now carries 200 nA, which holds each reset gate at about 1.3 MOhm per um of width. The high-pass corners move to 150 to 400 kHz, still below 1 MHz and two decades under the chain bandwidth, and the integral of the amplifying state runs from 10 kHz as before. The copy sits on a buffered vcm, so its current does not load the replica. The deck prints the ratio of the gain in the noise sweep to the chain gain of the AC sweep at 1 MHz and withholds the noise figure when they differ by 5 % or more, so an operating point taken elsewhere fails the row instead of passing a wrong figure. On the current schematic the ratio is 1.000 at all four corners and at ff, 110 C and 1.7 V.
+The hold copy now carries 200 nA, which holds each reset gate at about 1.3 MOhm per um of width. The high-pass corners of the stage inputs move to 150 to 400 kHz, still below 1 MHz and two decades under the chain bandwidth, and the integral of the amplifying state runs from 10 kHz as before. The top plates, on the 400 um rst1 nfet, have their corner near 4 MHz, so the hold's kT/C on them (20 to 30 uV) falls inside the integral. The deck prints it apart with the figure it would leave, since in the converter that noise is the DAC's sampling kT/C. A hold ten times weaker on rst1 alone lowered that term by under 2 % and let ngspice fall back to a transient operating point at ss_hot. The copy sits on a buffered vcm, so its current does not load the replica. The deck prints the ratio of the gain in the noise sweep to the chain gain of the AC sweep at 1 MHz and withholds the noise figure when they differ by 2 % or more (a transient operating point gave ratios of 0.95 to 1.3), so an operating point taken elsewhere fails the row instead of passing a wrong figure. On the current schematic the ratio is 1.000 at all four corners and at ff, 110 C and 1.7 V.
