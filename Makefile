@@ -13,8 +13,9 @@ RTL       := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 COSIM     := $(BUILD)/cosim/sar_ctrl.so
 VENV      := $(BUILD)/venv
 CORNER    ?= tt
+SAMPLES   ?= 1-20
 
-.PHONY: all netlists cosim convert test signoff clean
+.PHONY: all netlists cosim convert test signoff clean offset_full_search tracking_ramp
 
 all: netlists cosim
 
@@ -61,6 +62,18 @@ test: $(VENV)/bin/pytest
 
 signoff: all
 	signoff run signoff/adc.toml
+
+# -----------------------------------------------------------------------------
+# Comparator runs outside sign-off
+# -----------------------------------------------------------------------------
+# A full search of each offset sample's flip, one conversion a step (about
+# ten CPU hours for 20 samples), and a ramp through the sampling instant.
+# Results go to build/offset_full_search and build/tracking_ramp.
+offset_full_search: all
+	python3 scripts/comparator_runs.py full_search --corner $(CORNER) --samples $(SAMPLES)
+
+tracking_ramp: all
+	python3 scripts/comparator_runs.py tracking_ramp --corner $(CORNER)
 
 clean:
 	rm -rf $(BUILD)

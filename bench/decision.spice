@@ -2,74 +2,82 @@ decision bench: -1 mV after a +0.5 V trial, and the mirror case
 * =============================================================================
 * decision.spice  decision time after a large trial
 * =============================================================================
-
-.include spice/sar_adc.spice
-
-* -----------------------------------------------------------------------------
-* Supplies, references, bias and clock
-* -----------------------------------------------------------------------------
-vsupply     vdd          0      {vdd}
-vrefp_src   vrefp        0      {vrefp}
-vrefn_src   vrefn        0      {vrefn}
-ibias_src   vdd          ibias  10u
-vclock      clock_source 0      pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
-rclock      clock_source clk_in 100
+* The floating top plates and coupling nodes hold charge to reltol, and at
+* the default 1e-3 a millivolt trial can be decided by that error, so the
+* deck runs at 1e-4 (see the design note on the comparator benches).
+.options reltol=1e-4
 
 * -----------------------------------------------------------------------------
-* Controller phases and trial codes
+* Conversions
 * -----------------------------------------------------------------------------
-* Two conversions a microsecond apart, each played as the controller would
-* drive it from cycle 14 (10 ns and 1010 ns) to the decision of trial 8.
-* The first input, -0.499 V, leaves +0.499 V across the DAC at the MSB trial
-* and -1 mV at trial 8 (code 256). The second, +0.499 V, is the mirror with
-* code 768 at trial 8.
-.param e = 0.2n
-vreset_phase  reset_phase   0 pwl(0 {vdd} 72.5n {vdd} {72.5n+e} 0
-+                                 1010n 0 {1010n+e} {vdd} 1072.5n {vdd} {1072.5n+e} 0)
-vtrack_phase  track_phase   0 pwl(0 {vdd} 353.75n {vdd} {353.75n+e} 0
-+                                 1010n 0 {1010n+e} {vdd} 1353.75n {vdd} {1353.75n+e} 0)
-vsample_phase sample_phase  0 pwl(0 0 103.75n 0 {103.75n+e} {vdd} 353.75n {vdd} {353.75n+e} 0
-+                                 1103.75n 0 {1103.75n+e} {vdd} 1353.75n {vdd} {1353.75n+e} 0)
-vstrobe_en    strobe_enable 0 pwl(0 0 10n 0 {10n+e} {vdd})
+* The first input, -0.499 V, leaves +0.499 V on the top plates at the MSB
+* trial and -1 mV at trial 8 (code 256). The second, +0.499 V, is the mirror
+* with code 768 at trial 8. Each conversion holds its trial 8 code for two
+* more strobes, and the second starts 625 ns after the first, so a decision
+* that comes late is still timed.
+.param first_start  = 10n  second_start = 635n
+.param first_1  = 512  first_2  = 256  first_3  = 256  first_4  = 256
+.param first_5  = 256  first_6  = 256  first_7  = 256  first_8  = 256
+.param first_9  = 256  first_10 = 256
+.param second_1 = 512  second_2 = 768  second_3 = 768  second_4 = 768
+.param second_5 = 768  second_6 = 768  second_7 = 768  second_8 = 768
+.param second_9 = 768  second_10 = 768
 
-vbit9 bit9 0 pwl(0 {vdd} 447.5n {vdd} {447.5n+e} 0 1010n 0 {1010n+e} {vdd})
-vbit8 bit8 0 pwl(0 0 447.5n 0 {447.5n+e} {vdd} 1010n {vdd} {1010n+e} 0
-+                1447.5n 0 {1447.5n+e} {vdd})
-vbit7 bit7 0 0
-vbit6 bit6 0 0
-vbit5 bit5 0 0
-vbit4 bit4 0 0
-vbit3 bit3 0 0
-vbit2 bit2 0 0
-vbit1 bit1 0 0
-vbit0 bit0 0 0
+.include bench/phases.spice
 
 * -----------------------------------------------------------------------------
 * Input through the real input gates
 * -----------------------------------------------------------------------------
+* The input changes while the second conversion's resets hold the top
+* plates, before its sampling starts.
 .param vcm_in = 0.9  first = -0.499  second = 0.499
-vinp_src inp_source 0 pwl(0 {vcm_in+first/2} 1015n {vcm_in+first/2}
-+                         1025n {vcm_in+second/2})
-vinn_src inn_source 0 pwl(0 {vcm_in-first/2} 1015n {vcm_in-first/2}
-+                         1025n {vcm_in-second/2})
+vinp_src inp_source 0 pwl(0 {vcm_in+first/2} 640n {vcm_in+first/2}
++                         650n {vcm_in+second/2})
+vinn_src inn_source 0 pwl(0 {vcm_in-first/2} 640n {vcm_in-first/2}
++                         650n {vcm_in-second/2})
 rinp inp_source vinp 50
 rinn inn_source vinn 50
 
-xcore vdd 0 vinp vinn vrefp vrefn ibias clk_in
-+     reset_phase track_phase sample_phase strobe_enable
-+     bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 comp clk sar_core
+* -----------------------------------------------------------------------------
+* Bias, array, comparator and sequencer
+* -----------------------------------------------------------------------------
+xbias       vdd 0 ibias nbias pbias vcm istrobe bias
+
+xcdac       vdd 0 vinp vinn vrefp vrefn topp topn pass passb
++           pgate_p9 pgate_p8 pgate_p7 pgate_p6 pgate_p5
++           pgate_p4 pgate_p3 pgate_p2 pgate_p1 pgate_p0
++           ngate_p9 ngate_p8 ngate_p7 ngate_p6 ngate_p5
++           ngate_p4 ngate_p3 ngate_p2 ngate_p1 ngate_p0
++           pgate_n9 pgate_n8 pgate_n7 pgate_n6 pgate_n5
++           pgate_n4 pgate_n3 pgate_n2 pgate_n1 pgate_n0
++           ngate_n9 ngate_n8 ngate_n7 ngate_n6 ngate_n5
++           ngate_n4 ngate_n3 ngate_n2 ngate_n1 ngate_n0 cdac
+
+xcomparator vdd 0 topp topn vcm nbias pbias rst1 rst1b rst2 rst2b rst3 rst3b
++           iso isob strobe outp outn comparator
+
+xsequencer  vdd 0 clk_in istrobe reset_phase track_phase sample_phase
++           strobe_enable rst1 rst1b rst2 rst2b rst3 rst3b iso isob strobe
++           sample sampleb outp outn comp clk sequencer
 
 .control
-save v(vdd) v(bit8) v(comp) v(xcore.vcm)
-+    v(xcore.xcomparator.o1p) v(xcore.xcomparator.o1n)
-+    v(xcore.xcomparator.o2p) v(xcore.xcomparator.o2n)
-+    v(xcore.xcomparator.o3p) v(xcore.xcomparator.o3n)
-tran 0.5n 1510n
+set num_threads=1
+save v(vdd) v(pgate_p8) v(comp) v(strobe) v(vcm) v(topp) v(topn)
++    v(xcomparator.o1p) v(xcomparator.o1n) v(xcomparator.o2p) v(xcomparator.o2n)
++    v(xcomparator.o3p) v(xcomparator.o3n) v(xcomparator.lp) v(xcomparator.ln)
+tran 1n 1200n 0 5n
 
-* DAC step of trial 8, then the decision held by the SR latch
+* -----------------------------------------------------------------------------
+* Decision time
+* -----------------------------------------------------------------------------
+* The DAC step of trial 8 is the p-side driver gate of bit 8 crossing half
+* supply; the decision is the SR latch output crossing it. A decision not
+* held before the run ends leaves t_ns unprinted.
 let half = v(vdd)[1] / 2
-meas tran step_first    when v(bit8)=$&half rise=1
-meas tran step_second   when v(bit8)=$&half rise=1 td=1400n
+let first_edge  = 447.5e-9
+let second_edge = 1072.5e-9
+meas tran step_first    when v(pgate_p8)=$&half fall=1 td=$&first_edge
+meas tran step_second   when v(pgate_p8)=$&half fall=1 td=$&second_edge
 meas tran settle_first  when v(comp)=$&half rise=1 td=$&step_first
 meas tran settle_second when v(comp)=$&half fall=1 td=$&step_second
 
@@ -80,14 +88,34 @@ if fall_ns > rise_ns
   let t_ns = fall_ns
 end
 
+* top plates and latch input just before each trial 8 strobe, differences
+* as vectors of their own, since a measure keeps only the digits it prints
+meas tran strobe_first  when v(strobe)=$&half rise=1 td=$&first_edge
+meas tran strobe_second when v(strobe)=$&half rise=1 td=$&second_edge
+let read_first  = strobe_first - 0.5e-9
+let read_second = strobe_second - 0.5e-9
+let xdiff = v(topp) - v(topn)
+let ldiff = v(xcomparator.lp) - v(xcomparator.ln)
+let lcm   = (v(xcomparator.lp) + v(xcomparator.ln)) / 2
+meas tran x_first     find xdiff at=$&read_first
+meas tran l_first     find ldiff at=$&read_first
+meas tran lcm_first   find lcm   at=$&read_first
+meas tran x_second    find xdiff at=$&read_second
+meas tran l_second    find ldiff at=$&read_second
+meas tran lcm_second  find lcm   at=$&read_second
+let input_first_mv   = 1e3 * x_first
+let input_second_mv  = 1e3 * x_second
+let latch_first_mv   = 1e3 * l_first
+let latch_second_mv  = 1e3 * l_second
+
 * stage output common modes with every stage input on vcm
-meas tran vcm_v   find v(xcore.vcm) at=60n
-meas tran s1_p_v  find v(xcore.xcomparator.o1p) at=60n
-meas tran s1_n_v  find v(xcore.xcomparator.o1n) at=60n
-meas tran s2_p_v  find v(xcore.xcomparator.o2p) at=60n
-meas tran s2_n_v  find v(xcore.xcomparator.o2n) at=60n
-meas tran s3_p_v  find v(xcore.xcomparator.o3p) at=60n
-meas tran s3_n_v  find v(xcore.xcomparator.o3n) at=60n
+meas tran vcm_v   find v(vcm) at=60n
+meas tran s1_p_v  find v(xcomparator.o1p) at=60n
+meas tran s1_n_v  find v(xcomparator.o1n) at=60n
+meas tran s2_p_v  find v(xcomparator.o2p) at=60n
+meas tran s2_n_v  find v(xcomparator.o2n) at=60n
+meas tran s3_p_v  find v(xcomparator.o3p) at=60n
+meas tran s3_n_v  find v(xcomparator.o3n) at=60n
 let stage1_cm = (s1_p_v + s1_n_v) / 2
 let stage2_cm = (s2_p_v + s2_n_v) / 2
 let stage3_cm = (s3_p_v + s3_n_v) / 2
@@ -95,6 +123,12 @@ let stage3_cm = (s3_p_v + s3_n_v) / 2
 echo "t_rise_ns = $&rise_ns"
 echo "t_fall_ns = $&fall_ns"
 echo "t_ns = $&t_ns"
+echo "input_first_mv = $&input_first_mv"
+echo "input_second_mv = $&input_second_mv"
+echo "latch_input_first_mv = $&latch_first_mv"
+echo "latch_input_second_mv = $&latch_second_mv"
+echo "latch_cm_first_v = $&lcm_first"
+echo "latch_cm_second_v = $&lcm_second"
 echo "vcm_v = $&vcm_v"
 echo "stage1_cm_v = $&stage1_cm"
 echo "stage2_cm_v = $&stage2_cm"

@@ -1,152 +1,257 @@
-offset bench: residual offset at the tenth trial and the raw offset
+offset bench: residual offset at the last trial and the raw offset
 * =============================================================================
 * offset.spice  residual and raw comparator offset, one mismatch sample
 * =============================================================================
-
-.include spice/sar_adc.spice
-
-* -----------------------------------------------------------------------------
-* Supplies, references, bias and clock
-* -----------------------------------------------------------------------------
-vsupply     vdd          0      {vdd}
-vrefp_src   vrefp        0      {vrefp}
-vrefn_src   vrefn        0      {vrefn}
-ibias_src   vdd          ibias  10u
-vclock      clock_source 0      pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
-rclock      clock_source clk_in 100
+* A latch decision read to 0.1 mV needs reltol of 1e-4 or tighter: at 1e-3
+* a strobed latch decided alternately over about 0.6 mV around its flip.
+.options reltol=1e-4
 
 * -----------------------------------------------------------------------------
-* Controller phases and trial codes
+* Conversion
 * -----------------------------------------------------------------------------
-* The sources play the controller's outputs for one conversion: cycle 14 at
-* 10 ns, rst2 opens at 72.5 ns, tracking from 103.75 ns, the sampling
-* instant at 353.75 ns, and trials 9 to 0 from 385 to 947.5 ns. The codes
-* are the path of an input at code 665 (0.298828 V): the ninth trial compares
-* it against 666, one LSB above, and the tenth against 665 itself, so the
-* last two trials fall on either side of a small offset.
-.param e = 0.2n
-vreset_phase  reset_phase   0 pwl(0 {vdd} 72.5n {vdd} {72.5n+e} 0)
-vtrack_phase  track_phase   0 pwl(0 {vdd} 353.75n {vdd} {353.75n+e} 0)
-vsample_phase sample_phase  0 pwl(0 0 103.75n 0 {103.75n+e} {vdd}
-+                                 353.75n {vdd} {353.75n+e} 0)
-vstrobe_en    strobe_enable 0 pwl(0 0 10n 0 {10n+e} {vdd})
+* One conversion from cycle 14 at 10 ns, trials 9 to 0 from 385 to 947.5 ns.
+* The codes are the path of an input at code 665 (0.298828 V): the ninth
+* trial compares it against 666, one LSB above, and the tenth against 665
+* itself, which the DAC then holds for the offset search.
+.param first_start  = 10n  second_start = 1
+.param first_1  = 512  first_2  = 768  first_3  = 640  first_4  = 704
+.param first_5  = 672  first_6  = 656  first_7  = 664  first_8  = 668
+.param first_9  = 666  first_10 = 665
+.param second_1 = 665  second_2 = 665  second_3 = 665  second_4 = 665
+.param second_5 = 665  second_6 = 665  second_7 = 665  second_8 = 665
+.param second_9 = 665  second_10 = 665
 
-vbit9 bit9 0 {vdd}
-vbit8 bit8 0 pwl(0 0 447.5n 0 {447.5n+e} {vdd} 510n {vdd} {510n+e} 0)
-vbit7 bit7 0 pwl(0 0 510n 0 {510n+e} {vdd})
-vbit6 bit6 0 pwl(0 0 572.5n 0 {572.5n+e} {vdd} 635n {vdd} {635n+e} 0)
-vbit5 bit5 0 pwl(0 0 635n 0 {635n+e} {vdd} 697.5n {vdd} {697.5n+e} 0)
-vbit4 bit4 0 pwl(0 0 697.5n 0 {697.5n+e} {vdd})
-vbit3 bit3 0 pwl(0 0 760n 0 {760n+e} {vdd})
-vbit2 bit2 0 pwl(0 0 822.5n 0 {822.5n+e} {vdd} 885n {vdd} {885n+e} 0)
-vbit1 bit1 0 pwl(0 0 885n 0 {885n+e} {vdd} 947.5n {vdd} {947.5n+e} 0)
-vbit0 bit0 0 pwl(0 0 947.5n 0 {947.5n+e} {vdd})
+.include bench/phases.spice
 
 * -----------------------------------------------------------------------------
-* Input
+* Input through the real input gates
 * -----------------------------------------------------------------------------
-* delta moves the input off the tenth trial's level (0 for the sign-off).
-.param vcm_in = 0.9  trial_level = 0.298828125  delta = 0
-vinp_src inp_source 0 {vcm_in + (trial_level + delta) / 2}
-vinn_src inn_source 0 {vcm_in - (trial_level + delta) / 2}
+.param vcm_in = 0.9  trial_level = 0.298828125
+vinp_src inp_source 0 {vcm_in + trial_level / 2}
+vinn_src inn_source 0 {vcm_in - trial_level / 2}
 rinp inp_source vinp 50
 rinn inn_source vinn 50
 
-xcore vdd 0 vinp vinn vrefp vrefn ibias clk_in
-+     reset_phase track_phase sample_phase strobe_enable
-+     bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 comp clk sar_core
+* -----------------------------------------------------------------------------
+* Bias, array, comparator and sequencer
+* -----------------------------------------------------------------------------
+xbias       vdd 0 ibias nbias pbias vcm istrobe bias
+
+xcdac       vdd 0 vinp vinn vrefp vrefn topp topn pass passb
++           pgate_p9 pgate_p8 pgate_p7 pgate_p6 pgate_p5
++           pgate_p4 pgate_p3 pgate_p2 pgate_p1 pgate_p0
++           ngate_p9 ngate_p8 ngate_p7 ngate_p6 ngate_p5
++           ngate_p4 ngate_p3 ngate_p2 ngate_p1 ngate_p0
++           pgate_n9 pgate_n8 pgate_n7 pgate_n6 pgate_n5
++           pgate_n4 pgate_n3 pgate_n2 pgate_n1 pgate_n0
++           ngate_n9 ngate_n8 ngate_n7 ngate_n6 ngate_n5
++           ngate_n4 ngate_n3 ngate_n2 ngate_n1 ngate_n0 cdac
+
+xcomparator vdd 0 topp topn vcm nbias pbias rst1 rst1b rst2 rst2b rst3 rst3b
++           iso isob strobe outp outn comparator
+
+xsequencer  vdd 0 clk_in istrobe reset_phase track_phase sample_phase
++           strobe_enable rst1 rst1b rst2 rst2b rst3 rst3b iso isob strobe
++           sample sampleb outp outn comp clk sequencer
+
+* -----------------------------------------------------------------------------
+* Offset search
+* -----------------------------------------------------------------------------
+* After the tenth trial the code stays at 665 and the strobe repeats seven
+* times. Before each repeat the bench moves the top-plate differential by a
+* known step through a 10 um kit capacitor on each top plate: up where the
+* held decision said the top plates sat below the flip (comp high), down
+* otherwise, halving the step each time from 3.2 mV to 0.05 mV. The search
+* spans +/- 6.35 mV around the tenth trial. The held decision is taken at
+* each rising edge, as the controller takes it, by flip-flops of the bench.
+.param injection_gain = 0.0137
+.param step_1 = {3.2m / injection_gain}    step_2 = {1.6m / injection_gain}
+.param step_3 = {0.8m / injection_gain}    step_4 = {0.4m / injection_gain}
+.param step_5 = {0.2m / injection_gain}    step_6 = {0.1m / injection_gain}
+.param step_7 = {0.05m / injection_gain}
+.param search_start = {first_start + 16 * cycle}
+
+xinjectp topp injectp sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+xinjectn topn injectn sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+rinjectp injectp_source injectp 1k
+rinjectn injectn_source injectn 1k
+
+* flip-flop clocks at the seven rising edges, and the step ramps after them
+vsearch_clock1 search_clock1 0 pwl(0 0 {search_start+0*cycle} 0 {search_start+0*cycle+edge} {vdd})
+vsearch_clock2 search_clock2 0 pwl(0 0 {search_start+1*cycle} 0 {search_start+1*cycle+edge} {vdd})
+vsearch_clock3 search_clock3 0 pwl(0 0 {search_start+2*cycle} 0 {search_start+2*cycle+edge} {vdd})
+vsearch_clock4 search_clock4 0 pwl(0 0 {search_start+3*cycle} 0 {search_start+3*cycle+edge} {vdd})
+vsearch_clock5 search_clock5 0 pwl(0 0 {search_start+4*cycle} 0 {search_start+4*cycle+edge} {vdd})
+vsearch_clock6 search_clock6 0 pwl(0 0 {search_start+5*cycle} 0 {search_start+5*cycle+edge} {vdd})
+vsearch_clock7 search_clock7 0 pwl(0 0 {search_start+6*cycle} 0 {search_start+6*cycle+edge} {vdd})
+vramp1 ramp1 0 pwl(0 0 {search_start+0*cycle+0.5n} 0 {search_start+0*cycle+0.5n+edge} 1)
+vramp2 ramp2 0 pwl(0 0 {search_start+1*cycle+0.5n} 0 {search_start+1*cycle+0.5n+edge} 1)
+vramp3 ramp3 0 pwl(0 0 {search_start+2*cycle+0.5n} 0 {search_start+2*cycle+0.5n+edge} 1)
+vramp4 ramp4 0 pwl(0 0 {search_start+3*cycle+0.5n} 0 {search_start+3*cycle+0.5n+edge} 1)
+vramp5 ramp5 0 pwl(0 0 {search_start+4*cycle+0.5n} 0 {search_start+4*cycle+0.5n+edge} 1)
+vramp6 ramp6 0 pwl(0 0 {search_start+5*cycle+0.5n} 0 {search_start+5*cycle+0.5n+edge} 1)
+vramp7 ramp7 0 pwl(0 0 {search_start+6*cycle+0.5n} 0 {search_start+6*cycle+0.5n+edge} 1)
+
+abridge_search [comp search_clock1 search_clock2 search_clock3 search_clock4
++               search_clock5 search_clock6 search_clock7]
++              [held search_edge1 search_edge2 search_edge3 search_edge4
++               search_edge5 search_edge6 search_edge7] search_sense
+aheld1 held search_edge1 null null taken1 taken1b search_flop
+aheld2 held search_edge2 null null taken2 taken2b search_flop
+aheld3 held search_edge3 null null taken3 taken3b search_flop
+aheld4 held search_edge4 null null taken4 taken4b search_flop
+aheld5 held search_edge5 null null taken5 taken5b search_flop
+aheld6 held search_edge6 null null taken6 taken6b search_flop
+aheld7 held search_edge7 null null taken7 taken7b search_flop
+abridge_taken [taken1 taken2 taken3 taken4 taken5 taken6 taken7]
++             [sign1 sign2 sign3 sign4 sign5 sign6 sign7] search_level
+
+.model search_sense adc_bridge (in_low = {0.5*vdd} in_high = {0.5*vdd}
++                               rise_delay = 10p fall_delay = 10p)
+.model search_flop  d_dff (clk_delay = 10p rise_delay = 10p fall_delay = 10p ic = 0)
+.model search_level dac_bridge (out_low = -1 out_high = 1 out_undef = 0
++                               t_rise = 0.1n t_fall = 0.1n)
+
+* differential injection, half on each side about mid-supply
+binject inject 0 v = {step_1} * v(sign1) * v(ramp1) + {step_2} * v(sign2) * v(ramp2)
++                  + {step_3} * v(sign3) * v(ramp3) + {step_4} * v(sign4) * v(ramp4)
++                  + {step_5} * v(sign5) * v(ramp5) + {step_6} * v(sign6) * v(ramp6)
++                  + {step_7} * v(sign7) * v(ramp7)
+binjectp injectp_source 0 v = {vdd / 2} + v(inject) / 2
+binjectn injectn_source 0 v = {vdd / 2} - v(inject) / 2
 
 .control
-save v(vdd) v(xcore.strobe) v(comp) v(xcore.topp) v(xcore.topn)
-+    v(xcore.xcomparator.o1p) v(xcore.xcomparator.o1n)
-+    v(xcore.xcomparator.o2p) v(xcore.xcomparator.o2n)
-+    v(xcore.xcomparator.o3p) v(xcore.xcomparator.o3n)
-+    v(xcore.xcomparator.lp) v(xcore.xcomparator.ln)
-tran 0.5n 992n
+set num_threads=1
+save v(vdd) v(strobe) v(comp) v(topp) v(topn) v(inject)
++    v(xcomparator.o1p) v(xcomparator.o1n) v(xcomparator.o2p) v(xcomparator.o2n)
++    v(xcomparator.o3p) v(xcomparator.o3n)
+tran 1n 1448n 0 5n
 
 * -----------------------------------------------------------------------------
-* Last two trials
+* Trials and search steps
 * -----------------------------------------------------------------------------
-* Each trial is read 0.5 ns before its strobe crosses half supply, before the
-* latch regenerates: the top-plate differential x, the stage outputs and the
-* latch input. The held decisions come just before the next strobe.
-let half = v(vdd)[1] / 2
-meas tran strobe_ninth when v(xcore.strobe)=$&half rise=1 td=885n
-meas tran strobe_tenth when v(xcore.strobe)=$&half rise=1 td=947.5n
-let read_ninth = strobe_ninth - 0.5n
-let read_tenth = strobe_tenth - 0.5n
-meas tran topp_ninth find v(xcore.topp) at=$&read_ninth
-meas tran topn_ninth find v(xcore.topn) at=$&read_ninth
-meas tran s1p_ninth find v(xcore.xcomparator.o1p) at=$&read_ninth
-meas tran s1n_ninth find v(xcore.xcomparator.o1n) at=$&read_ninth
-meas tran s2p_ninth find v(xcore.xcomparator.o2p) at=$&read_ninth
-meas tran s2n_ninth find v(xcore.xcomparator.o2n) at=$&read_ninth
-meas tran s3p_ninth find v(xcore.xcomparator.o3p) at=$&read_ninth
-meas tran s3n_ninth find v(xcore.xcomparator.o3n) at=$&read_ninth
-meas tran lp_ninth find v(xcore.xcomparator.lp) at=$&read_ninth
-meas tran ln_ninth find v(xcore.xcomparator.ln) at=$&read_ninth
+* Each strobe is read 0.5 ns before it crosses half supply: the top-plate
+* differential x and the stage outputs. Its held decision is read 0.5 ns
+* before the next rising edge. A measure keeps only the digits it prints,
+* so differences are measured as vectors of their own. A measure that fails
+* leaves its old value, so each is preset to a mark that the checks below
+* catch.
+let half    = v(vdd)[1] / 2
+let xdiff   = v(topp) - v(topn)
+let s1diff  = v(xcomparator.o1p) - v(xcomparator.o1n)
+let s2diff  = v(xcomparator.o2p) - v(xcomparator.o2n)
+let s3diff  = v(xcomparator.o3p) - v(xcomparator.o3n)
+let edges   = 947.5e-9 + 62.5e-9 * vector(8)
+let xs      = vector(8)
+let helds   = vector(8)
+let missing = 0
+let k = 0
+repeat 8
+  let start_at = edges[k]
+  let strobe_at = -1
+  meas tran strobe_at when v(strobe)=$&half rise=1 td=$&start_at
+  if strobe_at < -0.5
+    let missing = missing + 1
+  end
+  let read_at = strobe_at - 0.5e-9
+  let held_read = start_at + 62e-9
+  let x_at = -9
+  let held_at = -1
+  meas tran x_at find xdiff at=$&read_at
+  meas tran held_at find v(comp) at=$&held_read
+  if held_at < -0.5
+    let missing = missing + 1
+  end
+  if x_at < -1
+    let missing = missing + 1
+  end
+  let xs[k] = x_at
+  let helds[k] = 0
+  if held_at > half
+    let helds[k] = 1
+  end
+  let step_mv = 1e3 * xs[k]
+  let step_held = helds[k]
+  echo "search step $&k x_mv $&step_mv held $&step_held"
+  let k = k + 1
+end
 
-meas tran topp_tenth find v(xcore.topp) at=$&read_tenth
-meas tran topn_tenth find v(xcore.topn) at=$&read_tenth
-meas tran s1p_tenth find v(xcore.xcomparator.o1p) at=$&read_tenth
-meas tran s1n_tenth find v(xcore.xcomparator.o1n) at=$&read_tenth
-meas tran s2p_tenth find v(xcore.xcomparator.o2p) at=$&read_tenth
-meas tran s2n_tenth find v(xcore.xcomparator.o2n) at=$&read_tenth
-meas tran s3p_tenth find v(xcore.xcomparator.o3p) at=$&read_tenth
-meas tran s3n_tenth find v(xcore.xcomparator.o3n) at=$&read_tenth
-meas tran lp_tenth find v(xcore.xcomparator.lp) at=$&read_tenth
-meas tran ln_tenth find v(xcore.xcomparator.ln) at=$&read_tenth
-meas tran held_ninth find v(comp) at=945n
-meas tran held_tenth find v(comp) at=990n
+* stage outputs at the ninth and tenth trials, for the gains
+let ninth = 885e-9
+meas tran strobe_ninth when v(strobe)=$&half rise=1 td=$&ninth
+let read_ninth = strobe_ninth - 0.5e-9
+let tenth = edges[0]
+meas tran strobe_tenth when v(strobe)=$&half rise=1 td=$&tenth
+let read_tenth = strobe_tenth - 0.5e-9
+meas tran x_ninth  find xdiff  at=$&read_ninth
+meas tran s1_ninth find s1diff at=$&read_ninth
+meas tran s2_ninth find s2diff at=$&read_ninth
+meas tran s3_ninth find s3diff at=$&read_ninth
+meas tran s1_tenth find s1diff at=$&read_tenth
+meas tran s2_tenth find s2diff at=$&read_tenth
+meas tran s3_tenth find s3diff at=$&read_tenth
 
 * stored stage output offsets, every stage input still on vcm
-meas tran z1p find v(xcore.xcomparator.o1p) at=72n
-meas tran z1n find v(xcore.xcomparator.o1n) at=72n
-meas tran z2p find v(xcore.xcomparator.o2p) at=72n
-meas tran z2n find v(xcore.xcomparator.o2n) at=72n
-meas tran z3p find v(xcore.xcomparator.o3p) at=72n
-meas tran z3n find v(xcore.xcomparator.o3n) at=72n
+meas tran z1 find s1diff at=72n
+meas tran z2 find s2diff at=72n
+meas tran z3 find s3diff at=72n
 
 * -----------------------------------------------------------------------------
 * Figures
 * -----------------------------------------------------------------------------
-* The flip is the top-plate differential at which the latch input crosses
-* zero, interpolated between the last two trials, so it is read at the
-* comparator's own inputs. The latch's own offset is left out of the
-* interpolation; the two held decisions show whether they bracket the flip.
-let x_ninth = topp_ninth - topn_ninth
-let x_tenth = topp_tenth - topn_tenth
-let l_ninth = lp_ninth - ln_ninth
-let l_tenth = lp_tenth - ln_tenth
-let flip = x_tenth - l_tenth * (x_ninth - x_tenth) / (l_ninth - l_tenth)
-let decision_ninth = 0
-let decision_tenth = 0
-if held_ninth > half
-  let decision_ninth = 1
+* The flip lies between the highest x held high and the lowest x held low;
+* the figure is the middle of that bracket. A search that never brackets
+* the flip, or whose bracket is wider than 0.1 mV, prints no figure.
+let below = -1
+let above = 1
+let k = 0
+repeat 8
+  if helds[k] > 0.5
+    if xs[k] > below
+      let below = xs[k]
+    end
+  else
+    if xs[k] < above
+      let above = xs[k]
+    end
+  end
+  let k = k + 1
 end
-if held_tenth > half
-  let decision_tenth = 1
-end
-let bracket_found = 0
-if decision_ninth <> decision_tenth
-  let bracket_found = 1
-end
+let bracket_mv = 1e3 * (above - below)
+echo "bracket_mv = $&bracket_mv"
 
-* gains between the last two trials, coupling ratios included
-let a1 = ((s1p_ninth - s1n_ninth) - (s1p_tenth - s1n_tenth)) / (x_ninth - x_tenth)
-let a2 = ((s2p_ninth - s2n_ninth) - (s2p_tenth - s2n_tenth)) / (a1 * (x_ninth - x_tenth))
-let a3 = ((s3p_ninth - s3n_ninth) - (s3p_tenth - s3n_tenth)) / (a1 * a2 * (x_ninth - x_tenth))
-let raw = -((z1p - z1n) / a1 + (z2p - z2n) / (a1 * a2) + (z3p - z3n) / (a1 * a2 * a3))
-
-let vos_mv = 1e3 * flip
+let x_tenth = xs[0]
+let a1 = (s1_ninth - s1_tenth) / (x_ninth - x_tenth)
+let a2 = (s2_ninth - s2_tenth) / (a1 * (x_ninth - x_tenth))
+let a3 = (s3_ninth - s3_tenth) / (a1 * a2 * (x_ninth - x_tenth))
+let raw = -(z1 / a1 + z2 / (a1 * a2) + z3 / (a1 * a2 * a3))
 let vos_raw_mv = 1e3 * raw
-let step_mv = 1e3 * (x_ninth - x_tenth)
-echo "vos_mv = $&vos_mv"
 echo "vos_raw_mv = $&vos_raw_mv"
-echo "trial_step_mv = $&step_mv"
-echo "bracket_found = $&bracket_found"
 echo "a1 = $&a1"
 echo "a2 = $&a2"
 echo "a3 = $&a3"
+
+if missing > 0
+  echo "offset search: $&missing strobes or held decisions not found, no figure"
+else
+  if below < -0.5
+    echo "offset search: no step held high, the flip lies above the search, no figure"
+  else
+    if above > 0.5
+      echo "offset search: no step held low, the flip lies below the search, no figure"
+    else
+      if bracket_mv > 0.1
+        echo "offset search: bracket of $&bracket_mv mV, wider than 0.1 mV, no figure"
+      else
+        if bracket_mv < 0
+          echo "offset search: held decisions out of order ($&bracket_mv mV), no figure"
+        else
+          let vos_mv = 1e3 * (above + below) / 2
+          echo "vos_mv = $&vos_mv"
+        end
+      end
+    end
+  end
+end
 .endc
 .end

@@ -1,0 +1,252 @@
+#!/usr/bin/env python3
+# =============================================================================
+# comparator_runs.py  offset full search and tracking ramp, outside sign-off
+# =============================================================================
+"""Longer comparator runs that no sign-off row gates.
+
+    python3 scripts/comparator_runs.py full_search [--corner tt] [--samples 1-20]
+    python3 scripts/comparator_runs.py tracking_ramp [--corner tt]
+
+Both start from a deck that signoff writes for one of the comparator benches
+(its header holds the corner's models and the project's cells) and change
+only its input and its control section. Results go to build/<name>/.
+"""
+
+import argparse
+import concurrent.futures
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT  = pathlib.Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+
+# Input level of code 665, the offset bench's tenth trial (V differential)
+TRIAL_LEVEL = 0.298828125
+
+# Full search: starting bracket of the input shift and the x resolution (V)
+SEARCH_SPAN       = 8e-3
+SEARCH_RESOLUTION = 0.05e-3
+
+# Tracking ramp: slope of each side, full scale at 500 kHz (V/s)
+RAMP_SLOPE = 1.57e6
+
+
+class RunError(Exception):
+    """A run that did not give its figure."""
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+def donor(config, bench, corner):
+    """Runs one nominal bench through signoff and returns its run folder."""
+    subprocess.run(["signoff", "sim", config, bench, "--corner", corner,
+                    "--samples", "0"], cwd=ROOT, check=True, capture_output=True)
+    folder = BUILD / "signoff" / f"{pathlib.Path(config).stem}.sim.{bench}"
+    return folder / "spec" / bench / corner, folder / "spice" / ".spiceinit"
+
+
+def prepare(run_folder, spiceinit, folder, deck):
+    """A run folder holding deck, the donor's cells and its ngspice start file."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(run_folder / "cells.spice", folder / "cells.spice")
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / "run.sp").write_text(deck)
+
+
+def replace_once(pattern, text, replacement):
+    """text with the one match of pattern replaced, else a RunError."""
+    found = re.findall(pattern, text, re.MULTILINE | re.DOTALL)
+    if len(found) != 1:
+        raise RunError(f"'{pattern}' found {len(found)} times in the donor deck")
+    return re.sub(pattern, lambda match: replacement, text, flags=re.MULTILINE | re.DOTALL)
+
+
+def control(deck, body):
+    """deck with its control section replaced by body."""
+    return replace_once(r"^\.control\n.*?^\.endc\n", deck, ".control\n" + body + ".endc\n")
+
+
+def ngspice(folder):
+    """Runs run.sp in folder and returns its log."""
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "run.log").write_text(result.stdout)
+    return result.stdout
+
+
+def value(log, name):
+    """The one value printed as 'name = number'."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise RunError(f"{name} printed {len(found)} times")
+    return float(found[0])
+
+
+# -----------------------------------------------------------------------------
+# Full search of the tenth trial's flip
+# -----------------------------------------------------------------------------
+# Each step is one conversion of the offset bench up to the tenth trial's held
+# decision, for one input level. The input level is bisected until the top-
+# plate differential x of the two runs that bracket the flip lies within the
+# resolution; the flip is the middle of those two x.
+FULL_SEARCH_CONTROL = """set num_threads=1
+save v(vdd) v(strobe) v(comp) v(topp) v(topn)
+tran 1n 1010n 0 5n
+let half  = v(vdd)[1] / 2
+let xdiff = v(topp) - v(topn)
+let tenth = 947.5e-9
+meas tran strobe_tenth when v(strobe)=$&half rise=1 td=$&tenth
+let read_tenth = strobe_tenth - 0.5e-9
+meas tran x_tenth find xdiff at=$&read_tenth
+meas tran held_tenth find v(comp) at=1009.5e-9
+let held = 0
+if held_tenth > half
+  let held = 1
+end
+echo "x_tenth = $&x_tenth"
+echo "held_tenth = $&held"
+"""
+
+
+def full_search_step(run_folder, spiceinit, deck, folder, shift):
+    level = TRIAL_LEVEL + shift
+    deck = replace_once(r"trial_level = 0\.298828125\b", deck, f"trial_level = {level:.12g}")
+    prepare(run_folder, spiceinit, folder, deck)
+    log = ngspice(folder)
+    return value(log, "x_tenth"), value(log, "held_tenth") > 0.5
+
+
+def full_search_sample(run_folder, spiceinit, nominal_deck, sample):
+    """Flip of one mismatch sample, with every step's input, x and decision."""
+    if not re.search(r"^\.param MC_MM_SWITCH=0$", nominal_deck, re.MULTILINE):
+        raise RunError("the donor deck sets no mismatch switch")
+    deck = re.sub(r"^\.param MC_MM_SWITCH=0$", ".param MC_MM_SWITCH=1", nominal_deck,
+                  flags=re.MULTILINE)
+    deck = replace_once(r"^\.option seed=\d+\s*$", deck, f".option seed={sample}")
+    deck = control(deck, FULL_SEARCH_CONTROL)
+    folder = BUILD / "offset_full_search" / f"sample_{sample}"
+    steps = []
+
+    def step(shift):
+        x, high = full_search_step(run_folder, spiceinit, deck, folder / f"step_{len(steps)}", shift)
+        steps.append((shift, x, high))
+        return x, high
+
+    # comp high (keep) means the input above the DAC, x below the flip
+    low_shift, high_shift = -SEARCH_SPAN, SEARCH_SPAN
+    x_low, held_low = step(low_shift)
+    x_high, held_high = step(high_shift)
+    if held_low or not held_high:
+        raise RunError(f"sample {sample}: the flip lies outside +/- {SEARCH_SPAN * 1e3} mV")
+    while abs(x_low - x_high) > SEARCH_RESOLUTION:
+        middle = (low_shift + high_shift) / 2
+        x, high = step(middle)
+        if high:
+            high_shift, x_high = middle, x
+        else:
+            low_shift, x_low = middle, x
+    return (x_low + x_high) / 2, abs(x_low - x_high), steps
+
+
+def full_search(config, corner, samples):
+    run_folder, spiceinit = donor(config, "offset", corner)
+    nominal_deck = (run_folder / "run.sp").read_text()
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {pool.submit(full_search_sample, run_folder, spiceinit, nominal_deck, n): n
+                   for n in samples}
+        for future in concurrent.futures.as_completed(futures):
+            sample = futures[future]
+            try:
+                flip, bracket, steps = future.result()
+                results[sample] = f"{flip * 1e3:.3f} | {bracket * 1e3:.3f} | {len(steps)}"
+            except RunError as error:
+                results[sample] = f"failed: {error} | | "
+            print(f"sample {sample}: {results[sample]}", flush=True)
+    table = ["| Sample | Flip (mV) | Bracket (mV) | Runs |", "|---|---|---|---|"]
+    table += [f"| {n} | {results[n]} |" for n in sorted(results)]
+    out = BUILD / "offset_full_search" / f"{corner}.md"
+    out.write_text("\n".join(table) + "\n")
+    print("\n".join(table))
+    return all(not text.startswith("failed") for text in results.values())
+
+
+# -----------------------------------------------------------------------------
+# Tracking ramp through the sampling instant
+# -----------------------------------------------------------------------------
+# Both sides ramp in opposite directions at the slope of a full-scale 500 kHz
+# sine at its zero crossing, passing zero differential as rst1 opens. The
+# figure is stage 1's input differential (topp - topn) when rst1 crosses half
+# supply, which the tracking current through rst1 sets.
+TRACKING_CONTROL = """set num_threads=1
+save v(vdd) v(rst1) v(topp) v(topn) v(vinp) v(vinn)
+tran 1n 365n 0 5n
+let half  = v(vdd)[1] / 2
+let xdiff = v(topp) - v(topn)
+let vin   = v(vinp) - v(vinn)
+let after = 350e-9
+meas tran rst1_opens when v(rst1)=$&half fall=1 td=$&after
+meas tran x_open find xdiff at=$&rst1_opens
+meas tran input_open find vin at=$&rst1_opens
+let stage1_input_mv = 1e3 * x_open
+let input_mv = 1e3 * input_open
+let rst1_opens_ns = 1e9 * rst1_opens
+echo "rst1_opens_ns = $&rst1_opens_ns"
+echo "input_at_opening_mv = $&input_mv"
+echo "stage1_input_mv = $&stage1_input_mv"
+"""
+
+
+def tracking_ramp(config, corner):
+    run_folder, spiceinit = donor(config, "latch", corner)
+    deck = (run_folder / "run.sp").read_text()
+    crossing = 10e-9 + 343.75e-9 + 0.4e-9
+    ramp = (f"pwl(0 {{vcm_in + {-RAMP_SLOPE * crossing:.6g}}} 400n "
+            f"{{vcm_in + {RAMP_SLOPE * (400e-9 - crossing):.6g}}})")
+    rampn = (f"pwl(0 {{vcm_in - {-RAMP_SLOPE * crossing:.6g}}} 400n "
+             f"{{vcm_in - {RAMP_SLOPE * (400e-9 - crossing):.6g}}})")
+    deck = replace_once(r"^vinp_src inp_source 0 .*?$", deck, f"vinp_src inp_source 0 {ramp}")
+    deck = replace_once(r"^vinn_src inn_source 0 .*?$", deck, f"vinn_src inn_source 0 {rampn}")
+    deck = control(deck, TRACKING_CONTROL)
+    folder = BUILD / "tracking_ramp" / corner
+    prepare(run_folder, spiceinit, folder, deck)
+    log = ngspice(folder)
+    lines = [f"{name} = {value(log, name)}" for name in
+             ("rst1_opens_ns", "input_at_opening_mv", "stage1_input_mv")]
+    (folder / "result.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return True
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+def sample_list(text):
+    first, _, last = text.partition("-")
+    return list(range(int(first), int(last or first) + 1))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("run", choices=["full_search", "tracking_ramp"])
+    parser.add_argument("--config", default="signoff/adc.toml")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--samples", type=sample_list, default=sample_list("1-20"))
+    args = parser.parse_args()
+    try:
+        if args.run == "full_search":
+            passed = full_search(args.config, args.corner, args.samples)
+        else:
+            passed = tracking_ramp(args.config, args.corner)
+    except (RunError, subprocess.CalledProcessError) as error:
+        print(f"{args.run}: {error}", file=sys.stderr)
+        return 1
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
