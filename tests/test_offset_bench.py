@@ -3,9 +3,9 @@
 # =============================================================================
 # The bench runs once through signoff at tt with nominal devices; copies of
 # its deck then run under ngspice with a known change: an offset source in
-# series with the comparator's n input, which must move the residual figure
-# by its value, and a wider stage 1 input device, which must move the raw
-# figure by its hand value.
+# series with the comparator's n input, stepped after the sampling instant,
+# which must move the residual figure by its value, and a wider stage 1
+# input device, which must move the raw figure by its hand value.
 
 import math
 import pathlib
@@ -99,12 +99,16 @@ def variant(nominal_folder, folder, deck=None, cells=None):
 
 
 def shifted_deck(deck, shift_mv):
-    """The deck with a source of shift_mv between topn and the comparator."""
+    """The deck with a source stepping to shift_mv between topn and the comparator.
+
+    The step comes after the sampling instant, so the reset leaves the top
+    plates where the nominal run has them and only the comparator sees it.
+    """
     pattern = re.compile(r"^(xcomparator\s+vdd\s+0\s+topp\s+)topn(\s)", re.MULTILINE)
     if len(pattern.findall(deck)) != 1:
         raise FigureError("the comparator instance was not found once in the deck")
     deck = pattern.sub(r"\1topn_shifted\2", deck)
-    source = f"vknown_shift topn_shifted topn {shift_mv}m\n"
+    source = f"vknown_shift topn_shifted topn pwl(0 0 370n 0 370.2n {shift_mv}m)\n"
     return deck.replace("\n.control", "\n" + source + ".control", 1)
 
 
