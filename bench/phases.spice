@@ -24,10 +24,11 @@ rclock      clock_source clk_in 100
 * -----------------------------------------------------------------------------
 * Times from cycle 14 rising: rst2 opens at cycle 15 rising, sampling starts
 * at cycle 15 falling, rst1 opens at cycle 3 falling (the sampling instant),
-* and trial j (9 to 0) starts at cycle 13 - j rising. The gating's delays are
-* those of the first cut's gating at tt: drivers off 0.7 ns and input gates on
-* 1.6 ns after sample_phase rises; input gates off 1.5 ns and drivers on
-* 3 ns after track_phase falls, which leaves rst1 about 1 ns to open first.
+* and trial j (9 to 0) starts at cycle 13 - j rising. The delays through the
+* sequencer and the gating are those of the first cut at tt, a little longer
+* than the gating cell's own: drivers off 0.7 ns and input gates on 1.6 ns
+* after sample_phase rises; input gates off 1.5 ns and drivers on 3 ns
+* after track_phase falls, which leaves rst1 about 1 ns to open first.
 .param cycle        = 62.5n
 .param edge         = 0.2n
 .param release      = 62.5n
@@ -85,9 +86,10 @@ vpassb passb_source 0 pwl(0 {vdd}
 +   {s0+sample_start+pass_on} {vdd} {s0+sample_start+pass_on+edge} 0
 +   {s0+sample_end+pass_off} 0 {s0+sample_end+pass_off+edge} {vdd})
 
-* The gating cell drives pass and passb through large buffers.
-rpass  pass_source  pass  50
-rpassb passb_source passb 50
+* The gating cell's last inverters drive pass (pfet 10 um) and passb
+* (pfet 24 um), some 250 and 100 Ohm.
+rpass  pass_source  pass  250
+rpassb passb_source passb 100
 
 * -----------------------------------------------------------------------------
 * Code of each trial
@@ -128,7 +130,8 @@ rpassb passb_source passb 50
 * the same edge, so a bit that changes crosses its drivers for 0.2 ns.
 .subckt bench_bit vdd drive pgate_p ngate_p pgate_n ngate_n params: index=0
 .func level(code) {vdd * (floor(code / 2**index) - 2 * floor(code / 2**(index + 1)))}
-.param mid = {level(512)}
+.param mid    = {level(512)}
+.param source = {min(3k, 500 * 2**(9 - index))}
 vbit bit 0 pwl(0 {mid}
 +   {first_time_1} {mid} {first_time_1+edge} {level(first_1)}
 +   {first_time_2} {level(first_1)} {first_time_2+edge} {level(first_2)}
@@ -157,11 +160,13 @@ bngate_p ngate_p_source 0 v = v(drive) * ({vdd} - v(bit)) / {vdd}
 bpgate_n pgate_n_source 0 v = {vdd} - v(drive) * ({vdd} - v(bit)) / {vdd}
 bngate_n ngate_n_source 0 v = v(drive) * v(bit) / {vdd}
 
-* The gating cell's last stage is about a buf_4, some 200 Ohm.
-rpgate_p pgate_p_source pgate_p 200
-rngate_p ngate_p_source ngate_p 200
-rpgate_n pgate_n_source pgate_n 200
-rngate_n ngate_n_source ngate_n 200
+* The gating cell's last inverters are sized with the bit, so their output
+* resistance runs from about 500 Ohm (bit 9) to 3 kOhm (bits 6 to 0, at
+* the least width).
+rpgate_p pgate_p_source pgate_p {source}
+rngate_p ngate_p_source ngate_p {source}
+rpgate_n pgate_n_source pgate_n {source}
+rngate_n ngate_n_source ngate_n {source}
 .ends bench_bit
 
 xbit9 vdd drive pgate_p9 ngate_p9 pgate_n9 ngate_n9 bench_bit index=9
@@ -178,11 +183,18 @@ xbit0 vdd drive pgate_p0 ngate_p0 pgate_n0 ngate_n0 bench_bit index=0
 * -----------------------------------------------------------------------------
 * Loads of the gating cell's inputs and wires between blocks
 * -----------------------------------------------------------------------------
-* sample and sampleb drive the gating cell's first gates; the same kit cells
-* stand here with their outputs open. Bias lines run about 200 um from the
-* bias cell to the comparator and the sequencer.
-xsample_load  sample  0 0 vdd vdd sample_load  sky130_fd_sc_hd__buf_2
-xsampleb_load sampleb 0 0 vdd vdd sampleb_load sky130_fd_sc_hd__buf_4
+* sample and sampleb each drive an inverter of the gating cell (pfet 2 um,
+* nfet 1 um); the same inverters stand here with their outputs open. Bias
+* lines run about 200 um from the bias cell to the comparator and the
+* sequencer.
+xsample_load_p  sample_load  sample  vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
++               ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsample_load_n  sample_load  sample  0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++               ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsampleb_load_p sampleb_load sampleb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
++               ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsampleb_load_n sampleb_load sampleb 0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++               ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 cwire_vcm     vcm     0 20f
 cwire_nbias   nbias   0 20f
