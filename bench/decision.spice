@@ -65,7 +65,10 @@ set num_threads=1
 save v(vdd) v(pgate_p8) v(comp) v(strobe) v(vcm) v(topp) v(topn)
 +    v(xcomparator.o1p) v(xcomparator.o1n) v(xcomparator.o2p) v(xcomparator.o2n)
 +    v(xcomparator.o3p) v(xcomparator.o3n) v(xcomparator.lp) v(xcomparator.ln)
-tran 1n 1200n 0 5n
+* The time step is capped at 1 ns on purpose, apart from the print step:
+* with steps up to 5 ns the integration lost a quarter of the latch input
+* after a saturating trial (design note on the comparator benches).
+tran 10n 1200n 0 1n
 
 * -----------------------------------------------------------------------------
 * Decision time

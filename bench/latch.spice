@@ -58,7 +58,10 @@ xsequencer  vdd 0 clk_in istrobe reset_phase track_phase sample_phase
 .control
 set num_threads=1
 save v(vdd) v(comp) v(strobe) v(topp) v(topn) v(xcomparator.lp) v(xcomparator.ln)
-tran 1n 636n 0 5n
+* The time step is capped at 1 ns on purpose, apart from the print step:
+* with steps up to 5 ns the integration lost a quarter of the latch input
+* after a saturating trial (design note on the comparator benches).
+tran 10n 636n 0 1n
 
 * -----------------------------------------------------------------------------
 * Held decisions

@@ -125,7 +125,10 @@ set num_threads=1
 save v(vdd) v(strobe) v(comp) v(topp) v(topn) v(inject)
 +    v(xcomparator.o1p) v(xcomparator.o1n) v(xcomparator.o2p) v(xcomparator.o2n)
 +    v(xcomparator.o3p) v(xcomparator.o3n)
-tran 1n 1448n 0 5n
+* The time step is capped at 1 ns on purpose, apart from the print step:
+* with steps up to 5 ns the integration lost a quarter of the latch input
+* after a saturating trial (design note on the comparator benches).
+tran 10n 1448n 0 1n
 
 * -----------------------------------------------------------------------------
 * Trials and search steps

@@ -95,7 +95,7 @@ def value(log, name):
 # resolution; the flip is the middle of those two x.
 FULL_SEARCH_CONTROL = """set num_threads=1
 save v(vdd) v(strobe) v(comp) v(topp) v(topn)
-tran 1n 1010n 0 5n
+tran 10n 1010n 0 1n
 let half  = v(vdd)[1] / 2
 let xdiff = v(topp) - v(topn)
 let tenth = 947.5e-9
@@ -184,7 +184,7 @@ def full_search(config, corner, samples):
 # supply, which the tracking current through rst1 sets.
 TRACKING_CONTROL = """set num_threads=1
 save v(vdd) v(rst1) v(topp) v(topn) v(vinp) v(vinn)
-tran 1n 365n 0 5n
+tran 10n 365n 0 1n
 let half  = v(vdd)[1] / 2
 let xdiff = v(topp) - v(topn)
 let vin   = v(vinp) - v(vinn)
