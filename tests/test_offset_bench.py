@@ -67,7 +67,10 @@ def run_ngspice(folders):
                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                  text=True)
                 for folder in folders[start:start + 2]]
-        logs += [run.communicate()[0] for run in runs]
+        for folder, run in zip(folders[start:start + 2], runs):
+            log = run.communicate()[0]
+            (pathlib.Path(folder) / "run.log").write_text(log)
+            logs.append(log)
     return logs
 
 
