@@ -64,6 +64,8 @@ xsequencer  vdd 0 clk_in istrobe reset_phase track_phase sample_phase
 * otherwise, halving the step each time from 3.2 mV to 0.05 mV. The search
 * spans +/- 6.35 mV around the tenth trial. The held decision is taken at
 * each rising edge, as the controller takes it, by flip-flops of the bench.
+* injection_gain is the top-plate differential a volt of injection moves,
+* as the first nominal run at tt read it; the figure needs only x as read.
 .param injection_gain = 0.0137
 .param step_1 = {3.2m / injection_gain}    step_2 = {1.6m / injection_gain}
 .param step_3 = {0.8m / injection_gain}    step_4 = {0.4m / injection_gain}
