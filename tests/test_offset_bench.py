@@ -15,8 +15,8 @@ import subprocess
 
 import pytest
 
-ROOT   = pathlib.Path(__file__).resolve().parent.parent
-CASES  = ROOT / "tests" / "cases"
+ROOT        = pathlib.Path(__file__).resolve().parent.parent
+CASES       = ROOT / "tests" / "cases"
 SIGNOFF_RUN = ROOT / "build" / "signoff" / "adc.sim.offset"
 
 # Resolution of the offset figure (the specification's 0.1 mV)
@@ -26,8 +26,8 @@ RESOLUTION_MV = 0.1
 SHIFTS_MV = (0.7, -0.3)
 
 # Relative width change of stage 1's p-input device, and the tolerance
-WIDTH_CHANGE    = 0.03
-RAW_TOLERANCE   = 0.2
+WIDTH_CHANGE  = 0.03
+RAW_TOLERANCE = 0.2
 
 
 class FigureError(Exception):
