@@ -105,20 +105,20 @@ repeat 4
   end
   let x_mv = 1e3 * x_at
   let latch_mv = 1e3 * latch_at
-  let held = 0
+  let decided = 0
   if held_at > half
-    let held = 1
+    let decided = 1
   end
   let right = 0
   if x_mv < 0
     let right = 1
   end
-  echo "trial $&k x_mv $&x_mv latch_mv $&latch_mv latch_cm_v $&latch_cm held $&held"
+  echo "trial $&k x_mv $&x_mv latch_mv $&latch_mv latch_cm_v $&latch_cm held $&decided"
 
   * the second and fourth trials are the small ones
   let small = k - 2 * floor(k / 2)
   if small > 0.5
-    if held <> right
+    if decided <> right
       let wrong = wrong + 1
     end
   end

@@ -103,12 +103,12 @@ meas tran strobe_tenth when v(strobe)=$&half rise=1 td=$&tenth
 let read_tenth = strobe_tenth - 0.5e-9
 meas tran x_tenth find xdiff at=$&read_tenth
 meas tran held_tenth find v(comp) at=1009.5e-9
-let held = 0
+let decided = 0
 if held_tenth > half
-  let held = 1
+  let decided = 1
 end
 echo "x_tenth = $&x_tenth"
-echo "held_tenth = $&held"
+echo "decided_tenth = $&decided"
 """
 
 
@@ -117,7 +117,7 @@ def full_search_step(run_folder, spiceinit, deck, folder, shift):
     deck = replace_once(r"trial_level = 0\.298828125\b", deck, f"trial_level = {level:.12g}")
     prepare(run_folder, spiceinit, folder, deck)
     log = ngspice(folder)
-    return value(log, "x_tenth"), value(log, "held_tenth") > 0.5
+    return value(log, "x_tenth"), value(log, "decided_tenth") > 0.5
 
 
 def full_search_sample(run_folder, spiceinit, nominal_deck, sample):
