@@ -1,13 +1,8 @@
 * =============================================================================
 * phases.spice  controller phases and DAC driver gates of the comparator benches
 * =============================================================================
-* Included by the offset, decision and latch decks, which hold the bias cell,
-* the array, the comparator and the sequencer but not the array's gating: the
-* sources below play the controller's outputs and the gating cell's outputs.
-* A deck sets, before this include, the start of each of two conversions
-* (first_start, second_start; cycle 14 rising) and the code of each of their
-* ten trials (first_1 to first_10, second_1 to second_10, MSB trial first).
-* A conversion a deck does not use starts at 1 s.
+* The decks that include this hold the array but not its gating, so these
+* sources play both the controller's outputs and the gating cell's.
 
 * -----------------------------------------------------------------------------
 * Supplies, references, bias and clock
@@ -22,6 +17,11 @@ rclock      clock_source clk_in 100
 * -----------------------------------------------------------------------------
 * Timing of one conversion
 * -----------------------------------------------------------------------------
+* A deck sets, before this include, the start of each of two conversions
+* (first_start, second_start; cycle 14 rising) and the code of each of their
+* ten trials (first_1 to first_10, second_1 to second_10, MSB trial first).
+* A conversion a deck does not use starts at 1 s.
+*
 * Times from cycle 14 rising: rst2 opens at cycle 15 rising, sampling starts
 * at cycle 15 falling, rst1 opens at cycle 3 falling (the sampling instant),
 * and trial j (9 to 0) starts at cycle 13 - j rising. The delays through the
