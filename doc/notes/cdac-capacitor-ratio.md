@@ -20,4 +20,4 @@ The figures below come from a development transient of the schematic (sample a 0
 
 ## 4 Fix
 
-Every weight is built from unit devices, one instance each (1024 a side), so the edge term scales with the weight at every corner. Each unit also keeps its own mismatch draw, which a copy made with `m` would not. The schematic is typed out by `xschem/generate_cdac.py`. The unit devices add about a quarter to the DAC's simulation time against one device a weight.
+Every weight is built from unit devices, one instance each (1024 a side), so the edge term scales with the weight at every corner. Each unit also keeps its own mismatch draw, which a copy made with `m` would not. The schematic draws each weight as one vector instance of units, which xschem expands into one device a unit. The unit devices add about a quarter to the DAC's simulation time against one device a weight.

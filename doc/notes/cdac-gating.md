@@ -31,7 +31,16 @@ The break-before-make of the whole array is the sequencer's, which keeps sample 
 | sampleb high, bit high | low | low | high | high | vrefp | vrefn |
 | sampleb high, bit low | high | high | low | low | vrefn | vrefp |
 
-Each bit cell is a nand2 of bit and enable and a nor2 of bit and enable_b, each followed by two inverters. The first inverter after the nand2 drives ngate_n and the second pgate_p. The first after the nor2 drives pgate_n and the second ngate_p. The nand2 falls through two nfets in series and the nor2 rises through two pfets in series, so on either edge of a bit the gate line that turns a driver off moves one weak edge ahead of the line that turns the other device on. No driver's pfet and nfet are driven on together, without a delayed copy of the bit. The n side switches one inverter delay before the p side, which the comparator sees as a common-mode step of half a plate's swing for about 0.1 ns, well before the strobe.
+Each bit cell is a nand2 of bit and enable and a nor2 of bit and enable_b, each followed by two inverters. The first inverter after the nand2 drives ngate_n and the second pgate_p. The first after the nor2 drives pgate_n and the second ngate_p. The nand2 falls through two nfets in series and the nor2 rises through two pfets in series, so on either edge of a bit the gate line that turns a device off is meant to move one weak edge ahead of the line that turns the other device on, without a delayed copy of the bit. Bit 9, whose pfet lines are the heaviest, does not quite manage it: in the 300 ns run below its pfet's gate was below 0.9 V while its nfet's gate was above 0.8 V for 58 ps (p side) and 34 ps (n side) at tt, and 30 ps on each side at ss_cold. No other plate showed an overlap at these levels.
+
+The gaps between the input gates and the drivers come from a development deck, the convert bench cut to 300 ns with the gate lines saved (`tran 1n 300n 0 0.5n`) on the netlists of 33ca19d. An input gate counts as off with pass below 0.4 V and passb within 0.4 V of vdd, a pfet driver as off with its gate above 0.9 V and an nfet driver with its gate below 0.8 V. The gaps are given below.
+
+| Corner | Input gates off to the first driver on (ns) | Last driver off to the input gates on (ns) |
+|---|---|---|
+| tt | 1.00 | 0.46 |
+| ss_cold | 1.45 | 0.72 |
+
+The last driver to turn off is always the pfet of bit 9, whose gate line is the heaviest. The n side switches one inverter delay before the p side, which the comparator sees as a common-mode step of half a plate's swing for about 0.1 ns, well before the strobe.
 
 ## 4 Sizing
 
@@ -48,3 +57,46 @@ The widths scale with the plate's units above the least width, so each gate line
 | enable_b, enable | 10 gate inputs and 40 fF each | 2.0 | 4.0 | |
 
 At the 512-unit plate the pfet gate line carries about 230 fF and the nfet line about 45 fF, with about 1.1 kOhm um for an nfet and 5.3 kOhm um for a pfet. The gating cell holds 172 transistors against the 500 of the first cut's gating and buffers, and the cdac itself holds 88.
+
+## 5 CPU time
+
+The whole converter costs CPU time at every accepted time point in each of its 687 transistors, each of which carries three internal body nodes in the kit's model. The cost therefore follows the number of transistors and the number of time points. The sequencer's 355 transistors, mostly kit cells, are now about half of the converter's, the gating's 172 a quarter. Most time points of a cycle fall on its edges: after the clock's rising edge (the bits and the DAC), around the strobe and, costliest, in the 2.5 ns after the clock's falling edge, where the strobe delay resets, the strobe falls, the latch resets and iso closes, in about 90 points.
+
+The full runs below are `signoff sim signoff/adc.toml convert --corner tt` on the commit named, with CPU seconds from `/usr/bin/time -v` (user time of the whole command). The simulated time is 6.25 us.
+
+| Commit | Circuit | tran line | CPU (s) | CPU a simulated us (s) | Codes |
+|---|---|---|---|---|---|
+| 12e17de | first cut, 1013 transistors | `tran 0.2n 6250n` | 1048 | 168 | 25 220 414 609 803 998 |
+| 9ea0574 | DAC split, 689 transistors | `tran 0.2n 6250n` | 474 | 76 | 25 220 414 609 803 998 |
+| 33ca19d | DAC split, 687 transistors | `tran 1n 6250n 0 0.5n` | 370 | 59 | 25 220 414 609 803 998 |
+
+The step was chosen on development decks, which are the convert bench cut to 2.3 us (two conversions, -0.95 V and -0.57 V) with the netlists of 33ca19d and the tran line and options below, run with `ngspice -b` and one thread. The iterations come from ngspice's `rusage all`, and Td is the strobe delay read from the saved clock and strobe. The machine was shared by up to eight runs, so CPU seconds vary by up to 1.5 times with load (compare the 1 ns and 0.5 ns rows), and the iteration count is the steadier figure.
+
+| tran line and options | CPU (s) | Iterations | Td (ns) | Codes |
+|---|---|---|---|---|
+| `tran 0.2n 2300n` | 173 | 76219 | 18.51 to 19.21 | 25 220 |
+| `tran 1n 2300n 0 0.5n` | 132 | 62742 | 18.49 to 19.24 | 25 220 |
+| `tran 1n 2300n 0 1n` | 199 | 59987 | 18.51 to 19.24 | 25 220 |
+| `tran 1n 2300n 0 2n` | 116 | 58064 | 16.47 to 19.24 | 25 222 |
+| `tran 1n 2300n 0 5n` | 104 | 46534 | 13.09 to 19.24 | 26 197 |
+| `tran 1n 2300n 0 5n`, method gear | 178 | 66790 | | 28 215 |
+| `tran 1n 2300n 0 5n`, reltol 3e-4 | 232 | 76940 | 18.51 to 19.23 | 25 220 |
+| `tran 1n 2300n 0 5n`, reltol 1e-4 | 295 | 102606 | | 25 220 |
+
+With steps of 2 ns or more the strobe delay's ramp, a slow linear discharge whose error the step control does not see, ended early by up to 6 ns, the strobe came before the preamplifiers had settled, and trials with 23 to 45 mV on the top plates went the wrong way. A full run at `tran 1n 6250n 0 5n` took 302 s and gave the codes 26 197 436 619 808 999. A tighter reltol keeps the ramp right but costs more than a step cap. The benches therefore cap the step at 0.5 ns, which holds Td within 0.03 ns of the 0.2 ns run and needs 18 % fewer iterations than the 0.2 ns print step.
+
+## 6 Results
+
+The codes and figures below come from `signoff sim signoff/adc.toml convert --corner CORNER` on 33ca19d, with CPU seconds from `/usr/bin/time -v`. The first cut gave the same codes at tt and ss_cold.
+
+| Corner | Codes of the six inputs | err_lsb | gain_error_lsb | power_mw | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 25 220 414 609 803 998 | 0.4 | 0.21 | 0.533 | 370 |
+| ss_cold | 25 220 414 609 803 998 | 0.4 | 0.21 | 0.475 | 393 |
+| ff_hot | 79 223 414 609 799 944 | 29 | -113.5 | 0.605 | 389 |
+
+The ff_hot codes and figures are those of the first cut, whose cause is in the comparator's reset level and is not touched here. The droop bench (`signoff sim signoff/adc.toml droop --corner tt`) gave code 614 for both conversions, a shift of 0 LSB, in 134 CPU seconds, against about 6 minutes for the first cut.
+
+## 7 Not yet done
+
+The convert bench still takes about 6.2 CPU minutes a corner against the plan's 5. The rest of the cost is the sequencer's kit cells and the edges after the clock's falling edge, neither of which belongs to the DAC. The overlap of bit 9's driver levels is not yet sized away. The cells have not run under mismatch.
