@@ -60,7 +60,7 @@ At the 512-unit plate the pfet gate line carries about 230 fF and the nfet line 
 
 ## 5 CPU time
 
-The whole converter costs CPU time at every accepted time point in each of its 687 transistors, each of which carries three internal body nodes in the kit's model. The cost therefore follows the number of transistors and the number of time points. The sequencer's 355 transistors, mostly kit cells, are now about half of the converter's, the gating's 172 a quarter. Most time points of a cycle fall on its edges: after the clock's rising edge (the bits and the DAC), around the strobe and, costliest, in the 2.5 ns after the clock's falling edge, where the strobe delay resets, the strobe falls, the latch resets and iso closes, in about 90 points.
+The whole converter costs CPU time in each of its 687 transistors at every Newton iteration of every time point tried, and each transistor carries three internal body nodes in the kit's model. The cost therefore follows the number of transistors and the number of iterations. The sequencer's 355 transistors, mostly kit cells, are now about half of the converter's, the gating's 172 a quarter. Most time points of a cycle fall on its edges: after the clock's rising edge (the bits and the DAC), around the strobe and, costliest, in the 2.5 ns after the clock's falling edge, where the strobe delay resets, the strobe falls, the latch resets and iso closes, in about 90 points.
 
 The full runs below are `signoff sim signoff/adc.toml convert --corner tt` on the commit named, with CPU seconds from `/usr/bin/time -v` (user time of the whole command). The simulated time is 6.25 us.
 
@@ -82,8 +82,9 @@ The step was chosen on development decks, which are the convert bench cut to 2.3
 | `tran 1n 2300n 0 5n`, method gear | 178 | 66790 | | 28 215 |
 | `tran 1n 2300n 0 5n`, reltol 3e-4 | 232 | 76940 | 18.51 to 19.23 | 25 220 |
 | `tran 1n 2300n 0 5n`, reltol 1e-4 | 295 | 102606 | | 25 220 |
+| `tran 1n 2300n 0 0.5n`, itl4 30 | 136 | 62742 | | 25 220 |
 
-With steps of 2 ns or more the strobe delay's ramp, a slow linear discharge whose error the step control does not see, ended early by up to 6 ns, the strobe came before the preamplifiers had settled, and trials with 23 to 45 mV on the top plates went the wrong way. A full run at `tran 1n 6250n 0 5n` took 302 s and gave the codes 26 197 436 619 808 999. A tighter reltol keeps the ramp right but costs more than a step cap. The benches therefore cap the step at 0.5 ns, which holds Td within 0.03 ns of the 0.2 ns run and needs 18 % fewer iterations than the 0.2 ns print step.
+With steps of 2 ns or more the strobe delay's ramp, a slow linear discharge whose error the step control does not see, ended early by up to 6 ns, the strobe came before the preamplifiers had settled, and trials with 23 to 45 mV on the top plates went the wrong way. A full run at `tran 1n 6250n 0 5n` took 302 s and gave the codes 26 197 436 619 808 999. A tighter reltol keeps the ramp right but costs more than a step cap. A higher itl4 changed nothing, since the 3601 rejected time points of the 0.5 ns run are rejected by the error control, not for want of convergence. In that run ngspice spent 94 of its 126 transient seconds loading the devices, 16 factoring and 7.5 solving the matrix, so the cost follows the transistors and the time points. The bridges and d_cosim are inside the load time or the 4.5 s left over, which was not split further. The benches therefore cap the step at 0.5 ns, which holds Td within 0.03 ns of the 0.2 ns run and needs 18 % fewer iterations than the 0.2 ns print step.
 
 ## 6 Results
 
