@@ -25,7 +25,6 @@ gate_sweep  input gate resistance of the cdac over the input range
 .include /opt/pdk/sky130A/libs.tech/combined/corners/ss/specialized_cells.spice
 .include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
 .include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include build/xschem/cdac.spice
 .temp -20
 
@@ -40,12 +39,16 @@ vtopp    topp     0 0.9
 vtopn    topn     0 0.9
 vinp     vinp     0 dc 0.9 ac 1
 vinn     vinn     0 0.9
-vsample  sample   0 {supply}
-vsampleb sampleb  0 0
-vbits    bits     0 0
+vpass    pass     0 {supply}
+vpassb   passb    0 0
+vpoff    poff     0 {supply}
+vnoff    noff     0 0
 
-xdac vdd 0 vinp vinn vrefp vrefn topp topn sample sampleb
-+    bits bits bits bits bits bits bits bits bits bits cdac
+xdac vdd 0 vinp vinn vrefp vrefn topp topn pass passb
++    poff poff poff poff poff poff poff poff poff poff
++    noff noff noff noff noff noff noff noff noff noff
++    poff poff poff poff poff poff poff poff poff poff
++    noff noff noff noff noff noff noff noff noff noff cdac
 
 * -----------------------------------------------------------------------------
 * Sweep
