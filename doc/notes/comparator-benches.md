@@ -69,11 +69,11 @@ The project test `tests/test_offset_bench.py`, run by `make test`, runs the offs
 | -0.3 mV at the comparator input | stand-in | -0.3 mV | -0.304 mV |
 | stage 1 p-input 3 % wider (gm 1.133 mS, Id 57.0 uA) | stand-in | -1.508 mV | -1.476 mV |
 
-`make test` passed all 16 tests in 6 min 6 s, 8 min 13 s of CPU time, on the split array.
+`make test` passed all 16 tests then in 6 min 6 s, 8 min 13 s of CPU time, on the split array. The latch bench has a test of its own, `tests/test_latch_bench.py`: a copy of the nominal tt deck with outp and outn swapped at the sequencer inverts every held decision, so its count must be two less the nominal count. It read 2 against a nominal 0, in 57 s of CPU time, and a missing or fractional count fails.
 
 ## 6 Figures at the corners
 
-The decision and latch benches were run with nominal devices at every corner by `signoff sim signoff/adc.toml BENCH --corner CORNER --samples 0` on the comparator of the merged first cut. The results are given below.
+The decision and latch benches were run with nominal devices at every corner by `signoff sim signoff/adc.toml BENCH --corner CORNER --samples 0` on the first cut's comparator with the split array. The results are given below.
 
 | Corner | t_ns | Top plates at trial 8 (mV) | Latch input (mV) | Latch input common mode (V) | wrong_decisions |
 |---|---|---|---|---|---|
@@ -81,6 +81,15 @@ The decision and latch benches were run with nominal devices at every corner by 
 | ss_cold | 21.86 | -0.97, +0.97 | -139.8, +113.7 | 0.81 to 0.82 | 0 |
 | ss_hot | 20.85 | -1.10, +1.10 | -116.3, +64.2 | 1.06 | 0 |
 | ff_hot | 18.21 | -4.97, +4.39 | -451.4, +422.4 | 1.50 to 1.51 | 0 |
+
+The offset bench gave the nominal figures below by the same command; sample figures at tt are in sections 4 and 8.
+
+| Corner | vos_mv | bracket_mv | a1, a2, a3 |
+|---|---|---|---|
+| tt | -0.022 | 0.050 | 5.13, 3.24, 3.23 |
+| ss_cold | -0.020 | 0.047 | 6.57, 3.78, 4.06 |
+| ss_hot | -0.045 | 0.047 | 5.03, 3.46, 4.32 |
+| ff_hot | -1.275 | 0.051 | 4.86, 2.89, 3.06 |
 
 At ff_hot the top plates lose charge while they swing above the supply (the design note on the residual offset at ff_hot), so trial 8 sees about 4 to 5 mV instead of 1 mV and the latch bench's small trials about -3.5 and +1.5 mV. The benches print the top-plate differential they read, and the latch bench judges each decision against it.
 
@@ -107,3 +116,6 @@ The offset row at 80 samples therefore takes about 140 to 170 CPU minutes agains
 |---|---|---|
 | tracking ramp, stand-in | scripts/comparator_runs.py tracking_ramp with the stand-in array | stage 1 input 2.54 mV at rst1 opening (354.15 ns), input -2.36 mV at the gates |
 | tracking ramp | make tracking_ramp | stage 1 input 2.54 mV at rst1 opening (354.15 ns), input -2.36 mV at the gates |
+| full search, samples 1 and 2 | make offset_full_search SAMPLES=1-2 | flips at -0.164 and -0.042 mV, brackets 0.030 mV, 11 conversions each, 18 min on two threads |
+
+The in-run search of the same two samples (reltol 1e-4) read -0.125 mV (bracket -0.150 to -0.100 mV) and -0.042 mV. The full search's bracket for sample 1, -0.179 to -0.149 mV, meets the in-run bracket at its low end, so the two agree within their resolutions. The other 18 samples were not run: at about 100 CPU seconds a conversion the whole target takes about 6 CPU hours at one corner.
