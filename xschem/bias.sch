@@ -59,39 +59,81 @@ C {lab_pin.sym} 980 120 0 0 {name=l25 lab=pbias}
 C {lab_pin.sym} 1020 150 0 1 {name=l26 lab=istrobe}
 C {lab_pin.sym} 1020 120 0 1 {name=l27 lab=vdd}
 T {istrobe source, 10 uA} 920 170 0 0 0.2 0.2 {}
-T {Reset-level replica: one current through a copy of a stage 1 pair device over a copy of its tail.} 1060 -40 0 0 0.2 0.2 {}
-T {Both gates sit on vcm, so the tail copy runs in triode at about VDsat plus 0.1 V, as in a wide-swing cascode bias.} 1060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 120 0 0 {name=M6 L=1 W=5 nf=5 ad="0.87" pd="7.74" as="0.87" ps="7.74" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Reset-level replica: one current through a copy of a stage 1 pair device over a copy of its tail.} 1060 -70 0 0 0.2 0.2 {}
+T {Both gates sit on the replica node, so the tail copy runs in triode at about VDsat plus 0.1 V, as in a wide-swing cascode bias.} 1060 -40 0 0 0.2 0.2 {}
+T {An nfet follower copies the replica node onto vcm and sources the charge of the top plates at reset and start-up, which the 10 uA replica could not, and a second copy of the stack sinks its current.} 1060 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 120 0 0 {name=M6 L=1 W=4 nf=4 ad="0.58" pd="5.16" as="0.87" ps="7.74" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 90 0 1 {name=l28 lab=vdd}
 C {lab_pin.sym} 1180 120 0 0 {name=l29 lab=pbias}
-C {lab_pin.sym} 1220 150 0 1 {name=l30 lab=vcm}
+C {lab_pin.sym} 1220 150 0 1 {name=l30 lab=replica}
 C {lab_pin.sym} 1220 120 0 1 {name=l31 lab=vdd}
-T {replica current, 10 uA from pbias} 1120 170 0 0 0.2 0.2 {}
+T {replica current, 8 uA from pbias} 1120 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M7 L=0.3 W=8 nf=2 ad="1.16" pd="8.58" as="2.32" ps="17.16" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 1 {name=l32 lab=vcm}
-C {lab_pin.sym} 1180 300 0 0 {name=l33 lab=vcm}
+C {lab_pin.sym} 1220 270 0 1 {name=l32 lab=replica}
+C {lab_pin.sym} 1180 300 0 0 {name=l33 lab=replica}
 C {lab_pin.sym} 1220 330 0 1 {name=l34 lab=rtail}
 C {lab_pin.sym} 1220 300 0 1 {name=l35 lab=vss}
-T {pair copy, 1.25 uA/um as in every preamplifier pair} 1120 350 0 0 0.2 0.2 {}
+T {pair copy, at the stage 1 pair density with the diode current} 1120 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 460 0 0 {name=M8 L=1.1 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 430 0 1 {name=l36 lab=rtail}
-C {lab_pin.sym} 1180 460 0 0 {name=l37 lab=vcm}
+C {lab_pin.sym} 1180 460 0 0 {name=l37 lab=replica}
 C {lab_pin.sym} 1220 490 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 1220 460 0 1 {name=l39 lab=vss}
 T {tail copy in triode, W/L sets VDS to VDsat plus 0.1 V} 1120 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=C5 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 270 0 1 {name=l40 lab=vcm}
-C {lab_pin.sym} 1400 330 0 1 {name=l41 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 300 0 0 {name=C6 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1480 270 0 1 {name=l42 lab=vcm}
-C {lab_pin.sym} 1480 330 0 1 {name=l43 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 300 0 0 {name=C7 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 270 0 1 {name=l44 lab=vcm}
-C {lab_pin.sym} 1560 330 0 1 {name=l45 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 300 0 0 {name=C8 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1640 270 0 1 {name=l46 lab=vcm}
-C {lab_pin.sym} 1640 330 0 1 {name=l47 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 300 0 0 {name=C9 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1720 270 0 1 {name=l48 lab=vcm}
-C {lab_pin.sym} 1720 330 0 1 {name=l49 lab=vss}
-T {vcm decoupling, 4 pF} 1700 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 120 0 0 {name=M9 L=1 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 90 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} 1480 120 0 0 {name=l41 lab=pbias}
+C {lab_pin.sym} 1520 150 0 1 {name=l42 lab=follower_gate}
+C {lab_pin.sym} 1520 120 0 1 {name=l43 lab=vdd}
+T {diode current, 2 uA} 1420 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 300 0 0 {name=M10 L=0.5 W=40 nf=8 ad="5.8" pd="42.32" as="7.25" ps="52.9" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 270 0 1 {name=l44 lab=follower_gate}
+C {lab_pin.sym} 1480 300 0 0 {name=l45 lab=follower_gate}
+C {lab_pin.sym} 1520 330 0 1 {name=l46 lab=replica}
+C {lab_pin.sym} 1520 300 0 1 {name=l47 lab=vss}
+T {level diode, 0.05 uA/um in weak inversion so it fits under vdd at ss_cold, its 2 uA joins the replica current} 1420 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 120 0 0 {name=M11 L=0.5 W=200 nf=40 ad="29.0" pd="211.6" as="30.45" ps="222.18" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 90 0 1 {name=l48 lab=vdd}
+C {lab_pin.sym} 1780 120 0 0 {name=l49 lab=follower_gate}
+C {lab_pin.sym} 1820 150 0 1 {name=l50 lab=vcm}
+C {lab_pin.sym} 1820 120 0 1 {name=l51 lab=vss}
+T {follower, five diodes wide, 10 uA at balance} 1720 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=M12 L=0.3 W=8 nf=2 ad="1.16" pd="8.58" as="2.32" ps="17.16" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 270 0 1 {name=l52 lab=vcm}
+C {lab_pin.sym} 1780 300 0 0 {name=l53 lab=vcm}
+C {lab_pin.sym} 1820 330 0 1 {name=l54 lab=stail}
+C {lab_pin.sym} 1820 300 0 1 {name=l55 lab=vss}
+T {follower sink, a second pair copy, 10 uA at balance and more when vcm rises} 1720 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 460 0 0 {name=M13 L=1.1 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 430 0 1 {name=l56 lab=stail}
+C {lab_pin.sym} 1780 460 0 0 {name=l57 lab=vcm}
+C {lab_pin.sym} 1820 490 0 1 {name=l58 lab=vss}
+C {lab_pin.sym} 1820 460 0 1 {name=l59 lab=vss}
+T {second tail copy in triode} 1720 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 640 0 0 {name=C10 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 610 0 1 {name=l60 lab=replica}
+C {lab_pin.sym} 1400 670 0 1 {name=l61 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 640 0 0 {name=C11 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1480 610 0 1 {name=l62 lab=replica}
+C {lab_pin.sym} 1480 670 0 1 {name=l63 lab=vss}
+T {replica decoupling, 1.6 pF} 1460 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 640 0 0 {name=C12 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 610 0 1 {name=l64 lab=follower_gate}
+C {lab_pin.sym} 1600 670 0 1 {name=l65 lab=vss}
+T {follower gate decoupling} 1580 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 300 0 0 {name=C5 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 270 0 1 {name=l66 lab=vcm}
+C {lab_pin.sym} 2000 330 0 1 {name=l67 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 300 0 0 {name=C6 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2080 270 0 1 {name=l68 lab=vcm}
+C {lab_pin.sym} 2080 330 0 1 {name=l69 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 300 0 0 {name=C7 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2160 270 0 1 {name=l70 lab=vcm}
+C {lab_pin.sym} 2160 330 0 1 {name=l71 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 300 0 0 {name=C8 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2240 270 0 1 {name=l72 lab=vcm}
+C {lab_pin.sym} 2240 330 0 1 {name=l73 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 300 0 0 {name=C9 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2320 270 0 1 {name=l74 lab=vcm}
+C {lab_pin.sym} 2320 330 0 1 {name=l75 lab=vss}
+T {vcm decoupling, 4 pF} 2300 350 0 0 0.2 0.2 {}
