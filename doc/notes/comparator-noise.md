@@ -24,15 +24,15 @@ Doubling C12 moved the figure by 0.3 uV, because the larger of the two frozen es
 
 ## 4 Result
 
-The figures below come from `bench/noise.spice` on the schematic with the DAC array in the conversion state, run by signoff sim at the four corners and by a development copy of the deck at ff, 110 C and 1.7 V (schematic of commit 859cfef).
+The figures below come from `bench/noise.spice` on the schematic with the DAC array in the conversion state, run by signoff sim at the four corners and by a development copy of the deck at ff, 110 C and 1.7 V (schematic of commit c004394).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff, 110 C, 1.7 V |
 |---|---|---|---|---|---|
-| vn_uv (uV rms) | 83.1 | 73.4 | 88.5 | 101.1 | 102.8 |
-| amplifying state (uV) | 65.9 | 59.0 | 71.1 | 80.7 | 83.1 |
+| vn_uv (uV rms) | 83.1 | 73.3 | 88.5 | 101.1 | 102.8 |
+| amplifying state (uV) | 65.9 | 58.9 | 71.1 | 80.7 | 83.1 |
 | across C12 and C23 (uV) | 50.0, 8.0 | 42.4, 10.3 | 51.6, 11.1 | 60.3, 9.3 | 59.6, 10.9 |
 | release sequence (uV) | 48.9 | 39.8 | 47.5 | 60.3 | 60.3 |
 | rst1 hold kT/C at the top plates, in the amplifying state (uV) | 23.7 | 20.4 | 25.8 | 29.4 | 30.2 |
-| figure without the rst1 hold kT/C (uV rms) | 79.6 | 70.5 | 84.7 | 96.8 | 98.3 |
+| figure without the rst1 hold kT/C (uV rms) | 79.6 | 70.4 | 84.7 | 96.8 | 98.3 |
 
 Every figure is within the specification's 150 uV. The amplifying state includes the kT/C that the bench's rst1 hold puts on the top plates (the hold's corner is near 4 MHz with the 400 um rst1 nfet, so nearly all of it falls inside the integral), while in the converter that noise is the DAC's sampling kT/C, which the error budget counts apart. The figure is therefore pessimistic by that term and is kept so, and the deck prints the term and the figure without it. Without it the tt figure would meet the stretch figure of 80 uV. The 8.6 kOhm res_high_po at the latch input makes its thermal noise in ngspice, since a copy of it gave the same density as an ideal resistor of its value at every corner (11.96 nV per root hertz at tt). With C12 planted at a tenth of its area (the project's planted fault, applied to a copy of commit 859cfef), the figure rose to 117.5 uV at tt, 97.8 at ss_cold, 128.2 at ss_hot and 152.6 at ff_hot, so the noise row fails at ff_hot only, by a margin of 2.6 uV.

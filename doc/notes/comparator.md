@@ -4,7 +4,7 @@
 
 The comparator amplifies the top-plate difference through three AC-coupled preamplifier stages with output offset storage and decides it in a strobed latch. Each stage is an nfet_01v8 pair with diode-connected pfet_01v8 loads, pfet_01v8 bleed sources from pbias that carry 80 % of each side's current, and an nfet_01v8 tail from nbias. Stage 1 (`preamp1`) carries 120 uA and is sized for offset and noise, and stages 2 and 3 (`preamp`) carry 60 uA each. All three pairs run at 1.25 uA per um of width, stage 1 at L = 0.3 um and stages 2 and 3 at 0.15 um, so the tails of stages 2 and 3 keep at least the margin of stage 1 on the one vcm at every corner. In every stage the output outp is the drain of the inn device, so each stage is non-inverting from inp to outp, and outp of the latch rises when topp is above topn.
 
-The reset level vcm comes from an nfet replica in the bias cell. One 10 uA current from pbias runs through a diode-connected copy of a stage 1 pair device (8 / 0.3 um, 1.25 uA/um) over a copy of the tail whose gate is also on vcm (1 / 1.1 um), so the tail copy runs in triode at about the tail's VDsat plus 0.1 V, as in a wide-swing cascode bias. vcm therefore sits at the pair's gate-source voltage plus that margin at every corner, and the load is free to take the source-gate voltage of strong inversion that a gain near 10 needs. The stage 1 output common mode lies 0.47 V under vcm at ss_cold, 0.24 V under it at tt and 0.05 V over it at ff_hot.
+The reset level vcm comes from an nfet replica in the bias cell. One 10 uA current runs through a diode-connected copy of a stage 1 pair device (8 / 0.3 um, 1.25 uA/um) over a copy of the tail whose gate is also on the replica node (1 / 1.1 um), so the tail copy runs in triode at about the tail's VDsat plus 0.1 V, as in a wide-swing cascode bias. An nfet_01v8_lvt follower (200 / 0.5 um) with its gate one level diode (40 / 0.5 um) above the replica node copies that node onto vcm within 6 mV, sunk by a second copy of the stack, so vcm settles quickly when rst1 ties the top plates to it (see the note on vcm start-up). vcm therefore sits at the pair's gate-source voltage plus the tail margin at every corner, and the load is free to take the source-gate voltage of strong inversion that a gain near 10 needs. The stage 1 output common mode lies 0.47 V under vcm at ss_cold, 0.24 V under it at tt and 0.05 V over it at ff_hot.
 
 Each stage output carries a clamp referred to its own common mode. A copy of the load (0.42 um wide, at the load's length) gives the common mode, a pfet diode under it and a 2 uA sink from nbias give vclamp, and two pfet_01v8 of the diode's size join outp and outn with their gates on vclamp. They stay in weak inversion at balance and conduct when either output rises about 0.3 V above the common mode, so a saturated stage holds its output difference at 0.45 V (ff_hot) to 0.77 V (ss_cold) and recovers quickly.
 
@@ -38,7 +38,7 @@ The bias ports are listed below in netlist order.
 | ibias | in | 10 uA bench current into the input diode |
 | nbias | out | 1 uA per um for an nfet_01v8 of L = 1 um |
 | pbias | out | 2 uA per um for a pfet_01v8 of L = 1 um |
-| vcm | out | reset level from the pair and tail replica |
+| vcm | out | reset level, the pair and tail replica through an nfet follower |
 | istrobe | out | 10 uA sourced into the sequencer's diode |
 
 ## 3 Sizes
@@ -65,28 +65,28 @@ The latch devices are given below.
 
 ## 4 Results
 
-The figures below come from the schematic through `bench/noise.spice` with the DAC array in the conversion state, run by signoff sim at the four corners and by a development copy of the same deck at ff, 110 C and 1.7 V (schematic of commit 859cfef). Noise is an estimate from .noise.
+The figures below come from the schematic through `bench/noise.spice` with the DAC array in the conversion state, run by signoff sim at the four corners and by a development copy of the same deck at ff, 110 C and 1.7 V (schematic of commit c004394). Noise is an estimate from .noise.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff, 110 C, 1.7 V |
 |---|---|---|---|---|---|
-| vn_uv (uV rms) | 83.1 | 73.4 | 88.5 | 101.1 | 102.8 |
-| amplifying state, frozen on C12, release sequence (uV) | 65.9, 50.0, 48.9 | 59.0, 42.4, 39.8 | 71.1, 51.6, 47.5 | 80.7, 60.3, 60.3 | 83.1, 59.6, 60.3 |
-| rst1 hold kT/C inside the figure, figure without it (uV) | 23.7, 79.6 | 20.4, 70.5 | 25.8, 84.7 | 29.4, 96.8 | 30.2, 98.3 |
-| a1, a2, a3 | 12.5, 8.1, 8.1 | 12.1, 9.1, 9.1 | 10.7, 8.4, 8.4 | 10.7, 6.9, 6.9 | 10.4, 6.0, 6.0 |
+| vn_uv (uV rms) | 83.1 | 73.3 | 88.5 | 101.1 | 102.8 |
+| amplifying state, frozen on C12, release sequence (uV) | 65.9, 50.0, 48.9 | 58.9, 42.4, 39.7 | 71.1, 51.6, 47.6 | 80.7, 60.2, 60.3 | 83.1, 59.6, 60.3 |
+| rst1 hold kT/C inside the figure, figure without it (uV) | 23.7, 79.6 | 20.4, 70.4 | 25.8, 84.7 | 29.4, 96.8 | 30.2, 98.3 |
+| a1, a2, a3 | 12.5, 8.1, 8.1 | 12.2, 9.2, 9.2 | 10.7, 8.4, 8.4 | 10.7, 6.9, 6.9 | 10.3, 6.0, 6.0 |
 | k12, k23 | 0.94, 0.91 | 0.94, 0.92 | 0.94, 0.92 | 0.93, 0.91 | 0.94, 0.91 |
-| chain gain to the latch input | 699 | 866 | 659 | 435 | 321 |
-| chain bandwidth (MHz) | 29.5 | 27.1 | 23.3 | 33.8 | 36.8 |
-| vcm (V) | 0.930 | 0.956 | 0.958 | 0.903 | 0.899 |
-| window margins, lower and upper (V) | 0.033, 0.170 | 0.025, 0.044 | 0.062, 0.042 | 0.050, 0.297 | 0.043, 0.101 |
-| tail margin, stage 1, 2, 3 (V) | 0.13, 0.16, 0.16 | 0.12, 0.12, 0.12 | 0.16, 0.17, 0.17 | 0.15, 0.22, 0.22 | 0.14, 0.20, 0.20 |
-| pair margin, stage 1, 2, 3 (V) | 0.40, 0.40, 0.40 | 0.23, 0.24, 0.24 | 0.31, 0.33, 0.33 | 0.61, 0.59, 0.59 | 0.41, 0.40, 0.40 |
+| chain gain to the latch input | 697 | 889 | 662 | 432 | 320 |
+| chain bandwidth (MHz) | 29.6 | 26.8 | 23.3 | 33.9 | 36.9 |
+| vcm (V) | 0.932 | 0.947 | 0.953 | 0.909 | 0.901 |
+| window margins, lower and upper (V) | 0.034, 0.169 | 0.018, 0.053 | 0.058, 0.047 | 0.054, 0.292 | 0.045, 0.099 |
+| tail margin, stage 1, 2, 3 (V) | 0.13, 0.16, 0.16 | 0.12, 0.12, 0.12 | 0.16, 0.17, 0.17 | 0.15, 0.22, 0.22 | 0.15, 0.20, 0.20 |
+| pair margin, stage 1, 2, 3 (V) | 0.40, 0.40, 0.40 | 0.24, 0.25, 0.25 | 0.31, 0.33, 0.33 | 0.61, 0.59, 0.59 | 0.41, 0.39, 0.39 |
 | diode share, stage 1, 2, 3 | 0.15, 0.16, 0.16 | 0.17, 0.17, 0.17 | 0.17, 0.17, 0.17 | 0.14, 0.15, 0.15 | 0.15, 0.16, 0.16 |
-| latch input common mode, overdrive (V) | 0.71, 0.80 | 0.49, 0.70 | 0.68, 0.79 | 0.99, 0.91 | 0.77, 0.93 |
-| bias and comparator supply current (uA) | 271 | 264 | 277 | 277 | 276 |
+| latch input common mode, overdrive (V) | 0.71, 0.80 | 0.49, 0.70 | 0.68, 0.79 | 0.98, 0.92 | 0.77, 0.93 |
+| bias and comparator supply current (uA) | 281 | 272 | 286 | 288 | 286 |
 
-The shortest strobe delay that decides a -1 mV input right after a +0.5 V trial, in both directions, is 15 ns at ss_cold and 12 ns or less at the other corners (standalone development deck, see the note on the output clamp). The decision bench of the project, run by signoff sim on the schematic of commit 859cfef with the DAC array split merged, gave 19.6 ns at tt, 21.3 ns at ss_cold, 19.5 ns at ss_hot and 18.3 ns at ff_hot. A development copy of it at ff, 110 C and 1.7 V gave 17.1 ns with its time step capped at 0.05 ns, and a wrong decision with the deck's own 0.5 ns step (see the note on the latch).
+The shortest strobe delay that decides a -1 mV input right after a +0.5 V trial, in both directions, is 15 ns at ss_cold and 12 ns or less at the other corners (standalone development deck, see the note on the output clamp). The decision bench of the project, run by signoff sim on the schematic of commit c004394 with the DAC array split merged, gave 19.5 ns at tt, 21.7 ns at ss_cold, 19.5 ns at ss_hot and 18.3 ns at ff_hot. A development copy of it at ff, 110 C and 1.7 V gave 17.1 ns with its time step capped at 0.05 ns, and a wrong decision with the deck's own 0.5 ns step (schematic of commit 859cfef, see the note on the latch).
 
-Stage 1's input offset sigma is about 2.3 mV, from 20 fixed-seed mismatch draws of its pair (2.0 mV) and load (13 mV at the output, divided by A1) at ss_cold. The latch pair's threshold difference has a sigma of 14 mV over 20 draws at tt, which the smallest chain gain (321) refers to 0.045 mV at the top plates.
+Stage 1's input offset sigma is about 2.3 mV, from 20 fixed-seed mismatch draws of its pair (2.0 mV) and load (13 mV at the output, divided by A1) at ss_cold. The latch pair's threshold difference has a sigma of 14 mV over 20 draws at tt, which the smallest chain gain (320) refers to 0.044 mV at the top plates.
 
 ## 5 Open items
 

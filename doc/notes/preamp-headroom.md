@@ -16,12 +16,12 @@ An attempt with the pairs at 0.625 uA/um (96 and 48 um wide) lowered vcm by 25 m
 
 ## 4 Result
 
-The operating point from `bench/noise.spice` on the schematic (DAC array in the conversion state, schematic of commit 859cfef) is given below. Margins are VDS less VDsat, with VDsat from bench copies of one finger driven to the device's node voltages.
+The operating point from `bench/noise.spice` on the schematic (DAC array in the conversion state, schematic of commit c004394) is given below. Margins are VDS less VDsat, with VDsat from bench copies of one finger driven to the device's node voltages.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff, 110 C, 1.7 V |
 |---|---|---|---|---|---|
-| a1, a2 = a3 | 12.5, 8.1 | 12.1, 9.1 | 10.8, 8.4 | 10.7, 6.9 | 10.4, 6.0 |
-| chain gain to the latch input | 699 | 866 | 659 | 435 | 321 |
-| tail margin, stage 1, 2, 3 (V) | 0.13, 0.16, 0.16 | 0.12, 0.12, 0.12 | 0.16, 0.17, 0.17 | 0.15, 0.22, 0.22 | 0.14, 0.20, 0.20 |
-| pair margin, stage 1, 2, 3 (V) | 0.40, 0.40, 0.40 | 0.23, 0.24, 0.24 | 0.31, 0.33, 0.33 | 0.61, 0.59, 0.59 | 0.41, 0.40, 0.40 |
+| a1, a2 = a3 | 12.5, 8.1 | 12.2, 9.2 | 10.7, 8.4 | 10.7, 6.9 | 10.3, 6.0 |
+| chain gain to the latch input | 697 | 889 | 662 | 432 | 320 |
+| tail margin, stage 1, 2, 3 (V) | 0.13, 0.16, 0.16 | 0.12, 0.12, 0.12 | 0.16, 0.17, 0.17 | 0.15, 0.22, 0.22 | 0.15, 0.20, 0.20 |
+| pair margin, stage 1, 2, 3 (V) | 0.40, 0.40, 0.40 | 0.24, 0.25, 0.25 | 0.31, 0.33, 0.33 | 0.61, 0.59, 0.59 | 0.41, 0.39, 0.39 |
 | diode share, stage 1, 2, 3 | 0.15, 0.16, 0.16 | 0.17, 0.17, 0.17 | 0.17, 0.17, 0.17 | 0.14, 0.15, 0.15 | 0.15, 0.16, 0.16 |

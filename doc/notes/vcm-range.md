@@ -18,21 +18,21 @@ The load is a short pfet_01v8, whose source-gate voltage falls from 0.82 V at ss
 
 vcm now comes from an nfet replica of the input pair. One 10 uA current from pbias runs through a diode-connected copy of a stage 1 pair device (8 / 0.3 um, the pair's 1.25 uA/um) and then through a copy of the tail held in triode (1 / 1.1 um), whose gate is also on vcm, as in a wide-swing cascode bias. The triode copy sets its own drain voltage to about the tail's VDsat plus 0.1 V, so vcm is the pair's gate-source voltage plus that, which is high where the tail needs headroom and low where the top plates need room. A pair replica fed from one mirror over a tail replica fed from another would set vcm by the small difference of the two currents, so the stack has a single current.
 
-The tails moved from 4 uA/um to 1 uA/um (L = 1 um), which lowers their VDsat from 0.14 V to 0.08 V at ss_cold and opens the window at the bottom.
+The tails moved from 4 uA/um to 1 uA/um (L = 1 um), which lowers their VDsat from 0.14 V to 0.08 V at ss_cold and opens the window at the bottom. The replica drives its own node, and an nfet follower copies it onto vcm (see the note on vcm start-up).
 
 ## 4 Result
 
-The window's lower bound is the pair's gate-source voltage plus the tail's VDsat plus 0.1 V. Its upper bound keeps the top plates at vcm + 0.5 V at least 0.2 V under vdd. The margins below come from `bench/noise.spice` on the schematic with the DAC array in the conversion state (signoff sim at the four corners and a development copy of the deck at ff, 110 C and 1.7 V, schematic of commit 859cfef).
+The window's lower bound is the pair's gate-source voltage plus the tail's VDsat plus 0.1 V. Its upper bound keeps the top plates at vcm + 0.5 V at least 0.2 V under vdd. The margins below come from `bench/noise.spice` on the schematic with the DAC array in the conversion state (signoff sim at the four corners and a development copy of the deck at ff, 110 C and 1.7 V, schematic of commit c004394).
 
 | Corner | vdd (V) | vcm (V) | lower margin (V) | upper margin (V) |
 |---|---|---|---|---|
-| tt | 1.8 | 0.930 | 0.033 | 0.170 |
-| ss_cold | 1.7 | 0.956 | 0.025 | 0.044 |
-| ss_hot | 1.7 | 0.958 | 0.062 | 0.042 |
-| ff_hot | 1.9 | 0.903 | 0.049 | 0.297 |
-| ff, 110 C, 1.7 V | 1.7 | 0.899 | 0.043 | 0.101 |
+| tt | 1.8 | 0.932 | 0.034 | 0.169 |
+| ss_cold | 1.7 | 0.947 | 0.018 | 0.053 |
+| ss_hot | 1.7 | 0.953 | 0.058 | 0.047 |
+| ff_hot | 1.9 | 0.909 | 0.054 | 0.292 |
+| ff, 110 C, 1.7 V | 1.7 | 0.901 | 0.045 | 0.099 |
 
-vcm now spans 0.90 to 0.96 V over the corners instead of 0.88 to 1.48 V. At ff, 110 C and 1.7 V the top plates reach at most 1.40 V, 0.3 V under vdd.
+vcm now spans 0.90 to 0.95 V over the corners instead of 0.88 to 1.48 V. At ff, 110 C and 1.7 V the top plates reach at most 1.40 V, 0.3 V under vdd.
 
 ## 5 Leakage of the off rst1 gate
 

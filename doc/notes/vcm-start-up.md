@@ -10,6 +10,6 @@ The replica sources at most its own 10 uA into vcm, while rst1 ties both top pla
 
 ## 3 Fix
 
-The replica stack now drives its own node (replica, 1.6 pF), and an nfet_01v8_lvt follower copies that node onto vcm. A level diode (40 / 0.5 um, 2 uA from pbias, 0.05 uA/um in weak inversion) above the replica node sets the follower's gate, and the follower (200 / 0.5 um, five diodes wide) sources 10 uA at balance into a second copy of the replica stack on vcm. When vcm sags, the follower's current rises exponentially, and when vcm rises, the second stack sinks more, so both directions are strong while vcm stays within 6.5 mV of the replica node at every corner. The follower has no feedback loop, so it adds no stability row.
+The replica stack now drives its own node (replica, 1.6 pF), and an nfet_01v8_lvt follower copies that node onto vcm. A level diode (40 / 0.5 um, 2 uA from pbias, 0.05 uA/um in weak inversion) above the replica node sets the follower's gate, and the follower (200 / 0.5 um, five diodes wide) sources 10 uA at balance into a second copy of the replica stack on vcm. When vcm sags, the follower's current rises exponentially, and when vcm rises, the second stack sinks more, so both directions are strong while vcm stays within 6 mV of the replica node at every corner (DC runs of the bias cell, development deck bias_t). The follower has no feedback loop, so it adds no stability row.
 
 Two earlier attempts failed. An nfet_01v8 follower needed its gate at 1.68 V at ss_cold and 1.7 V, which left its pfet current source in triode and moved vcm 88 mV under the replica. A native nfet_03v3_nvt follower fitted under vdd, but its diode ran at a VDS of 0.04 V, out of saturation, so vcm sat 75 mV (ss_cold) to 316 mV (ff_hot) above the replica.
