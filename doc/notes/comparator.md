@@ -86,6 +86,8 @@ The figures below come from the schematic through `bench/noise.spice` with the D
 
 The shortest strobe delay that decides a -1 mV input right after a +0.5 V trial, in both directions, is 15 ns at ss_cold and 12 ns or less at the other corners (standalone development deck, see the note on the output clamp). The decision bench of the project, run by signoff sim on the schematic of commit c004394 with the DAC array split merged, gave 19.5 ns at tt, 21.7 ns at ss_cold, 19.5 ns at ss_hot and 18.3 ns at ff_hot. A development copy of it at ff, 110 C and 1.7 V gave 17.1 ns with its time step capped at 0.05 ns, and a wrong decision with the deck's own 0.5 ns step (schematic of commit 859cfef, see the note on the latch).
 
+The whole converter (convert bench, signoff sim, schematic of commit c004394) converted the six inputs within 0.4 LSB of the line at tt and at ff_hot and drew 0.554 mW at tt and 0.624 mW at ff_hot. Before the follower of vcm (commit 859cfef) ss_cold also gave 0.4 LSB, while ff_hot missed its first two codes (see the note on vcm start-up). Two mismatch samples of the offset bench at ff_hot (commit 859cfef) gave -0.52 and +0.49 mV, against the first cut's |mean| + 3 sigma of 3.08 mV there; two samples make no statistic, and the 20-sample row has not been rerun.
+
 Stage 1's input offset sigma is about 2.3 mV, from 20 fixed-seed mismatch draws of its pair (2.0 mV) and load (13 mV at the output, divided by A1) at ss_cold. The latch pair's threshold difference has a sigma of 14 mV over 20 draws at tt, which the smallest chain gain (320) refers to 0.044 mV at the top plates.
 
 ## 5 Open items
