@@ -15,7 +15,7 @@ VENV      := $(BUILD)/venv
 CORNER    ?= tt
 SAMPLES   ?= 1-20
 
-.PHONY: all netlists cosim convert test signoff clean offset_full_search tracking_ramp
+.PHONY: all netlists cosim layout convert test signoff clean offset_full_search tracking_ramp
 
 all: netlists cosim
 
@@ -46,6 +46,22 @@ $(COSIM): $(RTL) rtl/sar_ctrl.vlt
 	    --top-module sar_ctrl_cosim > vlnggen.log 2>&1
 	@test -s $(BUILD)/cosim/.so || { tail -20 $(BUILD)/cosim/vlnggen.log; exit 1; }
 	mv $(BUILD)/cosim/.so $@
+
+# -----------------------------------------------------------------------------
+# Comparator layout
+# -----------------------------------------------------------------------------
+# Magic draws the core headless; only the GDS is kept, under build/layout.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/comparator.gds
+
+$(BUILD)/layout/comparator.gds: layout/comparator.tcl
+	@mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl \
+	    > $(BUILD)/layout/magic.log 2>&1 \
+	    || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	@grep -q "^comparator bounding box" $(BUILD)/layout/magic.log \
+	    || { grep -i -m5 "error" $(BUILD)/layout/magic.log; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Main job and tests

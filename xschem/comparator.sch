@@ -191,80 +191,4 @@ C {lab_pin.sym} 1560 280 0 1 {name=lr2b lab=r3n}
 C {lab_pin.sym} 1540 250 0 0 {name=lr2c lab=vss}
 T {8 kOhm band limit with the latch hold capacitor, steady over corners} 1320 180 0 0 0.2 0.2 {}
 
-T {wire load estimates} 80 680 0 0 0.2 0.2 {}
-C {capa.sym} 100 750 0 0 {name=cwire_topp value=20f m=1}
-C {lab_pin.sym} 100 720 0 1 {name=lwtoppa lab=topp}
-C {lab_pin.sym} 100 780 0 1 {name=lwtoppb lab=vss}
-C {capa.sym} 180 750 0 0 {name=cwire_topn value=20f m=1}
-C {lab_pin.sym} 180 720 0 1 {name=lwtopna lab=topn}
-C {lab_pin.sym} 180 780 0 1 {name=lwtopnb lab=vss}
-C {capa.sym} 300 750 0 0 {name=cwire_o1p value=30f m=1}
-C {lab_pin.sym} 300 720 0 1 {name=lwo1pa lab=o1p}
-C {lab_pin.sym} 300 780 0 1 {name=lwo1pb lab=vss}
-C {capa.sym} 380 750 0 0 {name=cwire_o1n value=30f m=1}
-C {lab_pin.sym} 380 720 0 1 {name=lwo1na lab=o1n}
-C {lab_pin.sym} 380 780 0 1 {name=lwo1nb lab=vss}
-C {capa.sym} 500 750 0 0 {name=cwire_i2p value=3f m=1}
-C {lab_pin.sym} 500 720 0 1 {name=lwi2pa lab=i2p}
-C {lab_pin.sym} 500 780 0 1 {name=lwi2pb lab=vss}
-C {capa.sym} 580 750 0 0 {name=cwire_i2n value=3f m=1}
-C {lab_pin.sym} 580 720 0 1 {name=lwi2na lab=i2n}
-C {lab_pin.sym} 580 780 0 1 {name=lwi2nb lab=vss}
-C {capa.sym} 700 750 0 0 {name=cwire_o2p value=15f m=1}
-C {lab_pin.sym} 700 720 0 1 {name=lwo2pa lab=o2p}
-C {lab_pin.sym} 700 780 0 1 {name=lwo2pb lab=vss}
-C {capa.sym} 780 750 0 0 {name=cwire_o2n value=15f m=1}
-C {lab_pin.sym} 780 720 0 1 {name=lwo2na lab=o2n}
-C {lab_pin.sym} 780 780 0 1 {name=lwo2nb lab=vss}
-C {capa.sym} 900 750 0 0 {name=cwire_i3p value=3f m=1}
-C {lab_pin.sym} 900 720 0 1 {name=lwi3pa lab=i3p}
-C {lab_pin.sym} 900 780 0 1 {name=lwi3pb lab=vss}
-C {capa.sym} 980 750 0 0 {name=cwire_i3n value=3f m=1}
-C {lab_pin.sym} 980 720 0 1 {name=lwi3na lab=i3n}
-C {lab_pin.sym} 980 780 0 1 {name=lwi3nb lab=vss}
-C {capa.sym} 1100 750 0 0 {name=cwire_o3p value=5f m=1}
-C {lab_pin.sym} 1100 720 0 1 {name=lwo3pa lab=o3p}
-C {lab_pin.sym} 1100 780 0 1 {name=lwo3pb lab=vss}
-C {capa.sym} 1180 750 0 0 {name=cwire_o3n value=5f m=1}
-C {lab_pin.sym} 1180 720 0 1 {name=lwo3na lab=o3n}
-C {lab_pin.sym} 1180 780 0 1 {name=lwo3nb lab=vss}
-C {capa.sym} 1300 750 0 0 {name=cwire_lp value=3f m=1}
-C {lab_pin.sym} 1300 720 0 1 {name=lwlpa lab=lp}
-C {lab_pin.sym} 1300 780 0 1 {name=lwlpb lab=vss}
-C {capa.sym} 1380 750 0 0 {name=cwire_ln value=3f m=1}
-C {lab_pin.sym} 1380 720 0 1 {name=lwlna lab=ln}
-C {lab_pin.sym} 1380 780 0 1 {name=lwlnb lab=vss}
-C {capa.sym} 1500 750 0 0 {name=cwire_outp value=5f m=1}
-C {lab_pin.sym} 1500 720 0 1 {name=lwoutpa lab=outp}
-C {lab_pin.sym} 1500 780 0 1 {name=lwoutpb lab=vss}
-C {capa.sym} 1580 750 0 0 {name=cwire_outn value=5f m=1}
-C {lab_pin.sym} 1580 720 0 1 {name=lwoutna lab=outn}
-C {lab_pin.sym} 1580 780 0 1 {name=lwoutnb lab=vss}
-C {capa.sym} 1700 750 0 0 {name=cwire_rst1 value=15f m=1}
-C {lab_pin.sym} 1700 720 0 1 {name=lwrst1a lab=rst1}
-C {lab_pin.sym} 1700 780 0 1 {name=lwrst1b lab=vss}
-C {capa.sym} 1780 750 0 0 {name=cwire_rst1b value=15f m=1}
-C {lab_pin.sym} 1780 720 0 1 {name=lwrst1ba lab=rst1b}
-C {lab_pin.sym} 1780 780 0 1 {name=lwrst1bb lab=vss}
-C {capa.sym} 1860 750 0 0 {name=cwire_rst2 value=5f m=1}
-C {lab_pin.sym} 1860 720 0 1 {name=lwrst2a lab=rst2}
-C {lab_pin.sym} 1860 780 0 1 {name=lwrst2b lab=vss}
-C {capa.sym} 1940 750 0 0 {name=cwire_rst2b value=5f m=1}
-C {lab_pin.sym} 1940 720 0 1 {name=lwrst2ba lab=rst2b}
-C {lab_pin.sym} 1940 780 0 1 {name=lwrst2bb lab=vss}
-C {capa.sym} 2020 750 0 0 {name=cwire_rst3 value=5f m=1}
-C {lab_pin.sym} 2020 720 0 1 {name=lwrst3a lab=rst3}
-C {lab_pin.sym} 2020 780 0 1 {name=lwrst3b lab=vss}
-C {capa.sym} 2100 750 0 0 {name=cwire_rst3b value=5f m=1}
-C {lab_pin.sym} 2100 720 0 1 {name=lwrst3ba lab=rst3b}
-C {lab_pin.sym} 2100 780 0 1 {name=lwrst3bb lab=vss}
-C {capa.sym} 2180 750 0 0 {name=cwire_iso value=5f m=1}
-C {lab_pin.sym} 2180 720 0 1 {name=lwisoa lab=iso}
-C {lab_pin.sym} 2180 780 0 1 {name=lwisob lab=vss}
-C {capa.sym} 2260 750 0 0 {name=cwire_isob value=5f m=1}
-C {lab_pin.sym} 2260 720 0 1 {name=lwisoba lab=isob}
-C {lab_pin.sym} 2260 780 0 1 {name=lwisobb lab=vss}
-C {capa.sym} 2340 750 0 0 {name=cwire_strobe value=5f m=1}
-C {lab_pin.sym} 2340 720 0 1 {name=lwstrobea lab=strobe}
-C {lab_pin.sym} 2340 780 0 1 {name=lwstrobeb lab=vss}
-T {top plates 20 fF, stage 1 outputs 30 fF (C12 metal3 plate to substrate and route), stage 2 outputs 15 fF, phase lines 5 to 15 fF} 80 810 0 0 0.2 0.2 {}
+T {Wire loads come from the drawn core's extraction; the schematic holds no estimate.} 80 680 0 0 0.2 0.2 {}

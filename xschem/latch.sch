@@ -17,10 +17,17 @@ C {opin.sym} -300 -50 0 0 {name=p6 lab=outp}
 C {opin.sym} -300 -20 0 0 {name=p7 lab=outn}
 T {Both outputs are low while strobe is low, and outp rises when inp is above inn.} -300 -280 0 0 0.2 0.2 {}
 T {While strobe is low every inner node, the tail node included, is held at vss, so no trial leaves a state for the next.} -300 -250 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_2.sym} 100 -100 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 60 -100 0 0 {name=l146 lab=strobe}
-C {lab_pin.sym} 140 -100 0 1 {name=l147 lab=strobeb}
-T {local strobe inverter} 60 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=M20 L=0.15 W=1.3 nf=2 ad="0.1885" pd="1.88" as="0.377" ps="3.76" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -130 0 1 {name=lm20a lab=strobeb}
+C {lab_pin.sym} 80 -100 0 0 {name=lm20b lab=strobe}
+C {lab_pin.sym} 120 -70 0 1 {name=lm20c lab=vss}
+C {lab_pin.sym} 120 -100 0 1 {name=lm20d lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 -100 0 0 {name=M21 L=0.15 W=2 nf=2 ad="0.29" pd="2.58" as="0.58" ps="5.16" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 260 -130 0 1 {name=lm21a lab=vdd}
+C {lab_pin.sym} 220 -100 0 0 {name=lm21b lab=strobe}
+C {lab_pin.sym} 260 -70 0 1 {name=lm21c lab=strobeb}
+C {lab_pin.sym} 260 -100 0 1 {name=lm21d lab=vdd}
+T {local strobe inverter, the kit inv_2 drawn as transistors (0.65 and 1 um fingers)} 60 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 60 0 0 {name=M0 L=0.15 W=4 nf=2 ad="0.58" pd="4.58" as="1.16" ps="9.16" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 30 0 1 {name=l148 lab=vdd}
 C {lab_pin.sym} 180 60 0 0 {name=l149 lab=strobeb}
@@ -86,16 +93,44 @@ C {lab_pin.sym} 1320 450 0 1 {name=l192 lab=op}
 C {lab_pin.sym} 1280 480 0 0 {name=l193 lab=strobeb}
 C {lab_pin.sym} 1320 510 0 1 {name=l194 lab=vss}
 C {lab_pin.sym} 1320 480 0 1 {name=l195 lab=vss}
-C {sky130_stdcells/buf_2.sym} 600 200 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 560 200 0 0 {name=l196 lab=op}
-C {lab_pin.sym} 640 200 0 1 {name=l197 lab=outp}
-T {output buffers, one fixed load on each side} 560 240 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_2.sym} 600 300 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 560 300 0 0 {name=l198 lab=on}
-C {lab_pin.sym} 640 300 0 1 {name=l199 lab=outn}
-C {capa.sym} 800 200 0 0 {name=cwire_op value=2f m=1}
-C {lab_pin.sym} 800 170 0 1 {name=l200 lab=op}
-C {lab_pin.sym} 800 230 0 1 {name=l201 lab=vss}
-C {capa.sym} 880 200 0 0 {name=cwire_on value=2f m=1}
-C {lab_pin.sym} 880 170 0 1 {name=l202 lab=on}
-C {lab_pin.sym} 880 230 0 1 {name=l203 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M22 L=0.15 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 170 0 1 {name=lm22a lab=bp}
+C {lab_pin.sym} 580 200 0 0 {name=lm22b lab=op}
+C {lab_pin.sym} 620 230 0 1 {name=lm22c lab=vss}
+C {lab_pin.sym} 620 200 0 1 {name=lm22d lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 740 200 0 0 {name=M23 L=0.15 W=0.64 nf=1 ad="0.1856" pd="1.86" as="0.1856" ps="1.86" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 760 170 0 1 {name=lm23a lab=vdd}
+C {lab_pin.sym} 720 200 0 0 {name=lm23b lab=op}
+C {lab_pin.sym} 760 230 0 1 {name=lm23c lab=bp}
+C {lab_pin.sym} 760 200 0 1 {name=lm23d lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 880 200 0 0 {name=M24 L=0.15 W=1.3 nf=2 ad="0.1885" pd="1.88" as="0.377" ps="3.76" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 170 0 1 {name=lm24a lab=outp}
+C {lab_pin.sym} 860 200 0 0 {name=lm24b lab=bp}
+C {lab_pin.sym} 900 230 0 1 {name=lm24c lab=vss}
+C {lab_pin.sym} 900 200 0 1 {name=lm24d lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1020 200 0 0 {name=M25 L=0.15 W=2 nf=2 ad="0.29" pd="2.58" as="0.58" ps="5.16" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1040 170 0 1 {name=lm25a lab=vdd}
+C {lab_pin.sym} 1000 200 0 0 {name=lm25b lab=bp}
+C {lab_pin.sym} 1040 230 0 1 {name=lm25c lab=outp}
+C {lab_pin.sym} 1040 200 0 1 {name=lm25d lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 340 0 0 {name=M26 L=0.15 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 310 0 1 {name=lm26a lab=bn}
+C {lab_pin.sym} 580 340 0 0 {name=lm26b lab=on}
+C {lab_pin.sym} 620 370 0 1 {name=lm26c lab=vss}
+C {lab_pin.sym} 620 340 0 1 {name=lm26d lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 740 340 0 0 {name=M27 L=0.15 W=0.64 nf=1 ad="0.1856" pd="1.86" as="0.1856" ps="1.86" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 760 310 0 1 {name=lm27a lab=vdd}
+C {lab_pin.sym} 720 340 0 0 {name=lm27b lab=on}
+C {lab_pin.sym} 760 370 0 1 {name=lm27c lab=bn}
+C {lab_pin.sym} 760 340 0 1 {name=lm27d lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 880 340 0 0 {name=M28 L=0.15 W=1.3 nf=2 ad="0.1885" pd="1.88" as="0.377" ps="3.76" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 310 0 1 {name=lm28a lab=outn}
+C {lab_pin.sym} 860 340 0 0 {name=lm28b lab=bn}
+C {lab_pin.sym} 900 370 0 1 {name=lm28c lab=vss}
+C {lab_pin.sym} 900 340 0 1 {name=lm28d lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1020 340 0 0 {name=M29 L=0.15 W=2 nf=2 ad="0.29" pd="2.58" as="0.58" ps="5.16" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1040 310 0 1 {name=lm29a lab=vdd}
+C {lab_pin.sym} 1000 340 0 0 {name=lm29b lab=bn}
+C {lab_pin.sym} 1040 370 0 1 {name=lm29c lab=outn}
+C {lab_pin.sym} 1040 340 0 1 {name=lm29d lab=vdd}
+T {output buffers, the kit buf_2 drawn as transistors, one fixed load on each side} 560 420 0 0 0.2 0.2 {}
