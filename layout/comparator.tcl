@@ -182,10 +182,10 @@ proc dummy {name type w l {y 0.0}} {
 }
 
 # -----------------------------------------------------------------------------
-# Groups with their taps
+# Groups in guard rings
 # -----------------------------------------------------------------------------
-# An nfet group sits on a ptap strip tied to vss, a pfet group in an nwell
-# with an ntap strip tied to vdd.
+# An nfet group sits in a ptap ring tied to vss, a pfet group in an nwell
+# with an ntap ring tied to vdd. Risers cross the rings on metal2.
 proc begin {kind} {
     global cursor members rail group_kind group_x
     set group_kind $kind
@@ -195,10 +195,45 @@ proc begin {kind} {
     set cursor [expr {$cursor + 0.8}]
 }
 
+# One tap bar with its contacts, local interconnect and metal1 along it;
+# a bar across a ring keeps its first contacts clear of the ring's.
+proc bar {kind x1 y1 x2 y2 {inset 0.3}} {
+    if {$kind eq "n"} {set tap psd; set cut psc} {set tap nsd; set cut nsc}
+    rect $tap $x1 $y1 $x2 $y2
+    if {$x2 - $x1 >= $y2 - $y1} {
+        set yc [expr {($y1 + $y2) / 2.0}]
+        rect $cut [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]
+        rect li   [expr {$x1 + 0.04}] [expr {$yc - 0.17}]  [expr {$x2 - 0.04}] [expr {$yc + 0.17}]
+        rect m1   [expr {$x1 + 0.04}] [expr {$yc - 0.17}]  [expr {$x2 - 0.04}] [expr {$yc + 0.17}]
+        for {set x [expr {$x1 + $inset}]} {$x < $x2 - $inset} {set x [expr {$x + 0.5}]} {
+            square $x $yc 0.17
+            paint mcon
+        }
+    } else {
+        set xc [expr {($x1 + $x2) / 2.0}]
+        rect $cut [expr {$xc - 0.085}] [expr {$y1 + 0.8}] [expr {$xc + 0.085}] [expr {$y2 - 0.8}]
+        rect li   [expr {$xc - 0.17}]  [expr {$y1 + 0.04}] [expr {$xc + 0.17}] [expr {$y2 - 0.04}]
+        rect m1   [expr {$xc - 0.17}]  [expr {$y1 + 0.04}] [expr {$xc + 0.17}] [expr {$y2 - 0.04}]
+        for {set y [expr {$y1 + 0.8}]} {$y < $y2 - 0.8} {set y [expr {$y + 0.5}]} {
+            square $xc $y 0.17
+            paint mcon
+        }
+    }
+}
+
+# A ring of four bars round the box, each 0.5 um wide.
+proc ring {kind x1 y1 x2 y2} {
+    bar $kind $x1 $y1 $x2 [expr {$y1 + 0.5}]
+    bar $kind $x1 [expr {$y2 - 0.5}] $x2 $y2
+    bar $kind $x1 $y1 [expr {$x1 + 0.5}] $y2
+    bar $kind [expr {$x2 - 0.5}] $y1 $x2 $y2
+}
+
+# Close the group: its ring, extra bars across it, its riser and its well.
 proc finish {{extra {}}} {
-    global cursor members rail group_kind group_x
+    global cursor members rail group_kind group_x gaps
     set x1 $group_x
-    set x2 $cursor
+    set x2 [expr {$cursor + 0.8}]
     set ylow 0.0
     set yhigh 0.0
     foreach m $members {
@@ -206,27 +241,18 @@ proc finish {{extra {}}} {
         set ylow  [expr {min($ylow,  $y - $w / 2.0)}]
         set yhigh [expr {max($yhigh, $y + $w / 2.0 + 0.6)}]
     }
-    set ytop [expr {$ylow - 0.75}]
-
-    # Tap strips, the main one below the group, each tied to the riser
-    if {$group_kind eq "n"} {set tap psd; set cut psc} {set tap nsd; set cut nsc}
-    foreach yt [concat $ytop $extra] {
-        rect $tap $x1 [expr {$yt - 0.5}] $x2 $yt
-        rect $cut [expr {$x1 + 0.12}] [expr {$yt - 0.335}] [expr {$x2 - 0.12}] [expr {$yt - 0.165}]
-        rect li   [expr {$x1 + 0.04}] [expr {$yt - 0.42}] [expr {$x2 - 0.04}] [expr {$yt - 0.08}]
-        for {set x [expr {$x1 + 0.3}]} {$x < $x2 - 0.3} {set x [expr {$x + 0.5}]} {
-            box [g [expr {$x - 0.085}]]um [g [expr {$yt - 0.335}]]um \
-                [g [expr {$x + 0.085}]]um [g [expr {$yt - 0.165}]]um
-            paint mcon
-        }
-        rect m1 [expr {$x1 + 0.04}] [expr {$yt - 0.42}] [expr {$x2 - 0.04}] [expr {$yt - 0.08}]
-        via1 [expr {$x1 + 0.3}] [expr {$yt - 0.25}]
+    set y1 [expr {$ylow - 1.25}]
+    set y2 [expr {$yhigh + 0.7}]
+    ring $group_kind $x1 $y1 $x2 $y2
+    foreach yt $extra {
+        bar $group_kind $x1 [expr {$yt - 0.5}] $x2 $yt 0.8
     }
-    rise $rail [expr {$x1 + 0.3}] [expr {$ytop - 0.25}]
-
+    via1 [expr {$x1 + 0.3}] [expr {$y1 + 0.25}]
+    rise $rail [expr {$x1 + 0.3}] [expr {$y1 + 0.25}]
     if {$group_kind eq "p"} {
-        rect nwell [expr {$x1 - 0.3}] [expr {$ytop - 0.8}] [expr {$x2 + 0.3}] $yhigh
+        rect nwell [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
     }
+    lappend gaps [expr {$x2 + 1.0}]
     set cursor [expr {$x2 + 2.0}]
 }
 
@@ -234,6 +260,8 @@ proc finish {{extra {}}} {
 # Capacitors and resistors
 # -----------------------------------------------------------------------------
 set ycap [expr {$ychannel + $pitch * $ntracks + 2.0}]
+set gaps  {}
+set rings {}
 
 # MIM capacitor at x with its capm plate on top and metal3 plate on bottom;
 # both drop on metal4 to their tracks.
@@ -251,6 +279,18 @@ proc mim {name w top bottom x} {
     rect m4 [expr {$xb - 0.24}] [expr {$y - $w / 2.0}] [expr {$xb + 0.24}] [expr {$yb - 0.17}]
     via3 $xb $yb
     use $bottom $xb
+}
+
+# A ptap ring round a capacitor pair, tied to the upper vss track.
+proc cap_ring {w x1 x2} {
+    global ycap ychannel pitch ntracks rings
+    set y1 [expr {$ycap - 1.3}]
+    ring n $x1 $y1 $x2 [expr {$ycap + $w + 1.7}]
+    via1 [expr {$x1 + 0.3}] [expr {$y1 + 0.25}]
+    set yv [expr {$ychannel + $pitch * $ntracks}]
+    rect m2 [expr {$x1 + 0.23}] $yv [expr {$x1 + 0.37}] [expr {$y1 + 0.25}]
+    via2 [expr {$x1 + 0.3}] $yv
+    lappend rings [expr {$x1 + 0.3}]
 }
 
 # High-resistance poly resistor with the kit's ptap ring, upright at the
@@ -361,6 +401,7 @@ loads 1 1 24 1.5 0.3 0.42 0.3
 # -----------------------------------------------------------------------------
 mim c1 24.35 i2p o1p [expr {$stage1_loads + 15.0}]
 mim c2 24.35 i2n o1n [expr {$stage1_loads + 45.0}]
+cap_ring 24.35 [expr {$stage1_loads + 15.0 - 14.4}] [expr {$stage1_loads + 45.0 + 14.4}]
 
 # -----------------------------------------------------------------------------
 # Stages 2 and 3 with their reset gates
@@ -397,6 +438,7 @@ loads 2 1 12 0.42 0.25 0.42 0.25
 
 mim c3 20 i3p o2p [expr {$stage2_loads + 12.0}]
 mim c4 20 i3n o2n [expr {$stage2_loads + 37.0}]
+cap_ring 20 [expr {$stage2_loads + 12.0 - 12.2}] [expr {$stage2_loads + 37.0 + 12.2}]
 
 stage 3
 loads 3 1 12 0.42 0.25 0.42 0.25
@@ -455,10 +497,23 @@ finish
 
 mim c5 8.5 lp vss [expr {$latch_x + 8.0}]
 mim c6 8.5 ln vss [expr {$latch_x + 22.0}]
+cap_ring 8.5 [expr {$latch_x + 8.0 - 6.4}] [expr {$latch_x + 22.0 + 6.4}]
 
 # -----------------------------------------------------------------------------
 # Tracks and port labels
 # -----------------------------------------------------------------------------
+# Upper vss track for the capacitor rings, joined to the lower one in the
+# gaps between groups, where no riser runs.
+set yv [expr {$ychannel + $pitch * $ntracks}]
+set xs [lsort -real [concat $gaps $rings]]
+rect m3 [expr {[lindex $xs 0] - 0.3}] [expr {$yv - 0.2}] [expr {[lindex $xs end] + 0.3}] [expr {$yv + 0.2}]
+foreach x $gaps {
+    rect m2 [expr {$x - 0.07}] [ytrack vss] [expr {$x + 0.07}] $yv
+    via2 $x [ytrack vss]
+    via2 $x $yv
+    use vss $x
+}
+
 foreach net [array names span] {
     lappend on_track($track($net)) $net
 }
