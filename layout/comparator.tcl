@@ -1,13 +1,8 @@
 # =============================================================================
 # comparator.tcl  Magic drawing of the comparator core
 # =============================================================================
-# Run headless from the project's root (make layout):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#       layout/comparator.tcl
-# The kit's generators draw every device. Devices stand in one row at y = 0
-# (stage 1's pair and tail in three rows), each terminal rises on metal2 to
-# its net's metal3 track in the channel above, and the capacitors sit above
-# the channel with metal4 drops. Only the GDS is written.
+# Run headless from the project's root by make layout. Only the GDS is
+# written: Magic's save would leave .mag files in the working folder.
 
 set out build/layout/comparator.gds
 
@@ -317,6 +312,8 @@ proc resistor {name l a b} {
 # -----------------------------------------------------------------------------
 # Input reset gates (rst1)
 # -----------------------------------------------------------------------------
+# Widths here are per finger. Every size is the schematic's, and the netlist
+# match holds the drawing to it.
 begin n
 fet m1a nfet_01v8_lvt 10 0.15 40 topp rst1 vcm
 fet m2a nfet_01v8_lvt 10 0.15 40 topn rst1 vcm
