@@ -56,7 +56,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(BUILD)/layout/comparator.gds
 
 $(BUILD)/layout/comparator.gds: layout/comparator.tcl
-	@mkdir -p $(BUILD)/layout
+	@mkdir -p $(BUILD)/layout && rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl \
 	    > $(BUILD)/layout/magic.log 2>&1 \
 	    || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
