@@ -82,3 +82,18 @@ Of the top-plate load, 96 fF (topp) and 94 fF (topn) lie between the rst1 gates'
 | k23 | 0.882 | 0.889 | 0.894 | 0.876 |
 
 Every figure is within the specification's 150 uV.
+
+The configuration of the drawn core judges the noise row only once every cell in the deck is drawn, so with the bias cell and the DAC array as schematics `signoff run signoff/comparator.toml --only spec` reports the row as met on the schematic of those two cells, with the figures above.
+
+## 7 Converter benches on the extracted core
+
+The comparator cell of `signoff/adc.toml` also names the layout, so every converter bench simulates the extracted core. The short benches gave the figures below at tt on the layout of commit 61ca4fc, each run by `signoff sim signoff/adc.toml BENCH --corner tt`.
+
+| Bench | Figure | CPU time |
+|---|---|---|
+| noise | vn_uv = 77.3 uV rms | about 1 s |
+| latch | wrong_decisions = 0 | about 1 min |
+| decision | 20.3 ns | about 1.8 min |
+| offset (2 samples, --samples 2) | -0.60 and +0.64 mV | about 3.6 min a sample |
+
+The extracted netlist holds every finger as a device of its own (354 devices against 82 in the flattened schematic) and 321 wire capacitors, which costs the offset bench about a third more CPU time a sample than the schematic did.
