@@ -89,9 +89,9 @@ The configuration of the drawn core judges the noise row only once every cell in
 
 The comparator cell of `signoff/adc.toml` also names the layout, so every converter bench simulates the extracted core. The short benches gave the figures below at tt on the layout of commit 61ca4fc, each run by `signoff sim signoff/adc.toml BENCH --corner tt`.
 
-| Bench | Figure | CPU time |
+| Bench | Figure | time of the signoff sim run, extraction included |
 |---|---|---|
-| noise | vn_uv = 77.3 uV rms | about 1 s |
+| noise | vn_uv = 77.3 uV rms | about 10 s |
 | latch | wrong_decisions = 0 | about 1 min |
 | decision | 20.3 ns | about 1.8 min |
 | offset (2 samples, --samples 2) | -0.60 and +0.64 mV | about 3.6 min a sample |
