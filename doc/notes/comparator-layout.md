@@ -94,6 +94,6 @@ The comparator cell of `signoff/adc.toml` also names the layout, so every conver
 | noise | vn_uv = 77.3 uV rms | about 10 s |
 | latch | wrong_decisions = 0 | about 1 min |
 | decision | 20.3 ns | about 1.8 min |
-| offset (2 samples, --samples 2) | -0.60 and +0.64 mV | about 3.6 min a sample |
+| offset (2 samples, --samples 2) | -0.60 and +0.64 mV | 3.8 min for both samples side by side, 3.6 CPU minutes a sample |
 
 The extracted netlist holds every finger as a device of its own (354 devices against 82 in the flattened schematic) and 321 wire capacitors, which costs the offset bench about a third more CPU time a sample than the schematic did.
