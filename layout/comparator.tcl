@@ -47,14 +47,18 @@ proc mcon {x y} {square $x $y 0.17; sky130::mcon_draw vert}
 # Channel tracks
 # -----------------------------------------------------------------------------
 # Each net has one metal3 track; nets on one track must not overlap in x.
+# The phase lines run low in the channel, and each p and n signal pair
+# lies between two quiet tracks, so that a phase edge reaches both alike.
 set ychannel 8.0
 set pitch    0.8
 set tracks {
-    vss vdd nbias pbias vcm
+    vss vdd
     {rst1 rst2 rst3 iso}
     {rst1b rst2b rst3b isob}
-    {topp i2p i3p r3p lp}
-    {topn i2n i3n r3n ln}
+    nbias vcm
+    {topp i2p i3p r3p}
+    {topn i2n i3n r3n}
+    pbias
     {s1_tail s2_tail s3_tail strobe}
     {o1p o2p o3p l_strobeb}
     {o1n o2n o3n l_tail}
@@ -120,14 +124,17 @@ proc finger_pitch {l nf} {
     return [expr {$l + 0.29}]
 }
 
-# One transistor: even columns on net s, odd columns on net d, gate on g.
+# One transistor: even columns on net s, odd columns on net d, gate on g,
+# its gate lifted left of the columns, or right of them for the mirrored
+# device of a pair (hand right, columns counted from the right).
 # A net in strap() takes only a via at that height, for a strap drawn apart.
 # Both gate contacts are drawn, which keeps the device centred on (x, y).
-proc fet {name type w l nf d g s {y 0.0}} {
+proc fet {name type w l nf d g s {y 0.0} {hand left}} {
     global cursor members rail strap
     set p  [finger_pitch $l $nf]
     set il [expr {$l < 0.26 && $nf > 1}]
-    set x0 [expr {$cursor + 0.8}]
+    set x0 [expr {$cursor + ($hand eq "left" ? 0.8 : 0.45)}]
+    set xn [expr {$x0 + $nf * $p}]
     set xc [expr {$x0 + $nf * $p / 2.0}]
     place $name $xc $y sky130_fd_pr__$type w $w l $l nf $nf guard 0 \
         topc 1 botc 1
@@ -136,7 +143,7 @@ proc fet {name type w l nf d g s {y 0.0}} {
     # Source and drain columns
     set yv [expr {$w >= 0.8 ? $y + $w / 2.0 - 0.2 : $y}]
     for {set k 0} {$k <= $nf} {incr k} {
-        set x   [expr {$x0 + $k * $p}]
+        set x   [expr {$hand eq "left" ? $x0 + $k * $p : $xn - $k * $p}]
         set net [expr {$k % 2 ? $d : $s}]
         if {[info exists strap($net)]} {
             via1 $x $strap($net)
@@ -147,19 +154,26 @@ proc fet {name type w l nf d g s {y 0.0}} {
     }
 
     # Gate straps over both rows of contacts, joined where the fingers
-    # interleave, and lifted left of the first column
-    set xg [expr {$x0 - 0.5}]
-    set xe [expr {$x0 + $nf * $p - $p / 2.0 + 0.15}]
+    # interleave, and lifted beside the columns
+    if {$hand eq "left"} {
+        set xg [expr {$x0 - 0.5}]
+        set xa [expr {$xg - 0.1}]
+        set xb [expr {$xn - $p / 2.0 + 0.15}]
+    } else {
+        set xg [expr {$xn + 0.5}]
+        set xa [expr {$x0 + $p / 2.0 - 0.15}]
+        set xb [expr {$xg + 0.1}]
+    }
     set yt [expr {$y + $w / 2.0 + 0.3}]
     set yb [expr {$y - $w / 2.0 - 0.3}]
-    rect m1 [expr {$xg - 0.1}] [expr {$yt - 0.085}] $xe [expr {$yt + 0.085}]
-    rect m1 [expr {$xg - 0.1}] [expr {$yb - 0.085}] $xe [expr {$yb + 0.085}]
+    rect m1 $xa [expr {$yt - 0.085}] $xb [expr {$yt + 0.085}]
+    rect m1 $xa [expr {$yb - 0.085}] $xb [expr {$yb + 0.085}]
     if {$il} {
         rect m1 [expr {$xg - 0.1}] [expr {$yb - 0.085}] [expr {$xg + 0.1}] $yt
     }
     via1 $xg $yt
     rise $g $xg $yt
-    set cursor [expr {$x0 + $nf * $p + 0.45}]
+    set cursor [expr {$hand eq "left" ? $xn + 0.45 : $xg + 0.3}]
 }
 
 # A dummy finger: gate, source and drain shorted on metal1 to the rail.
@@ -316,11 +330,11 @@ proc resistor {name l a b} {
 # match holds the drawing to it.
 begin n
 fet m1a nfet_01v8_lvt 10 0.15 40 topp rst1 vcm
-fet m2a nfet_01v8_lvt 10 0.15 40 topn rst1 vcm
+fet m2a nfet_01v8_lvt 10 0.15 40 topn rst1 vcm 0.0 right
 finish
 begin p
 fet m1b pfet_01v8_lvt 10 0.5 8 topp rst1b vcm
-fet m2b pfet_01v8_lvt 10 0.5 8 topn rst1b vcm
+fet m2b pfet_01v8_lvt 10 0.5 8 topn rst1b vcm 0.0 right
 finish
 
 # -----------------------------------------------------------------------------
@@ -384,9 +398,9 @@ proc loads {stage lw lnf dw dl cw cl} {
     fet x${stage}_m12 pfet_01v8 4   0.15 1    $op $cp   $on
     fet x${stage}_m8  pfet_01v8 $cw $cl  1    $cm $cm   vdd
     fet x${stage}_m9  pfet_01v8 4   0.15 1    $cp $cp   $cm
-    fet x${stage}_m11 pfet_01v8 4   0.15 1    $on $cp   $op
-    fet x${stage}_m5  pfet_01v8 $dw $dl  1    $on $on   vdd
-    fet x${stage}_m6  pfet_01v8 $lw 1.0  $lnf $on pbias vdd
+    fet x${stage}_m11 pfet_01v8 4   0.15 1    $on $cp   $op   0.0 right
+    fet x${stage}_m5  pfet_01v8 $dw $dl  1    $on $on   vdd   0.0 right
+    fet x${stage}_m6  pfet_01v8 $lw 1.0  $lnf $on pbias vdd   0.0 right
     finish
 }
 
@@ -413,19 +427,19 @@ proc stage {stage} {
     set tl s${stage}_tail
     begin n
     fet m${stage}pa nfet_01v8_lvt [expr {$stage == 2 ? 2 : 1}] 0.15 1 $ip rst$stage vcm
-    fet m${stage}na nfet_01v8_lvt [expr {$stage == 2 ? 2 : 1}] 0.15 1 $in rst$stage vcm
+    fet m${stage}na nfet_01v8_lvt [expr {$stage == 2 ? 2 : 1}] 0.15 1 $in rst$stage vcm 0.0 right
     dummy x${stage}_d0 nfet_01v8 6 0.15
     fet x${stage}_a0 nfet_01v8 6 0.15 2 $on $ip $tl
     fet x${stage}_b0 nfet_01v8 6 0.15 2 $op $in $tl
-    fet x${stage}_b1 nfet_01v8 6 0.15 2 $op $in $tl
-    fet x${stage}_a1 nfet_01v8 6 0.15 2 $on $ip $tl
+    fet x${stage}_b1 nfet_01v8 6 0.15 2 $op $in $tl 0.0 right
+    fet x${stage}_a1 nfet_01v8 6 0.15 2 $on $ip $tl 0.0 right
     dummy x${stage}_d1 nfet_01v8 6 0.15
     fet x${stage}_m3  nfet_01v8 5 1.0 12 $tl nbias vss
     fet x${stage}_m10 nfet_01v8 2 1.0 1 s${stage}_clamp nbias vss
     finish
     begin p
     fet m${stage}pb pfet_01v8_lvt [expr {$stage == 2 ? 2 : 1}] 0.35 1 $ip rst${stage}b vcm
-    fet m${stage}nb pfet_01v8_lvt [expr {$stage == 2 ? 2 : 1}] 0.35 1 $in rst${stage}b vcm
+    fet m${stage}nb pfet_01v8_lvt [expr {$stage == 2 ? 2 : 1}] 0.35 1 $in rst${stage}b vcm 0.0 right
     finish
 }
 
@@ -448,11 +462,11 @@ resistor r2 7.7 r3n o3n
 set cursor [expr {$cursor + 1.0}]
 begin n
 fet m7a nfet_01v8_lvt 4 0.15 1 r3p iso lp
-fet m8a nfet_01v8_lvt 4 0.15 1 r3n iso ln
+fet m8a nfet_01v8_lvt 4 0.15 1 r3n iso ln 0.0 right
 finish
 begin p
 fet m7b pfet_01v8_lvt 4 0.35 1 r3p isob lp
-fet m8b pfet_01v8_lvt 4 0.35 1 r3n isob ln
+fet m8b pfet_01v8_lvt 4 0.35 1 r3n isob ln 0.0 right
 finish
 
 # -----------------------------------------------------------------------------
@@ -463,16 +477,16 @@ begin p
 dummy x4_d0 pfet_01v8_lvt 2 0.35
 fet x4_m1a pfet_01v8_lvt 2 0.35 1 l_xn lp l_tail
 fet x4_m2a pfet_01v8_lvt 2 0.35 1 l_xp ln l_tail
-fet x4_m2b pfet_01v8_lvt 2 0.35 1 l_xp ln l_tail
-fet x4_m1b pfet_01v8_lvt 2 0.35 1 l_xn lp l_tail
+fet x4_m2b pfet_01v8_lvt 2 0.35 1 l_xp ln l_tail 0.0 right
+fet x4_m1b pfet_01v8_lvt 2 0.35 1 l_xn lp l_tail 0.0 right
 dummy x4_d1 pfet_01v8_lvt 2 0.35
 fet x4_m0 pfet_01v8 2 0.15 2 l_tail l_strobeb vdd
 fet x4_m3 pfet_01v8 2 0.15 1 l_on l_op l_xn
-fet x4_m4 pfet_01v8 2 0.15 1 l_op l_on l_xp
+fet x4_m4 pfet_01v8 2 0.15 1 l_op l_on l_xp 0.0 right
 finish
 begin n
 fet x4_m5  nfet_01v8 1   0.15 1 l_on l_op vss
-fet x4_m6  nfet_01v8 1   0.15 1 l_op l_on vss
+fet x4_m6  nfet_01v8 1   0.15 1 l_op l_on vss 0.0 right
 fet x4_m7  nfet_01v8 0.5 0.15 1 l_tail l_strobeb vss
 fet x4_m8  nfet_01v8 0.5 0.15 1 l_xn l_strobeb vss
 fet x4_m9  nfet_01v8 0.5 0.15 1 l_xp l_strobeb vss
