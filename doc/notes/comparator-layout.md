@@ -21,7 +21,7 @@ The devices stand in one row, in signal order from left to right, each block in 
 | 11 | latch | ABBA input pair with dummies, cross-coupled pairs, resets, strobe inverter and output buffers | ntap, ptap, ntap |
 | 12 | C5, C6 | two 8.5 um MIM squares above the latch | ptap |
 
-The p and n halves of each block mirror about the block's own centre: the two rst1 gates, the loads (bleed source and diode of one side outside, the clamp inside), and each ABBA pair. The core as a whole is one row with the stages in signal order, so it is not one mirror image about the core's vertical centre line, and the tracks of the p and n nets differ somewhat in length (section 5 lists the extracted loads of both sides).
+The p and n halves of each block mirror about the block's own centre: each n-side device of a pair is drawn mirrored, with its gate lifted right of its columns, in the reset and isolation gates, the ABBA pairs, the loads (bleed source and diode of each side outside, the clamp inside) and the latch. The core as a whole is one row with the stages in signal order, so it is not one mirror image about the core's vertical centre line, and the tracks of the p and n nets differ somewhat in length (section 5 lists the extracted loads of both sides). The phase lines run low in the channel, and each pair of signal tracks lies between two quiet tracks (vcm below, pbias above for the stage inputs), so that each phase line couples alike to both halves: rst1 reaches topp and topn through 7.52 and 7.51 fF, rst2 the stage 2 inputs through 0.13 and 0.10 fF, and iso the latch inputs through 0.76 fF each.
 
 ## 2 Matching
 
@@ -33,7 +33,7 @@ The latch's strobe inverter and output buffers were the kit's inv_2 and buf_2. T
 
 ## 3 Size
 
-The bounding box measures 452.0 by 73.4 um. The table gives signoff's figure for the layout of commit 61ca4fc.
+The bounding box measures 452.0 by 73.4 um. The table gives signoff's figure for the layout of commit 40e091c.
 
 | Figure | Value |
 |---|---|
@@ -44,10 +44,11 @@ The row is long because the rst1 nfets (40 fingers each) and the stage 1 loads (
 
 ## 4 Checks
 
-`signoff run signoff/comparator.toml --only drc,lvs,pex,faults` gave the results below for the layout of commit 61ca4fc.
+`signoff run signoff/comparator.toml --only lock,drc,lvs,pex,faults` gave the results below for the layout of commit 40e091c.
 
 | Check | Result |
 |---|---|
+| lock | the copied limits file equals the locked one |
 | drc | zero errors in the kit's KLayout deck and in Magic's full rules (antenna and density rules not run) |
 | lvs | netgen match of the flattened extraction against the schematic |
 | pex | capacitance only |
@@ -57,29 +58,29 @@ The planted fault (`tests/faults/c12_plates_exchanged.patch`) draws the positive
 
 ## 5 Extracted wiring capacitance
 
-signoff's figure comparator.wiring_fF, the sum of all extracted wire capacitance, is 1752 fF for the layout of commit 61ca4fc. The loads of the signal nodes below are the sums of the capacitors on each net in `build/extracted/comparator.spice` (made by `signoff extract signoff/comparator.toml comparator`), against the estimates that the schematic carried before the core was drawn.
+signoff's figure comparator.wiring_fF, the sum of all extracted wire capacitance, is 1761 fF for the layout of commit 40e091c. The loads of the signal nodes below are the sums of the capacitors on each net in `build/extracted/comparator.spice` (made by `signoff extract signoff/comparator.toml comparator`), against the estimates that the schematic carried before the core was drawn.
 
 | Net | p side (fF) | n side (fF) | former estimate (fF) |
 |---|---|---|---|
-| top plates (topp, topn) | 139.0 | 138.0 | 20 |
-| stage 1 outputs (o1p, o1n) | 132.1 | 134.8 | 30 |
-| stage 2 inputs (i2p, i2n) | 85.5 | 83.0 | 3 |
-| stage 2 outputs (o2p, o2n) | 90.7 | 91.5 | 15 |
-| stage 3 inputs (i3p, i3n) | 63.7 | 61.7 | 3 |
-| stage 3 outputs (o3p, o3n) | 47.1 | 46.0 | 5 |
-| latch inputs (lp, ln) | 26.1 | 28.3 | 3 |
+| top plates (topp, topn) | 144.2 | 139.7 | 20 |
+| stage 1 outputs (o1p, o1n) | 132.8 | 136.5 | 30 |
+| stage 2 inputs (i2p, i2n) | 90.6 | 85.7 | 3 |
+| stage 2 outputs (o2p, o2n) | 91.2 | 93.2 | 15 |
+| stage 3 inputs (i3p, i3n) | 67.3 | 63.2 | 3 |
+| stage 3 outputs (o3p, o3n) | 48.0 | 47.9 | 5 |
+| latch inputs (lp, ln) | 25.7 | 28.0 | 3 |
 
-Of the top-plate load, 96 fF (topp) and 94 fF (topn) lie between the rst1 gates' alternating source and drain columns and their risers, which sit 0.48 um apart over the 10 um fingers. Of each stage 2 input's load, 54 fF lie between the capacitor's metal4 top-plate contact and its own metal3 plate, in parallel with C12, and 37 fF likewise in parallel with each C23. The coupling between the two floating inputs of a stage is 7.4 fF (i2p to i2n) and 5.3 fF (i3p to i3n), where their tracks run side by side.
+Of the top-plate load, 105 fF (topp) and 97 fF (topn) lie between the rst1 gates' alternating source and drain columns and their risers, which sit 0.48 um apart over the 10 um fingers. Of each stage 2 input's load, 53 fF lie between the capacitor's metal4 top-plate contact and its own metal3 plate, in parallel with C12, and 36 fF likewise in parallel with each C23. The coupling between the two floating inputs of a stage is 8.7 fF (i2p to i2n) and 6.5 fF (i3p to i3n), where their tracks run side by side.
 
 ## 6 Noise on the extracted core
 
-`signoff sim signoff/comparator.toml noise --corner C` on the layout of commit 61ca4fc gave the figures below, with the bias cell and the DAC array as schematics.
+`signoff sim signoff/comparator.toml noise --corner C` on the layout of commit 40e091c gave the figures below, with the bias cell and the DAC array as schematics.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| vn_uv (uV rms) | 77.3 | 69.3 | 82.5 | 92.2 |
-| k12 | 0.912 | 0.918 | 0.920 | 0.906 |
-| k23 | 0.882 | 0.889 | 0.894 | 0.876 |
+| vn_uv (uV rms) | 77.2 | 69.2 | 82.3 | 92.0 |
+| k12 | 0.909 | 0.915 | 0.918 | 0.903 |
+| k23 | 0.881 | 0.888 | 0.892 | 0.874 |
 
 Every figure is within the specification's 150 uV.
 
@@ -87,13 +88,13 @@ The configuration of the drawn core judges the noise row only once every cell in
 
 ## 7 Converter benches on the extracted core
 
-The comparator cell of `signoff/adc.toml` also names the layout, so every converter bench simulates the extracted core. The short benches gave the figures below at tt on the layout of commit 61ca4fc, each run by `signoff sim signoff/adc.toml BENCH --corner tt`.
+The comparator cell of `signoff/adc.toml` also names the layout, so every converter bench simulates the extracted core. The short benches gave the figures below at tt on the layout of commit 40e091c, each run by `signoff sim signoff/adc.toml BENCH --corner tt`.
 
-| Bench | Figure | time of the signoff sim run, extraction included |
+| Bench | Figure | Time of the signoff sim run, extraction included |
 |---|---|---|
-| noise | vn_uv = 77.3 uV rms | about 10 s |
+| noise | vn_uv = 77.2 uV rms | about 10 s |
 | latch | wrong_decisions = 0 | about 1 min |
-| decision | 20.3 ns | about 1.8 min |
-| offset (2 samples, --samples 2) | -0.60 and +0.64 mV | 3.8 min for both samples side by side, 3.6 CPU minutes a sample |
+| decision | 20.1 ns | about 1.8 min |
+| offset (2 samples, --samples 2) | -0.27 and +0.06 mV | 3.1 min for both samples side by side, 3.0 CPU minutes a sample |
 
-The extracted netlist holds every finger as a device of its own (354 devices against 82 in the flattened schematic) and 321 wire capacitors, which costs the offset bench about a third more CPU time a sample than the schematic did.
+The extracted netlist holds every finger as a device of its own (354 devices against 82 in the flattened schematic) and 321 wire capacitors, which costs the offset bench about 3.0 CPU minutes a sample here against the 2.7 that the README gives for the schematic.
