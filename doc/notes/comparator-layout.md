@@ -84,7 +84,7 @@ Of the top-plate load, 105 fF (topp) and 97 fF (topn) lie between the rst1 gates
 
 Every figure is within the specification's 150 uV.
 
-The configuration of the drawn core judges the noise row only once every cell in the deck is drawn, so with the bias cell and the DAC array as schematics `signoff run signoff/comparator.toml --only spec` reports the row as met on the schematic of those two cells, with the figures above.
+signoff judges a row on the extracted netlists only once every cell in its deck is drawn. With the bias cell and the DAC array as schematics, `signoff run signoff/comparator.toml --only spec` fails the noise row for that reason ("bias, cdac has no layout yet") and passes its item noise/schematic, whose four figures (69.2 to 92.0 uV) are those above, with the core extracted.
 
 ## 7 Converter benches on the extracted core
 
@@ -97,4 +97,4 @@ The comparator cell of `signoff/adc.toml` also names the layout, so every conver
 | decision | 20.1 ns | about 1.8 min |
 | offset (2 samples, --samples 2) | -0.27 and +0.06 mV | 3.1 min for both samples side by side, 3.0 CPU minutes a sample |
 
-The extracted netlist holds every finger as a device of its own (354 devices against 82 in the flattened schematic) and 321 wire capacitors, which costs the offset bench about 3.0 CPU minutes a sample here against the 2.7 that the README gives for the schematic.
+The extracted netlist holds every finger as a device of its own (354 devices against 82 in the flattened schematic) and 321 wire capacitors, which costs the offset bench about 3.0 CPU minutes a sample here against the 2.7 that the datasheet's results (section 2) give for the schematic.
