@@ -74,27 +74,27 @@ Of the top-plate load, 105 fF (topp) and 97 fF (topn) lie between the rst1 gates
 
 ## 6 Noise on the extracted core
 
-`signoff sim signoff/comparator.toml noise --corner C` on the layout of commit 40e091c gave the figures below, with the bias cell and the DAC array as schematics.
+`signoff sim signoff/comparator.toml noise --corner C` on the layout of commit 40e091c, with the bias cell and the DAC array as schematics of commit 8455002 (vcm from the follower), gave the figures below.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| vn_uv (uV rms) | 77.2 | 69.2 | 82.3 | 92.0 |
+| vn_uv (uV rms) | 77.2 | 69.1 | 82.3 | 92.0 |
 | k12 | 0.909 | 0.915 | 0.918 | 0.903 |
-| k23 | 0.881 | 0.888 | 0.892 | 0.874 |
+| k23 | 0.881 | 0.887 | 0.892 | 0.874 |
 
 Every figure is within the specification's 150 uV.
 
-signoff judges a row on the extracted netlists only once every cell in its deck is drawn. With the bias cell and the DAC array as schematics, `signoff run signoff/comparator.toml --only spec` fails the noise row for that reason ("bias, cdac has no layout yet") and passes its item noise/schematic, whose four figures (69.2 to 92.0 uV) are those above, with the core extracted.
+signoff judges a row on the extracted netlists only once every cell in its deck is drawn. With the bias cell and the DAC array as schematics, `signoff run signoff/comparator.toml --only spec` fails the noise row for that reason ("bias, cdac has no layout yet") and passes its item noise/schematic, whose four figures (69.1 to 92.0 uV) are those above, with the core extracted.
 
 ## 7 Converter benches on the extracted core
 
-The comparator cell of `signoff/adc.toml` also names the layout, so every converter bench simulates the extracted core. The short benches gave the figures below at tt on the layout of commit 40e091c, each run by `signoff sim signoff/adc.toml BENCH --corner tt`.
+The comparator cell of `signoff/adc.toml` also names the layout, so every converter bench simulates the extracted core. The short benches gave the figures below at tt on the layout of commit 40e091c with the schematics of commit 8455002, each run by `signoff sim signoff/adc.toml BENCH --corner tt`.
 
 | Bench | Figure | Time of the signoff sim run, extraction included |
 |---|---|---|
 | noise | vn_uv = 77.2 uV rms | about 10 s |
 | latch | wrong_decisions = 0 | about 1 min |
-| decision | 20.1 ns | about 1.8 min |
-| offset (2 samples, --samples 2) | -0.27 and +0.06 mV | 3.1 min for both samples side by side, 3.0 CPU minutes a sample |
+| decision | 20.0 ns | about 1.8 min |
+| offset (2 samples, --samples 2) | -0.24 and +0.04 mV | 3.1 min for both samples side by side, 3.0 CPU minutes a sample |
 
 The extracted netlist holds every finger as a device of its own (354 devices against 82 in the flattened schematic) and 321 wire capacitors, which costs the offset bench about 3.0 CPU minutes a sample here against the 2.7 that the datasheet's results (section 2) give for the schematic.
