@@ -132,6 +132,94 @@ The findings are listed in the order of the review.
        opened, at the falling edge of cycle 15, and track until rst1 opens.
      - droop bench, a row of the project's own configuration at every
        corner
+   * - V1
+     - vcm came from a replica of the pfet diode load and ran from 0.88 V at
+       ss_cold to 1.48 V at ff_hot, so the top plates reached 1.98 V on a 1.9
+       V supply, the off rst1 pfet conducted and offset, linearity and the
+       mirror decision failed at ff_hot.
+     - blocks the converter at ff_hot
+     - vcm from an nfet replica of stage 1's pair over a tail replica, inside
+       the reset-level window at every corner and at ff, 110 C, 1.7 V.
+     - noise bench printing vcm and both window margins; offset and linearity
+       rows at ff_hot; the fast-hot low-supply crossing
+   * - V2
+     - After the saturating MSB trial the latch's tail node started the next
+       strobe at 1.13 V, the input pair started cut off, and a -61 mV latch
+       input lost to the previous state.
+     - misses the decision row
+     - Every inner node of the latch, the tail included, at a fixed level
+       before each strobe, and equal loads on both outputs.
+     - latch row at every corner (small input after a full-scale opposite
+       one, both directions) and the decision row
+   * - V3
+     - Stage gains of 3 to 6.5 and a chain gain of 34 to 82, so the latch
+       offset and the later stages' noise were divided by too little.
+     - degrades the noise and offset margins
+     - With vcm apart from the output common mode, each stage toward a gain
+       of 10 and the chain toward 300 or more.
+     - noise bench printing A1, A2, A3 and the chain gain at every corner
+   * - V4
+     - The offset figure was interpolated at the latch input, so the latch's
+       own offset and kickback never entered it.
+     - misses what the residual-offset row names
+     - The flip of the held decision of the last trial, latch included, read
+       at the top plates.
+     - offset row, with a known-answer test that a known input shift moves
+       the figure by that shift in both directions
+   * - V5
+     - The whole sign-off took about 290 CPU minutes, over CI's limit on a
+       2-core machine.
+     - blocks landing on a small machine
+     - The least gating in front of the drivers, in a cell of its own, and
+       the time step left to the simulator.
+     - CPU table in the README, from the run's logs
+   * - V6
+     - The noise bench stood ideal capacitors and controlled sources in for
+       the DAC and read device figures by schematic name.
+     - degrades the noise figure's standing
+     - The cdac's own capacitors and drivers in the conversion state as the
+       source, nodes rather than device names, and a log line showing that
+       the res_high_po makes noise.
+     - noise row on the schematic, and on the extracted core once it is drawn
+   * - V7
+     - With stage 3's output free of vcm, a gain near 10 puts it near 0.6 V
+       at ss_cold, below an nfet latch pair's threshold.
+     - blocks the converter at ss_cold
+     - 0.25 V or more of overdrive for the latch pair at stage 3's output
+       common mode at every corner.
+     - decision and latch rows at ss_cold, with the latch input common mode
+       and overdrive printed
+   * - V8
+     - A stage 3 pair 25 times denser than stage 1's leaves its tail 0.05 V
+       of drain voltage on stage 1's reset level, and an 85 % bleed turns any
+       tail error into a starved diode.
+     - blocks the converter at ss_cold
+     - Every pair at stage 1's current density, and each bleed mirrored from
+       the branch that sets its tail.
+     - noise bench printing each diode's share of the current and each tail's
+       margin at every corner
+   * - V9
+     - The reset-level window was stated as one number where it does not
+       bind, and the replica set vcm by the difference of two current sources
+       in series.
+     - misses the window
+     - The window stated by what each bound protects, one current setting the
+       whole replica stack with the tail replica in triode.
+     - vcm and both margins printed at every corner and crossing
+   * - V10
+     - One conversion brackets the flip only within 1 LSB, so a perfect
+       comparator would read 1.69 mV at 3 sigma.
+     - misses the residual-offset row
+     - The held decision's flip found within the run at 0.1 mV or better by
+       sub-LSB steps of the top plates through a small kit capacitor.
+     - offset row and its known-answer test
+   * - V11
+     - Without the per-bit gating the converter still holds 450 to 500
+       devices, about 1.5 CPU minutes a simulated microsecond.
+     - degrades the CI margin
+     - The comparator rows run on decks without the DAC gating, and the CPU
+       table is measured on the revised decks.
+     - CPU table in the README
 
 3 Status
 ========
