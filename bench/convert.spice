@@ -63,5 +63,8 @@ wrdata convert.txt v(vdd) i(vsupply) v(vrefp) i(vrefp_src) v(vrefn)
 +    i(vrefn_src) i(vbias_meter) vin v(valid)
 +    v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3)
 +    v(dout2) v(dout1) v(dout0)
+
+* CPU time of the analyses, for the CPU table
+rusage time
 .endc
 .end

@@ -136,5 +136,8 @@ echo "vcm_v = $&vcm_v"
 echo "stage1_cm_v = $&stage1_cm"
 echo "stage2_cm_v = $&stage2_cm"
 echo "stage3_cm_v = $&stage3_cm"
+
+* CPU time of the analyses, for the CPU table
+rusage time
 .endc
 .end

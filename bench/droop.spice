@@ -65,5 +65,8 @@ let shift = abs(drooped - steady)
 echo "code_drooped = $&drooped"
 echo "code_steady = $&steady"
 echo "shift_lsb = $&shift"
+
+* CPU time of the analyses, for the CPU table
+rusage time
 .endc
 .end

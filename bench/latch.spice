@@ -130,5 +130,8 @@ if missing > 0
 else
   echo "wrong_decisions = $&wrong"
 end
+
+* CPU time of the analyses, for the CPU table
+rusage time
 .endc
 .end

@@ -357,5 +357,8 @@ echo "supply_ua = $supply_ua"
 echo "res_ohm = $r_ohm"
 echo "res_noise_nv = $res_nv"
 echo "res_ideal_nv = $ref_nv"
+
+* CPU time of the analyses, for the CPU table
+rusage time
 .endc
 .end

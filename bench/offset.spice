@@ -258,5 +258,8 @@ else
     end
   end
 end
+
+* CPU time of the analyses, for the CPU table
+rusage time
 .endc
 .end
