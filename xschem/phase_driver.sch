@@ -8,10 +8,10 @@ T {=====================================================================
 phase_driver.sch  complementary driver for one switch phase
 =====================================================================} -40 -340 0 0 0.3 0.3 {}
 
-T {The complement takes one stage and the true output two. Clock
-inverters have balanced edges, and the cross-coupled pair pulls the
-early output back until the late one moves, so out and outb cross
-within about 0.15 V of mid-supply into 70 fF at every corner.} -40 -200 0 0 0.25 0.25 {}
+T {The complement takes one stage and the true output two. Each stage
+has the sizes of the kit's clock inverters as one device, and the
+cross-coupled pair pulls the early output back until the late one
+moves, so out and outb cross near mid-supply.} -40 -200 0 0 0.25 0.25 {}
 
 C {iopin.sym} -20 -100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -20 -70 0 0 {name=p2 lab=vss}
@@ -20,26 +20,62 @@ C {opin.sym} 140 -100 0 0 {name=p4 lab=out}
 C {opin.sym} 140 -70 0 0 {name=p5 lab=outb}
 
 T {True output} 0 20 0 0 0.3 0.3 {}
-C {sky130_stdcells/clkinv_2.sym} 100 100 0 0 {name=x_first VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 60 100 0 0 {name=l1 lab=in}
-C {lab_pin.sym} 140 100 0 1 {name=l2 lab=inverted}
-C {sky130_stdcells/clkinv_4.sym} 260 100 0 0 {name=x_true VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 220 100 0 0 {name=l3 lab=inverted}
-C {lab_pin.sym} 300 100 0 1 {name=l4 lab=out}
-T {first stage light, so the true path lags by little} 40 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 100 0 0 {name=M_first_p L=0.15 W=3 nf=1 ad="0.87" pd="6.58" as="0.87" ps="6.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 120 70 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 80 100 0 0 {name=l2 lab=in}
+C {lab_pin.sym} 120 100 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 120 130 0 1 {name=l4 lab=inverted}
+T {as a clkinv_2, light, so the true path lags by little} 140 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=M_first_n L=0.15 W=0.84 nf=1 ad="0.2436" pd="2.26" as="0.2436" ps="2.26" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 170 0 1 {name=l5 lab=inverted}
+C {lab_pin.sym} 80 200 0 0 {name=l6 lab=in}
+C {lab_pin.sym} 120 200 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 120 230 0 1 {name=l8 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 100 0 0 {name=M_true_p L=0.15 W=4 nf=1 ad="1.16" pd="8.58" as="1.16" ps="8.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 520 70 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 480 100 0 0 {name=l10 lab=inverted}
+C {lab_pin.sym} 520 100 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 520 130 0 1 {name=l12 lab=out}
+T {as a clkinv_4, for the switch gates and 20 fF of wire} 540 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M_true_n L=0.15 W=1.68 nf=1 ad="0.4872" pd="3.94" as="0.4872" ps="3.94" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 170 0 1 {name=l13 lab=out}
+C {lab_pin.sym} 480 200 0 0 {name=l14 lab=inverted}
+C {lab_pin.sym} 520 200 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 520 230 0 1 {name=l16 lab=vss}
 
-T {Complement output} 0 200 0 0 0.3 0.3 {}
-C {sky130_stdcells/clkinv_4.sym} 260 280 0 0 {name=x_complement VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 220 280 0 0 {name=l5 lab=in}
-C {lab_pin.sym} 300 280 0 1 {name=l6 lab=outb}
-T {clkinv_4 for 20 to 50 fF of switch gate and 20 fF of wire} 160 310 0 0 0.2 0.2 {}
+T {Complement output} 0 320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 400 0 0 {name=M_complement_p L=0.15 W=4 nf=1 ad="1.16" pd="8.58" as="1.16" ps="8.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 120 370 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 80 400 0 0 {name=l18 lab=in}
+C {lab_pin.sym} 120 400 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 120 430 0 1 {name=l20 lab=outb}
+T {as the true output, one stage earlier} 140 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 500 0 0 {name=M_complement_n L=0.15 W=1.68 nf=1 ad="0.4872" pd="3.94" as="0.4872" ps="3.94" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 470 0 1 {name=l21 lab=outb}
+C {lab_pin.sym} 80 500 0 0 {name=l22 lab=in}
+C {lab_pin.sym} 120 500 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 120 530 0 1 {name=l24 lab=vss}
 
-T {Crossing alignment} 440 20 0 0 0.3 0.3 {}
-C {sky130_stdcells/clkinv_2.sym} 540 100 0 0 {name=x_align_complement VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 500 100 0 0 {name=l7 lab=out}
-C {lab_pin.sym} 580 100 0 1 {name=l8 lab=outb}
-C {sky130_stdcells/clkinv_2.sym} 540 200 0 0 {name=x_align_true VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 500 200 0 0 {name=l9 lab=outb}
-C {lab_pin.sym} 580 200 0 1 {name=l10 lab=out}
-T {half the drive of the outputs, so the
-pair delays each edge by little} 480 230 0 0 0.2 0.2 {}
+T {Crossing alignment} 900 20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 100 0 0 {name=M_align_complement_p L=0.15 W=3 nf=1 ad="0.87" pd="6.58" as="0.87" ps="6.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1020 70 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 980 100 0 0 {name=l26 lab=out}
+C {lab_pin.sym} 1020 100 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 1020 130 0 1 {name=l28 lab=outb}
+T {half the output drive, so the pair} 1040 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M_align_complement_n L=0.15 W=0.84 nf=1 ad="0.2436" pd="2.26" as="0.2436" ps="2.26" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 170 0 1 {name=l29 lab=outb}
+C {lab_pin.sym} 980 200 0 0 {name=l30 lab=out}
+C {lab_pin.sym} 1020 200 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 1020 230 0 1 {name=l32 lab=vss}
+T {delays each edge by little} 1040 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 400 0 0 {name=M_align_true_p L=0.15 W=3 nf=1 ad="0.87" pd="6.58" as="0.87" ps="6.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1020 370 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 980 400 0 0 {name=l34 lab=outb}
+C {lab_pin.sym} 1020 400 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 1020 430 0 1 {name=l36 lab=out}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=M_align_true_n L=0.15 W=0.84 nf=1 ad="0.2436" pd="2.26" as="0.2436" ps="2.26" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 470 0 1 {name=l37 lab=out}
+C {lab_pin.sym} 980 500 0 0 {name=l38 lab=outb}
+C {lab_pin.sym} 1020 500 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 1020 530 0 1 {name=l40 lab=vss}

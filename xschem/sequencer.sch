@@ -36,18 +36,17 @@ T {=====================================================================
 Clock buffer and istrobe diode
 =====================================================================} -40 -200 0 0 0.25 0.25 {}
 C {sky130_stdcells/clkbuf_4.sym} 100 -80 0 0 {name=x_clock_buffer VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 60 -80 0 0 {name=l1 lab=clk_in}
-C {lab_pin.sym} 140 -80 0 1 {name=l2 lab=clk}
+C {lab_pin.sym} 60 -80 0 0 {name=l201 lab=clk_in}
+C {lab_pin.sym} 140 -80 0 1 {name=l202 lab=clk}
 T {drives the controller's bridge, the
 precharge and switch gates and wire} 40 -50 0 0 0.2 0.2 {}
-
 C {sky130_fd_pr/nfet_01v8.sym} 400 -80 0 0 {name=M_diode L=2 W=2 nf=1 ad="0.58" pd="4.58" as="0.58" ps="4.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -110 0 1 {name=l3 lab=istrobe}
-C {lab_pin.sym} 380 -80 0 0 {name=l4 lab=istrobe}
-C {lab_pin.sym} 420 -80 0 1 {name=l5 lab=vss}
-C {lab_pin.sym} 420 -50 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 420 -110 0 1 {name=l203 lab=istrobe}
+C {lab_pin.sym} 380 -80 0 0 {name=l204 lab=istrobe}
+C {lab_pin.sym} 420 -80 0 1 {name=l205 lab=vss}
+C {lab_pin.sym} 420 -50 0 1 {name=l206 lab=vss}
 T {terminates istrobe (10 uA), matches
-both delay mirrors} 440 -90 0 0 0.2 0.2 {}
+the strobe and release mirrors} 440 -90 0 0 0.2 0.2 {}
 
 T {=====================================================================
 Reset phases
@@ -55,221 +54,429 @@ Reset phases
 T {rst1 follows track_phase through its driver alone, because its
 falling edge is the sampling instant. rst2 follows reset_phase.
 rst3 closes with reset_phase and opens 6 ns after it falls.} -40 100 0 0 0.2 0.2 {}
-C {phase_driver.sym} 1000 240 0 0 {name=x_rst1_driver}
-C {lab_pin.sym} 1000 180 0 1 {name=l7 lab=vdd}
-C {lab_pin.sym} 1000 300 0 1 {name=l8 lab=vss}
-C {lab_pin.sym} 920 240 0 0 {name=l9 lab=track_phase}
-C {lab_pin.sym} 1080 220 0 1 {name=l10 lab=rst1}
-C {lab_pin.sym} 1080 260 0 1 {name=l11 lab=rst1b}
-
-C {sky130_stdcells/inv_1.sym} 100 400 0 0 {name=x_reset_inverted VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 60 400 0 0 {name=l12 lab=reset_phase}
-C {lab_pin.sym} 140 400 0 1 {name=l13 lab=reset_inverted}
-C {sky130_stdcells/inv_1.sym} 300 400 0 0 {name=x_rst2_request VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 260 400 0 0 {name=l14 lab=reset_inverted}
-C {lab_pin.sym} 340 400 0 1 {name=l15 lab=rst2_request}
-T {minimum gates, each drives one
-phase driver input (20 fF)} 60 430 0 0 0.2 0.2 {}
-C {phase_driver.sym} 1000 400 0 0 {name=x_rst2_driver}
-C {lab_pin.sym} 1000 340 0 1 {name=l16 lab=vdd}
-C {lab_pin.sym} 1000 460 0 1 {name=l17 lab=vss}
-C {lab_pin.sym} 920 400 0 0 {name=l18 lab=rst2_request}
-C {lab_pin.sym} 1080 380 0 1 {name=l19 lab=rst2}
-C {lab_pin.sym} 1080 420 0 1 {name=l20 lab=rst2b}
-
-C {release_delay.sym} 400 580 0 0 {name=x_release_delay}
-C {lab_pin.sym} 400 520 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 400 640 0 1 {name=l22 lab=vss}
-C {lab_pin.sym} 320 560 0 0 {name=l23 lab=reset_inverted}
-C {lab_pin.sym} 320 600 0 0 {name=l24 lab=istrobe}
-C {lab_pin.sym} 480 580 0 1 {name=l25 lab=release_delayed}
-T {rises 6 ns after reset_phase falls} 340 650 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 700 580 0 0 {name=x_rst3_request VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 640 560 0 0 {name=l26 lab=reset_inverted}
-C {lab_pin.sym} 640 600 0 0 {name=l27 lab=release_delayed}
-C {lab_pin.sym} 760 580 0 1 {name=l28 lab=rst3_request}
-T {minimum, as rst2_request} 640 620 0 0 0.2 0.2 {}
-C {phase_driver.sym} 1000 580 0 0 {name=x_rst3_driver}
-C {lab_pin.sym} 1000 520 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 1000 640 0 1 {name=l30 lab=vss}
-C {lab_pin.sym} 920 580 0 0 {name=l31 lab=rst3_request}
-C {lab_pin.sym} 1080 560 0 1 {name=l32 lab=rst3}
-C {lab_pin.sym} 1080 600 0 1 {name=l33 lab=rst3b}
+C {phase_driver.sym} 2400 240 0 0 {name=x_rst1_driver}
+C {lab_pin.sym} 2400 180 0 1 {name=l207 lab=vdd}
+C {lab_pin.sym} 2400 300 0 1 {name=l208 lab=vss}
+C {lab_pin.sym} 2320 240 0 0 {name=l209 lab=track_phase}
+C {lab_pin.sym} 2480 220 0 1 {name=l210 lab=rst1}
+C {lab_pin.sym} 2480 260 0 1 {name=l211 lab=rst1b}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 300 0 0 {name=M_reset_inverted_p L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l212 lab=vdd}
+C {lab_pin.sym} -20 300 0 0 {name=l213 lab=reset_phase}
+C {lab_pin.sym} 20 300 0 1 {name=l214 lab=vdd}
+C {lab_pin.sym} 20 330 0 1 {name=l215 lab=reset_inverted}
+T {sizes of an inv_1, each of these gates} 40 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M_reset_inverted_n L=0.15 W=0.65 nf=1 ad="0.1885" pd="1.88" as="0.1885" ps="1.88" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l216 lab=reset_inverted}
+C {lab_pin.sym} -20 400 0 0 {name=l217 lab=reset_phase}
+C {lab_pin.sym} 20 400 0 1 {name=l218 lab=vss}
+C {lab_pin.sym} 20 430 0 1 {name=l219 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 550 0 0 {name=M_rst2_request_p L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 520 0 1 {name=l220 lab=vdd}
+C {lab_pin.sym} -20 550 0 0 {name=l221 lab=reset_inverted}
+C {lab_pin.sym} 20 550 0 1 {name=l222 lab=vdd}
+C {lab_pin.sym} 20 580 0 1 {name=l223 lab=rst2_request}
+T {drives one phase driver input (20 fF)} 40 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 650 0 0 {name=M_rst2_request_n L=0.15 W=0.65 nf=1 ad="0.1885" pd="1.88" as="0.1885" ps="1.88" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 620 0 1 {name=l224 lab=rst2_request}
+C {lab_pin.sym} -20 650 0 0 {name=l225 lab=reset_inverted}
+C {lab_pin.sym} 20 650 0 1 {name=l226 lab=vss}
+C {lab_pin.sym} 20 680 0 1 {name=l227 lab=vss}
+C {phase_driver.sym} 2400 600 0 0 {name=x_rst2_driver}
+C {lab_pin.sym} 2400 540 0 1 {name=l228 lab=vdd}
+C {lab_pin.sym} 2400 660 0 1 {name=l229 lab=vss}
+C {lab_pin.sym} 2320 600 0 0 {name=l230 lab=rst2_request}
+C {lab_pin.sym} 2480 580 0 1 {name=l231 lab=rst2}
+C {lab_pin.sym} 2480 620 0 1 {name=l232 lab=rst2b}
+C {release_delay.sym} 2400 820 0 0 {name=x_release_delay}
+C {lab_pin.sym} 2400 760 0 1 {name=l233 lab=vdd}
+C {lab_pin.sym} 2400 880 0 1 {name=l234 lab=vss}
+C {lab_pin.sym} 2320 800 0 0 {name=l235 lab=reset_inverted}
+C {lab_pin.sym} 2320 840 0 0 {name=l236 lab=istrobe}
+C {lab_pin.sym} 2480 820 0 1 {name=l237 lab=release_delayed}
+T {rises 6 ns after reset_phase falls} 2340 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 800 0 0 {name=M_rst3_request_pa L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l238 lab=vdd}
+C {lab_pin.sym} -20 800 0 0 {name=l239 lab=reset_inverted}
+C {lab_pin.sym} 20 800 0 1 {name=l240 lab=vdd}
+C {lab_pin.sym} 20 830 0 1 {name=l241 lab=rst3_request}
+T {sizes of a nand2_1, minimum} 40 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 800 0 0 {name=M_rst3_request_pb L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 420 770 0 1 {name=l242 lab=vdd}
+C {lab_pin.sym} 380 800 0 0 {name=l243 lab=release_delayed}
+C {lab_pin.sym} 420 800 0 1 {name=l244 lab=vdd}
+C {lab_pin.sym} 420 830 0 1 {name=l245 lab=rst3_request}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M_rst3_request_na L=0.15 W=0.65 nf=1 ad="0.1885" pd="1.88" as="0.1885" ps="1.88" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 870 0 1 {name=l246 lab=rst3_request}
+C {lab_pin.sym} -20 900 0 0 {name=l247 lab=reset_inverted}
+C {lab_pin.sym} 20 900 0 1 {name=l248 lab=vss}
+C {lab_pin.sym} 20 930 0 1 {name=l249 lab=rst3_request_stack}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M_rst3_request_nb L=0.15 W=0.65 nf=1 ad="0.1885" pd="1.88" as="0.1885" ps="1.88" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 870 0 1 {name=l250 lab=rst3_request_stack}
+C {lab_pin.sym} 380 900 0 0 {name=l251 lab=release_delayed}
+C {lab_pin.sym} 420 900 0 1 {name=l252 lab=vss}
+C {lab_pin.sym} 420 930 0 1 {name=l253 lab=vss}
+C {phase_driver.sym} 2400 1060 0 0 {name=x_rst3_driver}
+C {lab_pin.sym} 2400 1000 0 1 {name=l254 lab=vdd}
+C {lab_pin.sym} 2400 1120 0 1 {name=l255 lab=vss}
+C {lab_pin.sym} 2320 1060 0 0 {name=l256 lab=rst3_request}
+C {lab_pin.sym} 2480 1040 0 1 {name=l257 lab=rst3}
+C {lab_pin.sym} 2480 1080 0 1 {name=l258 lab=rst3b}
 
 T {=====================================================================
 Strobe and isolation
-=====================================================================} -40 760 0 0 0.25 0.25 {}
+=====================================================================} -40 1200 0 0 0.25 0.25 {}
 T {The strobe and iso form a break-before-make pair. iso falls first
-and the strobe rises once iso has fallen. When the request ends the
-strobe falls first and iso rises after it. strobe_enable gates the
-request after the delay, so it has Td to settle.} -40 820 0 0 0.2 0.2 {}
-C {strobe_delay.sym} 400 1000 0 0 {name=x_strobe_delay}
-C {lab_pin.sym} 400 940 0 1 {name=l34 lab=vdd}
-C {lab_pin.sym} 400 1060 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 320 980 0 0 {name=l36 lab=clk}
-C {lab_pin.sym} 320 1020 0 0 {name=l37 lab=istrobe}
-C {lab_pin.sym} 480 1000 0 1 {name=l38 lab=strobe_delayed}
-T {rises Td after clk rises, falls with clk} 340 1070 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 700 1000 0 0 {name=x_strobe_enable VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 640 980 0 0 {name=l39 lab=strobe_delayed}
-C {lab_pin.sym} 640 1020 0 0 {name=l40 lab=strobe_enable}
-C {lab_pin.sym} 760 1000 0 1 {name=l41 lab=request_b}
-C {sky130_stdcells/inv_1.sym} 900 1000 0 0 {name=x_request VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 860 1000 0 0 {name=l42 lab=request_b}
-C {lab_pin.sym} 940 1000 0 1 {name=l43 lab=request}
-T {minimum, the request gates
-load each other only} 640 1050 0 0 0.2 0.2 {}
-
-C {sky130_stdcells/nor2_1.sym} 1200 1000 0 0 {name=x_strobe_gate VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1140 980 0 0 {name=l44 lab=request_b}
-C {lab_pin.sym} 1140 1020 0 0 {name=l45 lab=iso_sensed}
-C {lab_pin.sym} 1260 1000 0 1 {name=l46 lab=strobe_gated}
-C {sky130_stdcells/buf_4.sym} 1400 1000 0 0 {name=x_strobe_driver VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1360 1000 0 0 {name=l47 lab=strobe_gated}
-C {lab_pin.sym} 1440 1000 0 1 {name=l48 lab=strobe}
-T {latch enable, 20 to 50 fF} 1340 1030 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd1_1.sym} 1400 1100 0 0 {name=x_strobe_sense VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1360 1100 0 0 {name=l49 lab=strobe}
-C {lab_pin.sym} 1440 1100 0 1 {name=l50 lab=strobe_sensed}
-T {sensed at the output, so the
-gap holds for any driver delay} 1340 1130 0 0 0.2 0.2 {}
-
-C {sky130_stdcells/nor2_1.sym} 1200 1240 0 0 {name=x_iso_gate VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1140 1220 0 0 {name=l51 lab=request}
-C {lab_pin.sym} 1140 1260 0 0 {name=l52 lab=strobe_sensed}
-C {lab_pin.sym} 1260 1240 0 1 {name=l53 lab=iso_request}
-T {minimum, drives the iso phase driver} 1140 1280 0 0 0.2 0.2 {}
-C {phase_driver.sym} 1400 1240 0 0 {name=x_iso_driver}
-C {lab_pin.sym} 1400 1180 0 1 {name=l54 lab=vdd}
-C {lab_pin.sym} 1400 1300 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 1320 1240 0 0 {name=l56 lab=iso_request}
-C {lab_pin.sym} 1480 1220 0 1 {name=l57 lab=iso}
-C {lab_pin.sym} 1480 1260 0 1 {name=l58 lab=isob}
-C {sky130_stdcells/dlygate4sd1_1.sym} 1600 1340 0 0 {name=x_iso_sense VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1560 1340 0 0 {name=l59 lab=iso}
-C {lab_pin.sym} 1640 1340 0 1 {name=l60 lab=iso_sensed}
-T {sensed at the output, as the strobe} 1540 1370 0 0 0.2 0.2 {}
+and the strobe rises once isob has risen and its sense inverter has
+switched. When the request ends the strobe falls first and iso rises
+once the strobe's sense inverter has switched. strobe_enable gates the
+request after the delay, so it has Td to settle.} -40 1260 0 0 0.2 0.2 {}
+C {strobe_delay.sym} 2400 1500 0 0 {name=x_strobe_delay}
+C {lab_pin.sym} 2400 1440 0 1 {name=l259 lab=vdd}
+C {lab_pin.sym} 2400 1560 0 1 {name=l260 lab=vss}
+C {lab_pin.sym} 2320 1480 0 0 {name=l261 lab=clk}
+C {lab_pin.sym} 2320 1520 0 0 {name=l262 lab=istrobe}
+C {lab_pin.sym} 2480 1500 0 1 {name=l263 lab=strobe_delayed}
+T {rises Td after clk rises, falls with clk} 2340 1570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1500 0 0 {name=M_request_pa L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 1 {name=l264 lab=vdd}
+C {lab_pin.sym} -20 1500 0 0 {name=l265 lab=strobe_delayed}
+C {lab_pin.sym} 20 1500 0 1 {name=l266 lab=vdd}
+C {lab_pin.sym} 20 1530 0 1 {name=l267 lab=request_b}
+T {sizes of a nand2_1, minimum} 40 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1500 0 0 {name=M_request_pb L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 420 1470 0 1 {name=l268 lab=vdd}
+C {lab_pin.sym} 380 1500 0 0 {name=l269 lab=strobe_enable}
+C {lab_pin.sym} 420 1500 0 1 {name=l270 lab=vdd}
+C {lab_pin.sym} 420 1530 0 1 {name=l271 lab=request_b}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M_request_na L=0.15 W=0.65 nf=1 ad="0.1885" pd="1.88" as="0.1885" ps="1.88" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l272 lab=request_b}
+C {lab_pin.sym} -20 1600 0 0 {name=l273 lab=strobe_delayed}
+C {lab_pin.sym} 20 1600 0 1 {name=l274 lab=vss}
+C {lab_pin.sym} 20 1630 0 1 {name=l275 lab=request_stack}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=M_request_nb L=0.15 W=0.65 nf=1 ad="0.1885" pd="1.88" as="0.1885" ps="1.88" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 1 {name=l276 lab=request_stack}
+C {lab_pin.sym} 380 1600 0 0 {name=l277 lab=strobe_enable}
+C {lab_pin.sym} 420 1600 0 1 {name=l278 lab=vss}
+C {lab_pin.sym} 420 1630 0 1 {name=l279 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1750 0 0 {name=M_iso_sense_p L=0.6 W=0.84 nf=1 ad="0.2436" pd="2.26" as="0.2436" ps="2.26" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 1720 0 1 {name=l280 lab=vdd}
+C {lab_pin.sym} -20 1750 0 0 {name=l281 lab=isob}
+C {lab_pin.sym} 20 1750 0 1 {name=l282 lab=vdd}
+C {lab_pin.sym} 20 1780 0 1 {name=l283 lab=iso_sensed}
+T {long channels, 0.35 ns from isob to the strobe} 40 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1850 0 0 {name=M_iso_sense_n L=0.6 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1820 0 1 {name=l284 lab=iso_sensed}
+C {lab_pin.sym} -20 1850 0 0 {name=l285 lab=isob}
+C {lab_pin.sym} 20 1850 0 1 {name=l286 lab=vss}
+C {lab_pin.sym} 20 1880 0 1 {name=l287 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2000 0 0 {name=M_strobe_gate_pa L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=l288 lab=vdd}
+C {lab_pin.sym} -20 2000 0 0 {name=l289 lab=request_b}
+C {lab_pin.sym} 20 2000 0 1 {name=l290 lab=vdd}
+C {lab_pin.sym} 20 2030 0 1 {name=l291 lab=strobe_gate_stack}
+T {sizes of a nor2_1, minimum} 40 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 2000 0 0 {name=M_strobe_gate_pb L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 420 1970 0 1 {name=l292 lab=strobe_gate_stack}
+C {lab_pin.sym} 380 2000 0 0 {name=l293 lab=iso_sensed}
+C {lab_pin.sym} 420 2000 0 1 {name=l294 lab=vdd}
+C {lab_pin.sym} 420 2030 0 1 {name=l295 lab=strobe_gated}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=M_strobe_gate_na L=0.15 W=0.65 nf=1 ad="0.1885" pd="1.88" as="0.1885" ps="1.88" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 1 {name=l296 lab=strobe_gated}
+C {lab_pin.sym} -20 2100 0 0 {name=l297 lab=request_b}
+C {lab_pin.sym} 20 2100 0 1 {name=l298 lab=vss}
+C {lab_pin.sym} 20 2130 0 1 {name=l299 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=M_strobe_gate_nb L=0.15 W=0.65 nf=1 ad="0.1885" pd="1.88" as="0.1885" ps="1.88" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2070 0 1 {name=l300 lab=strobe_gated}
+C {lab_pin.sym} 380 2100 0 0 {name=l301 lab=iso_sensed}
+C {lab_pin.sym} 420 2100 0 1 {name=l302 lab=vss}
+C {lab_pin.sym} 420 2130 0 1 {name=l303 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2250 0 0 {name=M_strobe_first_p L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 2220 0 1 {name=l304 lab=vdd}
+C {lab_pin.sym} -20 2250 0 0 {name=l305 lab=strobe_gated}
+C {lab_pin.sym} 20 2250 0 1 {name=l306 lab=vdd}
+C {lab_pin.sym} 20 2280 0 1 {name=l307 lab=strobe_gated_b}
+T {strobe buffer with the sizes of a buf_4} 40 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2350 0 0 {name=M_strobe_first_n L=0.15 W=0.65 nf=1 ad="0.1885" pd="1.88" as="0.1885" ps="1.88" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2320 0 1 {name=l308 lab=strobe_gated_b}
+C {lab_pin.sym} -20 2350 0 0 {name=l309 lab=strobe_gated}
+C {lab_pin.sym} 20 2350 0 1 {name=l310 lab=vss}
+C {lab_pin.sym} 20 2380 0 1 {name=l311 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 2250 0 0 {name=M_strobe_driver_p L=0.15 W=4 nf=1 ad="1.16" pd="8.58" as="1.16" ps="8.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 420 2220 0 1 {name=l312 lab=vdd}
+C {lab_pin.sym} 380 2250 0 0 {name=l313 lab=strobe_gated_b}
+C {lab_pin.sym} 420 2250 0 1 {name=l314 lab=vdd}
+C {lab_pin.sym} 420 2280 0 1 {name=l315 lab=strobe}
+T {latch enable, 20 to 50 fF} 440 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2350 0 0 {name=M_strobe_driver_n L=0.15 W=2.6 nf=1 ad="0.754" pd="5.78" as="0.754" ps="5.78" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2320 0 1 {name=l316 lab=strobe}
+C {lab_pin.sym} 380 2350 0 0 {name=l317 lab=strobe_gated_b}
+C {lab_pin.sym} 420 2350 0 1 {name=l318 lab=vss}
+C {lab_pin.sym} 420 2380 0 1 {name=l319 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2500 0 0 {name=M_strobe_sense_p L=1 W=0.84 nf=1 ad="0.2436" pd="2.26" as="0.2436" ps="2.26" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 2470 0 1 {name=l320 lab=vdd}
+C {lab_pin.sym} -20 2500 0 0 {name=l321 lab=strobe}
+C {lab_pin.sym} 20 2500 0 1 {name=l322 lab=vdd}
+C {lab_pin.sym} 20 2530 0 1 {name=l323 lab=strobe_sensed_b}
+T {long channels, 0.6 ns from the strobe to iso} 40 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=M_strobe_sense_n L=1 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 1 {name=l324 lab=strobe_sensed_b}
+C {lab_pin.sym} -20 2600 0 0 {name=l325 lab=strobe}
+C {lab_pin.sym} 20 2600 0 1 {name=l326 lab=vss}
+C {lab_pin.sym} 20 2630 0 1 {name=l327 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2750 0 0 {name=M_iso_gate_pa L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 2720 0 1 {name=l328 lab=vdd}
+C {lab_pin.sym} -20 2750 0 0 {name=l329 lab=request_b}
+C {lab_pin.sym} 20 2750 0 1 {name=l330 lab=vdd}
+C {lab_pin.sym} 20 2780 0 1 {name=l331 lab=iso_request_b}
+T {sizes of a nand2_1, minimum} 40 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 2750 0 0 {name=M_iso_gate_pb L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 420 2720 0 1 {name=l332 lab=vdd}
+C {lab_pin.sym} 380 2750 0 0 {name=l333 lab=strobe_sensed_b}
+C {lab_pin.sym} 420 2750 0 1 {name=l334 lab=vdd}
+C {lab_pin.sym} 420 2780 0 1 {name=l335 lab=iso_request_b}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2850 0 0 {name=M_iso_gate_na L=0.15 W=0.65 nf=1 ad="0.1885" pd="1.88" as="0.1885" ps="1.88" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2820 0 1 {name=l336 lab=iso_request_b}
+C {lab_pin.sym} -20 2850 0 0 {name=l337 lab=request_b}
+C {lab_pin.sym} 20 2850 0 1 {name=l338 lab=vss}
+C {lab_pin.sym} 20 2880 0 1 {name=l339 lab=iso_gate_stack}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2850 0 0 {name=M_iso_gate_nb L=0.15 W=0.65 nf=1 ad="0.1885" pd="1.88" as="0.1885" ps="1.88" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2820 0 1 {name=l340 lab=iso_gate_stack}
+C {lab_pin.sym} 380 2850 0 0 {name=l341 lab=strobe_sensed_b}
+C {lab_pin.sym} 420 2850 0 1 {name=l342 lab=vss}
+C {lab_pin.sym} 420 2880 0 1 {name=l343 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 3000 0 0 {name=M_iso_request_p L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 1 {name=l344 lab=vdd}
+C {lab_pin.sym} -20 3000 0 0 {name=l345 lab=iso_request_b}
+C {lab_pin.sym} 20 3000 0 1 {name=l346 lab=vdd}
+C {lab_pin.sym} 20 3030 0 1 {name=l347 lab=iso_request}
+T {sizes of an inv_1, restores the
+iso driver's polarity} 40 2990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3100 0 0 {name=M_iso_request_n L=0.15 W=0.65 nf=1 ad="0.1885" pd="1.88" as="0.1885" ps="1.88" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3070 0 1 {name=l348 lab=iso_request}
+C {lab_pin.sym} -20 3100 0 0 {name=l349 lab=iso_request_b}
+C {lab_pin.sym} 20 3100 0 1 {name=l350 lab=vss}
+C {lab_pin.sym} 20 3130 0 1 {name=l351 lab=vss}
+C {phase_driver.sym} 2400 3050 0 0 {name=x_iso_driver}
+C {lab_pin.sym} 2400 2990 0 1 {name=l352 lab=vdd}
+C {lab_pin.sym} 2400 3110 0 1 {name=l353 lab=vss}
+C {lab_pin.sym} 2320 3050 0 0 {name=l354 lab=iso_request}
+C {lab_pin.sym} 2480 3030 0 1 {name=l355 lab=iso}
+C {lab_pin.sym} 2480 3070 0 1 {name=l356 lab=isob}
 
 T {=====================================================================
 Sampling phases
-=====================================================================} -40 1440 0 0 0.25 0.25 {}
-T {sample and sampleb are a break-before-make pair with 1.1 to 1.9 ns
-of gap each way. When sample_phase falls, sample waits 1 ns more so that
-rst1 opens first and the top plates hold the sample.} -40 1500 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 100 1640 0 0 {name=x_sample_inverted VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 60 1640 0 0 {name=l61 lab=sample_phase}
-C {lab_pin.sym} 140 1640 0 1 {name=l62 lab=sample_inverted}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 300 1640 0 0 {name=x_sample_wait_1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 260 1640 0 0 {name=l63 lab=sample_inverted}
-C {lab_pin.sym} 340 1640 0 1 {name=l64 lab=sample_wait}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 500 1640 0 0 {name=x_sample_wait_2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 460 1640 0 0 {name=l65 lab=sample_wait}
-C {lab_pin.sym} 540 1640 0 1 {name=l66 lab=sample_waited}
-T {two delay gates, about 1 ns} 260 1670 0 0 0.2 0.2 {}
-
-C {sky130_stdcells/nor2_1.sym} 800 1640 0 0 {name=x_sample_gate VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 740 1620 0 0 {name=l67 lab=sample_waited}
-C {lab_pin.sym} 740 1660 0 0 {name=l68 lab=sampleb_sensed}
-C {lab_pin.sym} 860 1640 0 1 {name=l69 lab=sample_gated}
-C {sky130_stdcells/buf_8.sym} 1000 1640 0 0 {name=x_sample_driver VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 960 1640 0 0 {name=l70 lab=sample_gated}
-C {lab_pin.sym} 1040 1640 0 1 {name=l71 lab=sample}
-T {0.2 pF of cdac buffer input and 60 fF of wire} 940 1670 0 0 0.2 0.2 {}
-
-C {sky130_stdcells/nor2_1.sym} 800 1800 0 0 {name=x_sampleb_gate VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 740 1780 0 0 {name=l72 lab=sample_phase}
-C {lab_pin.sym} 740 1820 0 0 {name=l73 lab=sample_sensed}
-C {lab_pin.sym} 860 1800 0 1 {name=l74 lab=sampleb_gated}
-T {minimum, each drives one buf_8 input} 740 1840 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_8.sym} 1000 1800 0 0 {name=x_sampleb_driver VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 960 1800 0 0 {name=l75 lab=sampleb_gated}
-C {lab_pin.sym} 1040 1800 0 1 {name=l76 lab=sampleb}
-
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1200 1900 0 0 {name=x_sample_sense_1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1160 1900 0 0 {name=l77 lab=sample}
-C {lab_pin.sym} 1240 1900 0 1 {name=l78 lab=sample_sense}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1400 1900 0 0 {name=x_sample_sense_2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1360 1900 0 0 {name=l79 lab=sample_sense}
-C {lab_pin.sym} 1440 1900 0 1 {name=l80 lab=sample_sense_2}
-C {sky130_stdcells/dlygate4sd1_1.sym} 1600 1900 0 0 {name=x_sample_sense_3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1560 1900 0 0 {name=l81 lab=sample_sense_2}
-C {lab_pin.sym} 1640 1900 0 1 {name=l82 lab=sample_sensed}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1200 2000 0 0 {name=x_sampleb_sense_1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1160 2000 0 0 {name=l83 lab=sampleb}
-C {lab_pin.sym} 1240 2000 0 1 {name=l84 lab=sampleb_sense}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1400 2000 0 0 {name=x_sampleb_sense_2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1360 2000 0 0 {name=l85 lab=sampleb_sense}
-C {lab_pin.sym} 1440 2000 0 1 {name=l86 lab=sampleb_sense_2}
-C {sky130_stdcells/dlygate4sd1_1.sym} 1600 2000 0 0 {name=x_sampleb_sense_3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1560 2000 0 0 {name=l87 lab=sampleb_sense_2}
-C {lab_pin.sym} 1640 2000 0 1 {name=l88 lab=sampleb_sensed}
-T {each side waits 1.1 ns or more after the
-other's output has crossed before it turns on,
-which the input gates need to turn off} 1160 2030 0 0 0.2 0.2 {}
+=====================================================================} -40 3250 0 0 0.25 0.25 {}
+T {sample and sampleb are a break-before-make pair with about 1 ns of gap
+each way. Each gate senses the other's output and rises slowly through
+two long pfets, so the gap needs no delay cell. When sample_phase falls,
+sample waits about 1.5 ns more, through a long nfet, so that rst1 opens
+first and the top plates hold the sample.} -40 3310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 3550 0 0 {name=M_sample_inverted_p L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 3520 0 1 {name=l357 lab=vdd}
+C {lab_pin.sym} -20 3550 0 0 {name=l358 lab=sample_phase}
+C {lab_pin.sym} 20 3550 0 1 {name=l359 lab=vdd}
+C {lab_pin.sym} 20 3580 0 1 {name=l360 lab=sample_inverted}
+T {sizes of an inv_1} 40 3540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3650 0 0 {name=M_sample_inverted_n L=0.15 W=0.65 nf=1 ad="0.1885" pd="1.88" as="0.1885" ps="1.88" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3620 0 1 {name=l361 lab=sample_inverted}
+C {lab_pin.sym} -20 3650 0 0 {name=l362 lab=sample_phase}
+C {lab_pin.sym} 20 3650 0 1 {name=l363 lab=vss}
+C {lab_pin.sym} 20 3680 0 1 {name=l364 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 3800 0 0 {name=M_sample_gate_pa L=0.5 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 3770 0 1 {name=l365 lab=vdd}
+C {lab_pin.sym} -20 3800 0 0 {name=l366 lab=sample_inverted}
+C {lab_pin.sym} 20 3800 0 1 {name=l367 lab=vdd}
+C {lab_pin.sym} 20 3830 0 1 {name=l368 lab=sample_gate_stack}
+T {pfets 0.5 um long, 1 ns from sampleb falling to sample rising} 40 3790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 3800 0 0 {name=M_sample_gate_pb L=0.5 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 420 3770 0 1 {name=l369 lab=sample_gate_stack}
+C {lab_pin.sym} 380 3800 0 0 {name=l370 lab=sampleb}
+C {lab_pin.sym} 420 3800 0 1 {name=l371 lab=vdd}
+C {lab_pin.sym} 420 3830 0 1 {name=l372 lab=sample_gated}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3900 0 0 {name=M_sample_gate_na L=4 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3870 0 1 {name=l373 lab=sample_gated}
+C {lab_pin.sym} -20 3900 0 0 {name=l374 lab=sample_inverted}
+C {lab_pin.sym} 20 3900 0 1 {name=l375 lab=vss}
+C {lab_pin.sym} 20 3930 0 1 {name=l376 lab=vss}
+T {4 um long on sample_inverted, the wait behind rst1} 40 3890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3900 0 0 {name=M_sample_gate_nb L=0.15 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 3870 0 1 {name=l377 lab=sample_gated}
+C {lab_pin.sym} 380 3900 0 0 {name=l378 lab=sampleb}
+C {lab_pin.sym} 420 3900 0 1 {name=l379 lab=vss}
+C {lab_pin.sym} 420 3930 0 1 {name=l380 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 4050 0 0 {name=M_sample_first_p L=0.15 W=3 nf=1 ad="0.87" pd="6.58" as="0.87" ps="6.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 4020 0 1 {name=l381 lab=vdd}
+C {lab_pin.sym} -20 4050 0 0 {name=l382 lab=sample_gated}
+C {lab_pin.sym} 20 4050 0 1 {name=l383 lab=vdd}
+C {lab_pin.sym} 20 4080 0 1 {name=l384 lab=sample_gated_b}
+T {first stage of a buf_8, squares the slow edge} 40 4040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4150 0 0 {name=M_sample_first_n L=0.15 W=1.95 nf=1 ad="0.5655" pd="4.48" as="0.5655" ps="4.48" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4120 0 1 {name=l385 lab=sample_gated_b}
+C {lab_pin.sym} -20 4150 0 0 {name=l386 lab=sample_gated}
+C {lab_pin.sym} 20 4150 0 1 {name=l387 lab=vss}
+C {lab_pin.sym} 20 4180 0 1 {name=l388 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 4050 0 0 {name=M_sample_driver_p L=0.15 W=8 nf=1 ad="2.32" pd="16.58" as="2.32" ps="16.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 420 4020 0 1 {name=l389 lab=vdd}
+C {lab_pin.sym} 380 4050 0 0 {name=l390 lab=sample_gated_b}
+C {lab_pin.sym} 420 4050 0 1 {name=l391 lab=vdd}
+C {lab_pin.sym} 420 4080 0 1 {name=l392 lab=sample}
+T {output stage of a buf_8, gating input and 60 fF of wire} 440 4040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 4150 0 0 {name=M_sample_driver_n L=0.15 W=5.2 nf=1 ad="1.508" pd="10.98" as="1.508" ps="10.98" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 4120 0 1 {name=l393 lab=sample}
+C {lab_pin.sym} 380 4150 0 0 {name=l394 lab=sample_gated_b}
+C {lab_pin.sym} 420 4150 0 1 {name=l395 lab=vss}
+C {lab_pin.sym} 420 4180 0 1 {name=l396 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 4300 0 0 {name=M_sampleb_gate_pa L=0.5 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 4270 0 1 {name=l397 lab=vdd}
+C {lab_pin.sym} -20 4300 0 0 {name=l398 lab=sample_phase}
+C {lab_pin.sym} 20 4300 0 1 {name=l399 lab=vdd}
+C {lab_pin.sym} 20 4330 0 1 {name=l400 lab=sampleb_gate_stack}
+T {pfets 0.5 um long, 1 ns from sample falling to sampleb rising} 40 4290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 4300 0 0 {name=M_sampleb_gate_pb L=0.5 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 420 4270 0 1 {name=l401 lab=sampleb_gate_stack}
+C {lab_pin.sym} 380 4300 0 0 {name=l402 lab=sample}
+C {lab_pin.sym} 420 4300 0 1 {name=l403 lab=vdd}
+C {lab_pin.sym} 420 4330 0 1 {name=l404 lab=sampleb_gated}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4400 0 0 {name=M_sampleb_gate_na L=0.15 W=0.65 nf=1 ad="0.1885" pd="1.88" as="0.1885" ps="1.88" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4370 0 1 {name=l405 lab=sampleb_gated}
+C {lab_pin.sym} -20 4400 0 0 {name=l406 lab=sample_phase}
+C {lab_pin.sym} 20 4400 0 1 {name=l407 lab=vss}
+C {lab_pin.sym} 20 4430 0 1 {name=l408 lab=vss}
+T {minimum, sampleb falls at once when sample_phase rises} 40 4390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 4400 0 0 {name=M_sampleb_gate_nb L=0.15 W=0.65 nf=1 ad="0.1885" pd="1.88" as="0.1885" ps="1.88" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 4370 0 1 {name=l409 lab=sampleb_gated}
+C {lab_pin.sym} 380 4400 0 0 {name=l410 lab=sample}
+C {lab_pin.sym} 420 4400 0 1 {name=l411 lab=vss}
+C {lab_pin.sym} 420 4430 0 1 {name=l412 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 4550 0 0 {name=M_sampleb_first_p L=0.15 W=3 nf=1 ad="0.87" pd="6.58" as="0.87" ps="6.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 4520 0 1 {name=l413 lab=vdd}
+C {lab_pin.sym} -20 4550 0 0 {name=l414 lab=sampleb_gated}
+C {lab_pin.sym} 20 4550 0 1 {name=l415 lab=vdd}
+C {lab_pin.sym} 20 4580 0 1 {name=l416 lab=sampleb_gated_b}
+T {as sample} 40 4540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4650 0 0 {name=M_sampleb_first_n L=0.15 W=1.95 nf=1 ad="0.5655" pd="4.48" as="0.5655" ps="4.48" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4620 0 1 {name=l417 lab=sampleb_gated_b}
+C {lab_pin.sym} -20 4650 0 0 {name=l418 lab=sampleb_gated}
+C {lab_pin.sym} 20 4650 0 1 {name=l419 lab=vss}
+C {lab_pin.sym} 20 4680 0 1 {name=l420 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 4550 0 0 {name=M_sampleb_driver_p L=0.15 W=8 nf=1 ad="2.32" pd="16.58" as="2.32" ps="16.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 420 4520 0 1 {name=l421 lab=vdd}
+C {lab_pin.sym} 380 4550 0 0 {name=l422 lab=sampleb_gated_b}
+C {lab_pin.sym} 420 4550 0 1 {name=l423 lab=vdd}
+C {lab_pin.sym} 420 4580 0 1 {name=l424 lab=sampleb}
+T {as sample} 440 4540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 4650 0 0 {name=M_sampleb_driver_n L=0.15 W=5.2 nf=1 ad="1.508" pd="10.98" as="1.508" ps="10.98" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 4620 0 1 {name=l425 lab=sampleb}
+C {lab_pin.sym} 380 4650 0 0 {name=l426 lab=sampleb_gated_b}
+C {lab_pin.sym} 420 4650 0 1 {name=l427 lab=vss}
+C {lab_pin.sym} 420 4680 0 1 {name=l428 lab=vss}
 
 T {=====================================================================
 Decision latch
-=====================================================================} -40 2120 0 0 0.25 0.25 {}
+=====================================================================} -40 4750 0 0 0.25 0.25 {}
 T {outn sets comp and outp clears it. Both are low while the
 comparator's latch is reset, so the decision holds until the
-next strobe.} -40 2180 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_1.sym} 300 2320 0 0 {name=x_latch_set VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 240 2300 0 0 {name=l89 lab=outp}
-C {lab_pin.sym} 240 2340 0 0 {name=l90 lab=decision_b}
-C {lab_pin.sym} 360 2320 0 1 {name=l91 lab=decision}
-C {sky130_stdcells/nor2_1.sym} 300 2440 0 0 {name=x_latch_reset VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 240 2420 0 0 {name=l92 lab=outn}
-C {lab_pin.sym} 240 2460 0 0 {name=l93 lab=decision}
-C {lab_pin.sym} 360 2440 0 1 {name=l94 lab=decision_b}
-T {minimum, the comparator outputs
-see one gate each} 240 2490 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_2.sym} 560 2320 0 0 {name=x_comp_driver VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 520 2320 0 0 {name=l95 lab=decision}
-C {lab_pin.sym} 600 2320 0 1 {name=l96 lab=comp}
-T {keeps the bridge and wire off the latch} 500 2350 0 0 0.2 0.2 {}
+next strobe. comp is the complement of decision_b.} -40 4810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 5000 0 0 {name=M_latch_set_pa L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 4970 0 1 {name=l429 lab=vdd}
+C {lab_pin.sym} -20 5000 0 0 {name=l430 lab=outp}
+C {lab_pin.sym} 20 5000 0 1 {name=l431 lab=vdd}
+C {lab_pin.sym} 20 5030 0 1 {name=l432 lab=latch_set_stack}
+T {sizes of a nor2_1, the comparator
+outputs see one gate each} 40 4990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 5000 0 0 {name=M_latch_set_pb L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 420 4970 0 1 {name=l433 lab=latch_set_stack}
+C {lab_pin.sym} 380 5000 0 0 {name=l434 lab=decision_b}
+C {lab_pin.sym} 420 5000 0 1 {name=l435 lab=vdd}
+C {lab_pin.sym} 420 5030 0 1 {name=l436 lab=decision}
+C {sky130_fd_pr/nfet_01v8.sym} 0 5100 0 0 {name=M_latch_set_na L=0.15 W=0.65 nf=1 ad="0.1885" pd="1.88" as="0.1885" ps="1.88" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 5070 0 1 {name=l437 lab=decision}
+C {lab_pin.sym} -20 5100 0 0 {name=l438 lab=outp}
+C {lab_pin.sym} 20 5100 0 1 {name=l439 lab=vss}
+C {lab_pin.sym} 20 5130 0 1 {name=l440 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 5100 0 0 {name=M_latch_set_nb L=0.15 W=0.65 nf=1 ad="0.1885" pd="1.88" as="0.1885" ps="1.88" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 5070 0 1 {name=l441 lab=decision}
+C {lab_pin.sym} 380 5100 0 0 {name=l442 lab=decision_b}
+C {lab_pin.sym} 420 5100 0 1 {name=l443 lab=vss}
+C {lab_pin.sym} 420 5130 0 1 {name=l444 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 5250 0 0 {name=M_latch_reset_pa L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 5220 0 1 {name=l445 lab=vdd}
+C {lab_pin.sym} -20 5250 0 0 {name=l446 lab=outn}
+C {lab_pin.sym} 20 5250 0 1 {name=l447 lab=vdd}
+C {lab_pin.sym} 20 5280 0 1 {name=l448 lab=latch_reset_stack}
+T {as latch_set, equal loads on outp and outn} 40 5240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 5250 0 0 {name=M_latch_reset_pb L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 420 5220 0 1 {name=l449 lab=latch_reset_stack}
+C {lab_pin.sym} 380 5250 0 0 {name=l450 lab=decision}
+C {lab_pin.sym} 420 5250 0 1 {name=l451 lab=vdd}
+C {lab_pin.sym} 420 5280 0 1 {name=l452 lab=decision_b}
+C {sky130_fd_pr/nfet_01v8.sym} 0 5350 0 0 {name=M_latch_reset_na L=0.15 W=0.65 nf=1 ad="0.1885" pd="1.88" as="0.1885" ps="1.88" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 5320 0 1 {name=l453 lab=decision_b}
+C {lab_pin.sym} -20 5350 0 0 {name=l454 lab=outn}
+C {lab_pin.sym} 20 5350 0 1 {name=l455 lab=vss}
+C {lab_pin.sym} 20 5380 0 1 {name=l456 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 5350 0 0 {name=M_latch_reset_nb L=0.15 W=0.65 nf=1 ad="0.1885" pd="1.88" as="0.1885" ps="1.88" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 5320 0 1 {name=l457 lab=decision_b}
+C {lab_pin.sym} 380 5350 0 0 {name=l458 lab=decision}
+C {lab_pin.sym} 420 5350 0 1 {name=l459 lab=vss}
+C {lab_pin.sym} 420 5380 0 1 {name=l460 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 5500 0 0 {name=M_comp_driver_p L=0.15 W=2 nf=1 ad="0.58" pd="4.58" as="0.58" ps="4.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 5470 0 1 {name=l461 lab=vdd}
+C {lab_pin.sym} -20 5500 0 0 {name=l462 lab=decision_b}
+C {lab_pin.sym} 20 5500 0 1 {name=l463 lab=vdd}
+C {lab_pin.sym} 20 5530 0 1 {name=l464 lab=comp}
+T {output stage of a buf_2, keeps the bridge
+and wire off the latch} 40 5490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 5600 0 0 {name=M_comp_driver_n L=0.15 W=1.3 nf=1 ad="0.377" pd="3.18" as="0.377" ps="3.18" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 5570 0 1 {name=l465 lab=comp}
+C {lab_pin.sym} -20 5600 0 0 {name=l466 lab=decision_b}
+C {lab_pin.sym} 20 5600 0 1 {name=l467 lab=vss}
+C {lab_pin.sym} 20 5630 0 1 {name=l468 lab=vss}
+
 
 T {=====================================================================
 Wire loads
-=====================================================================} -40 2560 0 0 0.25 0.25 {}
+=====================================================================} -40 5700 0 0 0.25 0.25 {}
 T {Estimates for the routes to the comparator (about 150 um) and
-along the cdac (about 500 um), at 0.12 fF/um.} -40 2620 0 0 0.2 0.2 {}
-C {capa.sym} 60 2760 0 0 {name=cwire_clk m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 60 2730 0 1 {name=l97 lab=clk}
-C {lab_pin.sym} 60 2790 0 1 {name=l98 lab=vss}
-C {capa.sym} 160 2760 0 0 {name=cwire_rst1 m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 160 2730 0 1 {name=l99 lab=rst1}
-C {lab_pin.sym} 160 2790 0 1 {name=l100 lab=vss}
-C {capa.sym} 260 2760 0 0 {name=cwire_rst1b m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 260 2730 0 1 {name=l101 lab=rst1b}
-C {lab_pin.sym} 260 2790 0 1 {name=l102 lab=vss}
-C {capa.sym} 360 2760 0 0 {name=cwire_rst2 m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 360 2730 0 1 {name=l103 lab=rst2}
-C {lab_pin.sym} 360 2790 0 1 {name=l104 lab=vss}
-C {capa.sym} 460 2760 0 0 {name=cwire_rst2b m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 460 2730 0 1 {name=l105 lab=rst2b}
-C {lab_pin.sym} 460 2790 0 1 {name=l106 lab=vss}
-C {capa.sym} 560 2760 0 0 {name=cwire_rst3 m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 560 2730 0 1 {name=l107 lab=rst3}
-C {lab_pin.sym} 560 2790 0 1 {name=l108 lab=vss}
-C {capa.sym} 660 2760 0 0 {name=cwire_rst3b m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 660 2730 0 1 {name=l109 lab=rst3b}
-C {lab_pin.sym} 660 2790 0 1 {name=l110 lab=vss}
-C {capa.sym} 760 2760 0 0 {name=cwire_iso m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 760 2730 0 1 {name=l111 lab=iso}
-C {lab_pin.sym} 760 2790 0 1 {name=l112 lab=vss}
-C {capa.sym} 860 2760 0 0 {name=cwire_isob m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 860 2730 0 1 {name=l113 lab=isob}
-C {lab_pin.sym} 860 2790 0 1 {name=l114 lab=vss}
-C {capa.sym} 960 2760 0 0 {name=cwire_strobe m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 960 2730 0 1 {name=l115 lab=strobe}
-C {lab_pin.sym} 960 2790 0 1 {name=l116 lab=vss}
-C {capa.sym} 1060 2760 0 0 {name=cwire_sample m=1 value=60f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1060 2730 0 1 {name=l117 lab=sample}
-C {lab_pin.sym} 1060 2790 0 1 {name=l118 lab=vss}
-C {capa.sym} 1160 2760 0 0 {name=cwire_sampleb m=1 value=60f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1160 2730 0 1 {name=l119 lab=sampleb}
-C {lab_pin.sym} 1160 2790 0 1 {name=l120 lab=vss}
-C {capa.sym} 1260 2760 0 0 {name=cwire_comp m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1260 2730 0 1 {name=l121 lab=comp}
-C {lab_pin.sym} 1260 2790 0 1 {name=l122 lab=vss}
-T {clk, phase lines and strobe 20 fF, sample lines 60 fF, comp 10 fF} 40 2810 0 0 0.2 0.2 {}
+along the cdac (about 500 um), at 0.12 fF/um.} -40 5760 0 0 0.2 0.2 {}
+C {capa.sym} 60 5900 0 0 {name=cwire_clk m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 60 5870 0 1 {name=l97 lab=clk}
+C {lab_pin.sym} 60 5930 0 1 {name=l98 lab=vss}
+C {capa.sym} 160 5900 0 0 {name=cwire_rst1 m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 160 5870 0 1 {name=l99 lab=rst1}
+C {lab_pin.sym} 160 5930 0 1 {name=l100 lab=vss}
+C {capa.sym} 260 5900 0 0 {name=cwire_rst1b m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 260 5870 0 1 {name=l101 lab=rst1b}
+C {lab_pin.sym} 260 5930 0 1 {name=l102 lab=vss}
+C {capa.sym} 360 5900 0 0 {name=cwire_rst2 m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 360 5870 0 1 {name=l103 lab=rst2}
+C {lab_pin.sym} 360 5930 0 1 {name=l104 lab=vss}
+C {capa.sym} 460 5900 0 0 {name=cwire_rst2b m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 460 5870 0 1 {name=l105 lab=rst2b}
+C {lab_pin.sym} 460 5930 0 1 {name=l106 lab=vss}
+C {capa.sym} 560 5900 0 0 {name=cwire_rst3 m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 560 5870 0 1 {name=l107 lab=rst3}
+C {lab_pin.sym} 560 5930 0 1 {name=l108 lab=vss}
+C {capa.sym} 660 5900 0 0 {name=cwire_rst3b m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 660 5870 0 1 {name=l109 lab=rst3b}
+C {lab_pin.sym} 660 5930 0 1 {name=l110 lab=vss}
+C {capa.sym} 760 5900 0 0 {name=cwire_iso m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 760 5870 0 1 {name=l111 lab=iso}
+C {lab_pin.sym} 760 5930 0 1 {name=l112 lab=vss}
+C {capa.sym} 860 5900 0 0 {name=cwire_isob m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 860 5870 0 1 {name=l113 lab=isob}
+C {lab_pin.sym} 860 5930 0 1 {name=l114 lab=vss}
+C {capa.sym} 960 5900 0 0 {name=cwire_strobe m=1 value=20f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 960 5870 0 1 {name=l115 lab=strobe}
+C {lab_pin.sym} 960 5930 0 1 {name=l116 lab=vss}
+C {capa.sym} 1060 5900 0 0 {name=cwire_sample m=1 value=60f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1060 5870 0 1 {name=l117 lab=sample}
+C {lab_pin.sym} 1060 5930 0 1 {name=l118 lab=vss}
+C {capa.sym} 1160 5900 0 0 {name=cwire_sampleb m=1 value=60f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1160 5870 0 1 {name=l119 lab=sampleb}
+C {lab_pin.sym} 1160 5930 0 1 {name=l120 lab=vss}
+C {capa.sym} 1260 5900 0 0 {name=cwire_comp m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1260 5870 0 1 {name=l121 lab=comp}
+C {lab_pin.sym} 1260 5930 0 1 {name=l122 lab=vss}
+T {clk, phase lines and strobe 20 fF, sample lines 60 fF, comp 10 fF} 40 5950 0 0 0.2 0.2 {}

@@ -12,8 +12,9 @@ T {While in is low the ramp node is precharged to vdd. When in rises,
 the mirror discharges it at I/C and out rises once the ramp crosses
 the detector threshold. The detector is nfet-heavy, so its threshold
 stays near 0.65 V at every corner and the falling vdd at the slow
-corner offsets the high MIM corner. The regenerative nfet ends the
-detector's crowbar current once out has risen.} -40 -320 0 0 0.25 0.25 {}
+corner offsets the high MIM corner. Its output is the cell's output,
+and the regenerative nfet on it pulls the ramp to ground, which ends
+the detector's crowbar current and sharpens the rising edge.} -40 -320 0 0 0.25 0.25 {}
 
 C {iopin.sym} -20 -140 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -20 -110 0 0 {name=p2 lab=vss}
@@ -28,15 +29,13 @@ C {lab_pin.sym} 80 100 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 120 100 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 120 130 0 1 {name=l4 lab=ramp}
 T {precharge, ramp back above the
-threshold within 0.3 ns} 140 80 0 0 0.2 0.2 {}
-
+threshold within 0.3 ns} 140 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=M_switch L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 170 0 1 {name=l5 lab=ramp}
 C {lab_pin.sym} 80 200 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 120 200 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 120 230 0 1 {name=l8 lab=sink}
 T {switch, small drop at 10 uA} 140 190 0 0 0.2 0.2 {}
-
 C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=M_mirror L=2 W=2 nf=1 ad="0.58" pd="4.58" as="0.58" ps="4.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 270 0 1 {name=l9 lab=sink}
 C {lab_pin.sym} 80 300 0 0 {name=l10 lab=bias}
@@ -44,7 +43,6 @@ C {lab_pin.sym} 120 300 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 120 330 0 1 {name=l12 lab=vss}
 T {mirror 1:1 of the istrobe diode,
 long channel for output resistance} 140 290 0 0 0.2 0.2 {}
-
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=C_ramp model=cap_mim_m3_1 W=7.8 L=7.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 1 {name=l13 lab=ramp}
 C {lab_pin.sym} 400 230 0 1 {name=l14 lab=vss}
@@ -56,29 +54,21 @@ C {sky130_fd_pr/pfet_01v8.sym} 660 100 0 0 {name=M_detect_p L=0.15 W=1 nf=1 ad="
 C {lab_pin.sym} 680 70 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 640 100 0 0 {name=l16 lab=ramp}
 C {lab_pin.sym} 680 100 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 680 130 0 1 {name=l18 lab=detect}
-T {weak pull-up} 700 80 0 0 0.2 0.2 {}
-
+C {lab_pin.sym} 680 130 0 1 {name=l18 lab=out}
+T {weak pull-up, also drives out} 700 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 200 0 0 {name=M_detect_n L=0.15 W=16 nf=1 ad="4.64" pd="32.58" as="4.64" ps="32.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 170 0 1 {name=l19 lab=detect}
+C {lab_pin.sym} 680 170 0 1 {name=l19 lab=out}
 C {lab_pin.sym} 640 200 0 0 {name=l20 lab=ramp}
 C {lab_pin.sym} 680 200 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 680 230 0 1 {name=l22 lab=vss}
 T {16:1 against the pull-up, so the
 threshold follows the nfet's and
-the ramp is read with little lag} 700 180 0 0 0.2 0.2 {}
-
-C {sky130_stdcells/inv_1.sym} 920 130 0 0 {name=x_square VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 880 130 0 0 {name=l23 lab=detect}
-C {lab_pin.sym} 960 130 0 1 {name=l24 lab=detect_b}
-C {sky130_stdcells/inv_2.sym} 1060 130 0 0 {name=x_output VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1020 130 0 0 {name=l25 lab=detect_b}
-C {lab_pin.sym} 1100 130 0 1 {name=l26 lab=out}
+the ramp is read with little lag} 700 190 0 0 0.2 0.2 {}
 
 T {Regeneration} 600 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 380 0 0 {name=M_regenerate L=0.15 W=0.42 nf=1 ad="0.12" pd="1.42" as="0.12" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 350 0 1 {name=l27 lab=ramp}
-C {lab_pin.sym} 640 380 0 0 {name=l28 lab=out}
-C {lab_pin.sym} 680 380 0 1 {name=l29 lab=vss}
-C {lab_pin.sym} 680 410 0 1 {name=l30 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 660 380 0 0 {name=M_regenerate L=0.15 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 350 0 1 {name=l23 lab=ramp}
+C {lab_pin.sym} 640 380 0 0 {name=l24 lab=out}
+C {lab_pin.sym} 680 380 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 680 410 0 1 {name=l26 lab=vss}
 T {minimum, the precharge overrides it} 700 370 0 0 0.2 0.2 {}
