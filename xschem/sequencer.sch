@@ -283,13 +283,13 @@ C {lab_pin.sym} 20 3620 0 1 {name=l361 lab=sample_inverted}
 C {lab_pin.sym} -20 3650 0 0 {name=l362 lab=sample_phase}
 C {lab_pin.sym} 20 3650 0 1 {name=l363 lab=vss}
 C {lab_pin.sym} 20 3680 0 1 {name=l364 lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 3800 0 0 {name=M_sample_gate_pa L=0.5 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 3800 0 0 {name=M_sample_gate_pa L=0.7 W=0.6 nf=1 ad="0.174" pd="1.78" as="0.174" ps="1.78" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 3770 0 1 {name=l365 lab=vdd}
 C {lab_pin.sym} -20 3800 0 0 {name=l366 lab=sample_inverted}
 C {lab_pin.sym} 20 3800 0 1 {name=l367 lab=vdd}
 C {lab_pin.sym} 20 3830 0 1 {name=l368 lab=sample_gate_stack}
-T {pfets 0.5 um long, 1 ns from sampleb falling to sample rising} 40 3790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 3800 0 0 {name=M_sample_gate_pb L=0.5 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {pfets 0.7 um long, 1 ns from sampleb falling to sample rising} 40 3790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 3800 0 0 {name=M_sample_gate_pb L=0.7 W=0.6 nf=1 ad="0.174" pd="1.78" as="0.174" ps="1.78" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 3770 0 1 {name=l369 lab=sample_gate_stack}
 C {lab_pin.sym} 380 3800 0 0 {name=l370 lab=sampleb}
 C {lab_pin.sym} 420 3800 0 1 {name=l371 lab=vdd}
@@ -327,13 +327,13 @@ C {lab_pin.sym} 420 4120 0 1 {name=l393 lab=sample}
 C {lab_pin.sym} 380 4150 0 0 {name=l394 lab=sample_gated_b}
 C {lab_pin.sym} 420 4150 0 1 {name=l395 lab=vss}
 C {lab_pin.sym} 420 4180 0 1 {name=l396 lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 4300 0 0 {name=M_sampleb_gate_pa L=0.5 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 4300 0 0 {name=M_sampleb_gate_pa L=0.7 W=0.6 nf=1 ad="0.174" pd="1.78" as="0.174" ps="1.78" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 4270 0 1 {name=l397 lab=vdd}
 C {lab_pin.sym} -20 4300 0 0 {name=l398 lab=sample_phase}
 C {lab_pin.sym} 20 4300 0 1 {name=l399 lab=vdd}
 C {lab_pin.sym} 20 4330 0 1 {name=l400 lab=sampleb_gate_stack}
-T {pfets 0.5 um long, 1 ns from sample falling to sampleb rising} 40 4290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 4300 0 0 {name=M_sampleb_gate_pb L=0.5 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {pfets 0.7 um long, 1 ns from sample falling to sampleb rising} 40 4290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 4300 0 0 {name=M_sampleb_gate_pb L=0.7 W=0.6 nf=1 ad="0.174" pd="1.78" as="0.174" ps="1.78" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 4270 0 1 {name=l401 lab=sampleb_gate_stack}
 C {lab_pin.sym} 380 4300 0 0 {name=l402 lab=sample}
 C {lab_pin.sym} 420 4300 0 1 {name=l403 lab=vdd}
