@@ -43,7 +43,7 @@ C {lab_pin.sym} 120 300 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 120 330 0 1 {name=l12 lab=vss}
 T {mirror 1:1 of the istrobe diode,
 long channel for output resistance} 140 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=C_ramp model=cap_mim_m3_1 W=7.8 L=7.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=C_ramp model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 1 {name=l13 lab=ramp}
 C {lab_pin.sym} 400 230 0 1 {name=l14 lab=vss}
 T {ramp capacitor, 19 ns at 10 uA
