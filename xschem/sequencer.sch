@@ -164,7 +164,7 @@ C {lab_pin.sym} 20 1720 0 1 {name=l280 lab=vdd}
 C {lab_pin.sym} -20 1750 0 0 {name=l281 lab=isob}
 C {lab_pin.sym} 20 1750 0 1 {name=l282 lab=vdd}
 C {lab_pin.sym} 20 1780 0 1 {name=l283 lab=iso_sensed}
-T {long channels, 0.35 ns from isob to the strobe} 40 1740 0 0 0.2 0.2 {}
+T {long channels, 0.3 ns from iso to the strobe} 40 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1850 0 0 {name=M_iso_sense_n L=0.6 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1820 0 1 {name=l284 lab=iso_sensed}
 C {lab_pin.sym} -20 1850 0 0 {name=l285 lab=isob}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 20 2470 0 1 {name=l320 lab=vdd}
 C {lab_pin.sym} -20 2500 0 0 {name=l321 lab=strobe}
 C {lab_pin.sym} 20 2500 0 1 {name=l322 lab=vdd}
 C {lab_pin.sym} 20 2530 0 1 {name=l323 lab=strobe_sensed_b}
-T {long channels, 0.6 ns from the strobe to iso} 40 2490 0 0 0.2 0.2 {}
+T {long channels, 0.7 ns from the strobe to iso} 40 2490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=M_strobe_sense_n L=1 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 1 {name=l324 lab=strobe_sensed_b}
 C {lab_pin.sym} -20 2600 0 0 {name=l325 lab=strobe}
@@ -270,7 +270,7 @@ Sampling phases
 T {sample and sampleb are a break-before-make pair with about 1 ns of gap
 each way. Each gate senses the other's output and rises slowly through
 two long pfets, so the gap needs no delay cell. When sample_phase falls,
-sample waits about 1.5 ns more, through a long nfet, so that rst1 opens
+sample waits about 1.7 ns, through a long nfet, so that rst1 opens
 first and the top plates hold the sample.} -40 3310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 3550 0 0 {name=M_sample_inverted_p L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 3520 0 1 {name=l357 lab=vdd}

@@ -20,4 +20,18 @@ The driver uses clkinv_2 and clkinv_4 cells with a cross-coupled clkinv_2 pair a
 
 The first figure of each pair is the crossing with the true output rising.
 
-In the sequencer schematic every crossing lies between 0.70 V and 1.04 V at the four corners.
+In the sequencer schematic built from kit cells every crossing lay between 0.70 V and 1.04 V at the four corners, with 50 fF loads.
+
+## 4 Transistor-level driver
+
+The driver is now drawn as ten transistors with junction areas, each stage one device of the total width of the kit cell it replaces. With the kit's widths the drain junctions slowed the rising edges, and both crossings of the iso driver fell to 0.77 V and 0.70 V at tt and to 0.62 V at ss_cold. The pfets of the outputs are therefore 6 um (1.5 times those of a clkinv_4) and those of the cross-coupled pair 4.5 um. The figures below come from the sequencer note's development deck, the latch bench with the real comparator loads.
+
+| Driver | tt (V) | ss_cold (V) | ss_hot (V) | ff_hot (V) |
+|---|---|---|---|---|
+| iso, kit cells | 1.07, 0.92 | 0.96, 0.80 | 1.10, 0.93 | 1.05, 0.98 |
+| iso, drawn with kit widths | 0.77, 0.70 | | | |
+| iso, drawn, pfets 1.5 times wider | 1.00, 0.85 | 0.85, 0.71 | 1.02, 0.87 | 0.98, 0.86 |
+| rst2 opening, drawn, pfets 1.5 times wider | 1.03 | 0.88 | 1.05 | 1.05 |
+| rst1 opening, drawn, pfets 1.5 times wider | 1.32 | 1.14 | 1.27 | 1.35 |
+
+The first figure of each iso pair is the crossing with iso falling. rst1 carries 1.3 pF of switch gates, so its crossing lies high in both versions.

@@ -22,3 +22,7 @@ The ramp capacitor was raised from 7.5 um to 7.8 um square, so Td is 18.97 ns at
 | crossing | ff, high | 1.9 | 110 | 23.16 |
 
 A nominal of 18.0 ns returns with a capacitor of 7.5 um square, at the cost of the crossings above.
+
+## 4 With the bias cell's istrobe
+
+In the latch bench's deck, where istrobe comes from the bias cell and the sequencer drives the real comparator, the kit-cell sequencer gave 15.78 to 16.14 ns at the fast, low-supply crossing, and the drawn one 15.67 to 16.03 ns with the same capacitor. The drawn strobe delay therefore has a ramp capacitor of 8 um square. The sequencer note gives Td at every corner and crossing, from 16.29 ns (ff, low capacitance, 1.7 V, 110 C) to 22.97 ns (ff, high capacitance, 1.9 V, 110 C).
