@@ -32,7 +32,7 @@ The outputs follow the phases as the table below gives.
 
 | Input edge | Outputs |
 |---|---|
-| reset_phase rises | rst2 and rst3 close together |
+| reset_phase rises | rst2 and rst3 close together, each one gate behind the inverted reset_phase |
 | reset_phase falls | rst2 opens at once, rst3 opens 6 ns later |
 | track_phase rises or falls | rst1 follows through its phase driver alone, so the sampling instant is one driver delay after the edge |
 | sample_phase rises | sampleb falls at once, then sample rises about 1 ns after sampleb has fallen |
