@@ -12,9 +12,12 @@ nasartelemetry design review
 The plan of the converter was reviewed before design work by readers who had
 no part in it. They worked concrete cases by hand against the kit's model
 files and ran no simulation. A second reading of the plan added cases S1 and
-S2. The table below keeps each finding with its failing case, severity, fix
-and the bench or run that covers it. A finding whose bench comes with later
-work says so and stands in the pending list of the sign-off configuration.
+S2. The first cut was then read as netlists, waveforms and sign-off logs
+(cases V1 to V6), and the revised plan was read once more by hand (cases V7
+to V11). The table below keeps each finding with its failing case, severity,
+fix and the bench or run that covers it. A finding whose bench comes with
+later work says so and stands in the pending list of the sign-off
+configuration.
 
 2 Findings
 ==========
@@ -67,7 +70,8 @@ The findings are listed in the order of the review.
      - misses a reported figure
      - The raw offset comes from the stored stage output offsets of the
        same run, referred by the measured gains.
-     - offset bench; the planted stage 1 width change is later work
+     - offset bench, and the project test in which a 3 % wider stage 1
+       input device moves the raw figure by its hand value
    * - R6
      - Stage 3's offset is never stored and is referred by only about 50,
        and a 5 mV stage 1 sigma starves its diode at ss_cold.
@@ -104,7 +108,8 @@ The findings are listed in the order of the review.
        the sampling instant for a full-scale 500 kHz sine.
      - degrades the model SNDR
      - R(rst1) C at most 2 ns at ss_cold and 1.7 V.
-     - ramp run through the sampling instant, later work
+     - make target tracking_ramp, which read 2.54 mV at stage 1's input
+       when rst1 opened at tt (design note on the comparator benches)
    * - R11
      - A binary search of each offset sample costs about 13 CPU hours.
      - blocks landing
@@ -120,8 +125,9 @@ The findings are listed in the order of the review.
      - A configuration of kind analog for the comparator core runs noise,
        offset and decision on the extracted netlist at all four corners, and
        convert and the model include that netlist.
-     - not built yet: the core's layout is later work and stands in the
-       pending list
+     - the configuration of the drawn core (DRC, LVS, extraction and the
+       noise row on the extracted netlist), and the converter's
+       configuration, whose benches simulate the extracted core
    * - S2
      - A 100 mV droop during the offset-storage edges, with the input gates
        on, charges the top plates through rst1 and leaves about 20 mV stored
@@ -147,8 +153,11 @@ The findings are listed in the order of the review.
        strobe at 1.13 V, the input pair started cut off, and a -61 mV latch
        input lost to the previous state.
      - misses the decision row
-     - Every inner node of the latch, the tail included, at a fixed level
-       before each strobe, and equal loads on both outputs.
+     - Every inner node of the latch, the tail included, reset to vss
+       before each strobe, a pfet input pair, and equal loads on both
+       outputs. Most of the first cut's wrong decisions came from the
+       integration of the recovery after a saturating trial, so the
+       comparator decks run at reltol 1e-4 with a 1 ns step cap.
      - latch row at every corner (small input after a full-scale opposite
        one, both directions) and the decision row
    * - V3
@@ -224,4 +233,9 @@ The findings are listed in the order of the review.
 3 Status
 ========
 
-The first whole sign-off run on the schematic met the linearity row at tt (0.4 LSB), the noise row at every corner and the project's droop row. It left three rows unmet, each in the pending list of the configuration. The residual offset misses at ff_hot only (3.08 mV), where the top plates swing above the supply. The linearity row at every corner misses at ff_hot for the same reason (29 LSB). The decision row misses at tt, ss_hot and ff_hot because the latch takes the wrong side after the MSB trial, which R3's clamps do not address. The second case of the decision bench also found that rst1 had to close with the jump to the mid code, which the controller now does.
+The first whole sign-off run on the schematic met the linearity row at tt,
+the noise row at every corner and the droop row, and missed the residual
+offset and linearity at ff_hot and the decision row at three corners. The
+repairs of V1 to V11 are in the circuits and benches, the comparator core is
+drawn, and the converter's benches simulate its extracted netlist. The
+results of the sign-off run on the repaired design are given in the README.
