@@ -15,9 +15,9 @@ VENV      := $(BUILD)/venv
 CORNER    ?= tt
 SAMPLES   ?= 1-20
 
-.PHONY: all netlists cosim layout convert test signoff clean offset_full_search tracking_ramp
+.PHONY: all netlists cosim layout extracted convert test signoff clean offset_full_search tracking_ramp
 
-all: netlists cosim
+all: netlists cosim extracted
 
 # -----------------------------------------------------------------------------
 # Schematic netlists
@@ -62,6 +62,25 @@ $(BUILD)/layout/comparator.gds: layout/comparator.tcl
 	    || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 	@grep -q "^comparator bounding box" $(BUILD)/layout/magic.log \
 	    || { grep -i -m5 "error" $(BUILD)/layout/magic.log; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Extracted comparator with merged fingers
+# -----------------------------------------------------------------------------
+# Once the cell names its own extracted netlist, signoff extract copies that
+# one, so Magic's netlist is taken through a copy of the configuration
+# without the key. The merged netlist is what the benches simulate.
+EXTRACTED := $(BUILD)/extracted
+
+extracted: $(EXTRACTED)/comparator_merged.spice
+
+$(EXTRACTED)/magic/comparator.spice: $(BUILD)/layout/comparator.gds $(NETLISTS) signoff/comparator.toml
+	@mkdir -p $(EXTRACTED)/magic && rm -f $@
+	sed '/^extracted *=/d' signoff/comparator.toml > $(EXTRACTED)/magic/comparator.toml
+	signoff extract $(EXTRACTED)/magic/comparator.toml comparator --to $(EXTRACTED)/magic
+	@test -s $@ || { echo "signoff extract wrote no netlist for comparator"; exit 1; }
+
+$(EXTRACTED)/comparator_merged.spice: $(EXTRACTED)/magic/comparator.spice scripts/merge_fingers.py
+	python3 scripts/merge_fingers.py $< $@
 
 # -----------------------------------------------------------------------------
 # Main job and tests
