@@ -13,7 +13,7 @@ import argparse
 import re
 import sys
 
-DEFAULT_INPUT  = "build/extracted/comparator.spice"
+DEFAULT_INPUT  = "build/extracted/magic/comparator.spice"
 DEFAULT_OUTPUT = "build/extracted/comparator_merged.spice"
 
 MOS_MODEL  = re.compile(r"sky130_fd_pr__(special_)?[np]fet_\w+", re.I)
@@ -217,8 +217,9 @@ def main(argv=None):
     except NetlistError as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
-    if lines and lines[0].startswith("* ") and "extracted by" in lines[0]:
-        lines.insert(1, f"* parallel MOS fingers merged by scripts/merge_fingers.py from {args.input}")
+    # Generated file: say so below the extractor's title.
+    title = 1 if lines and lines[0].startswith("*") else 0
+    lines.insert(title, f"* parallel MOS fingers merged by scripts/merge_fingers.py from {args.input}")
     with open(args.output, "w") as target:
         target.write("\n".join(lines) + "\n")
     print(f"{args.output}: {counts['before']} MOS devices became {counts['after']}, "
