@@ -28,7 +28,7 @@ The form follows from two facts of the kit's models, as ngspice-45 reads them. F
 | w=6 m=8 mult=8 | 5 to 7 um | 1.32636 | 26.9214 |
 | w=48 nf=8 | 7 um to 1 mm | 1.34525 | 27.2758 |
 
-The `m` form gives the fingers' figures to all six digits, and the `nf` form is 1.4 % high in current. With `mult` set, the one draw has the spread of the whole area. In 200 draws of each form (tt_mm, seed 7) the threshold shift of a single finger spread by 3.18 mV and that of the `m` form by 1.06 mV, a ratio of 3.0 against the expected square root of 8 (2.83). Without `mult`, all copies would share the spread of one finger. signoff's match multiplies by `m` only, so it reads each merged device with the summed width.
+The `m` form gives the fingers' figures to all six digits, and the `nf` form is 1.4 % high in current. With `mult` set, the one draw has the spread of the whole area. In 1000 draws of each form (tt_mm, seed 11) the threshold shift of a single finger spread by 3.18 mV and that of the `m` form by 1.11 mV, a ratio of 2.86 against the expected square root of 8 (2.83). Without `mult`, all copies would share the spread of one finger. signoff's match multiplies by `m` only, so it reads each merged device with the summed width.
 
 ## 4 Device counts
 
