@@ -50,6 +50,7 @@ Each bench was run at tt, once on Magic's netlist and once on the merged netlist
 |---|---|---|---|
 | noise (comparator.toml) | vn_uv (uV rms) | 77.2175 | 77.2183 |
 | noise (comparator.toml) | k12, k23 | 0.90942, 0.88057 | 0.90942, 0.88057 |
+| noise (adc.toml) | vn_uv (uV rms) | 77.2175 | 77.2183 |
 | latch (adc.toml) | wrong_decisions | 0 | 0 |
 | latch (adc.toml) | latch_at (V) | -0.53961 to 0.55713 | -0.53961 to 0.55713 |
 | offset, nominal (--samples 0) | vos_mv | -0.077391 | -0.077392 |
