@@ -15,7 +15,7 @@ VENV      := $(BUILD)/venv
 CORNER    ?= tt
 SAMPLES   ?= 1-20
 
-.PHONY: all netlists cosim layout extracted convert test signoff clean offset_full_search tracking_ramp
+.PHONY: all netlists cosim layout extracted convert test signoff clean offset_full_search tracking_ramp crossings
 
 all: netlists cosim extracted
 
@@ -109,6 +109,14 @@ offset_full_search: all
 
 tracking_ramp: all
 	python3 scripts/comparator_runs.py tracking_ramp --corner $(CORNER)
+
+# Each block's shortest benches at the crossings of the specification's
+# ranges, outside CI. Results go to build/crossings.
+CROSSINGS := slow_cold_low,fast_hot_low,slow_passives_low,fast_passives_high
+
+crossings: all
+	signoff sim bench/crossings.toml noise latch decision convert \
+	    --corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)
