@@ -395,10 +395,10 @@ proc loads {stage lw lnf dw dl cw cl} {
     begin p
     fet x${stage}_m7  pfet_01v8 $lw 1.0  $lnf $op pbias vdd
     fet x${stage}_m4  pfet_01v8 $dw $dl  1    $op $op   vdd
-    fet x${stage}_m12 pfet_01v8 4   0.15 1    $op $cp   $on
+    fet x${stage}_m12 pfet_01v8_lvt 4 0.35 1  $op $cp   $on
     fet x${stage}_m8  pfet_01v8 $cw $cl  1    $cm $cm   vdd
-    fet x${stage}_m9  pfet_01v8 4   0.15 1    $cp $cp   $cm
-    fet x${stage}_m11 pfet_01v8 4   0.15 1    $on $cp   $op   0.0 right
+    fet x${stage}_m9  pfet_01v8_lvt 4 0.35 1  $cp $cp   $cm
+    fet x${stage}_m11 pfet_01v8_lvt 4 0.35 1  $on $cp   $op   0.0 right
     fet x${stage}_m5  pfet_01v8 $dw $dl  1    $on $on   vdd   0.0 right
     fet x${stage}_m6  pfet_01v8 $lw 1.0  $lnf $on pbias vdd   0.0 right
     finish

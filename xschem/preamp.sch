@@ -64,25 +64,25 @@ C {lab_pin.sym} 980 120 0 0 {name=l127 lab=cmcopy}
 C {lab_pin.sym} 1020 150 0 1 {name=l128 lab=cmcopy}
 C {lab_pin.sym} 1020 120 0 1 {name=l129 lab=vdd}
 T {load copy, 2 uA, gives the output common mode} 920 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=M9 L=0.15 W=4 nf=1 ad="1.16" pd="8.58" as="1.16" ps="8.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=M9 L=0.35 W=4 nf=1 ad="1.16" pd="8.58" as="1.16" ps="8.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l130 lab=cmcopy}
 C {lab_pin.sym} 980 300 0 0 {name=l131 lab=vclamp}
 C {lab_pin.sym} 1020 330 0 1 {name=l132 lab=vclamp}
 C {lab_pin.sym} 1020 300 0 1 {name=l133 lab=vdd}
-T {clamp reference, as wide as a clamp} 920 350 0 0 0.2 0.2 {}
+T {clamp reference, as wide as a clamp; lvt, so it fits under the load copy at ss, -20 C and 1.7 V} 920 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 460 0 0 {name=M10 L=1 W=2 nf=1 ad="0.58" pd="4.58" as="0.58" ps="4.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 430 0 1 {name=l134 lab=vclamp}
 C {lab_pin.sym} 980 460 0 0 {name=l135 lab=nbias}
 C {lab_pin.sym} 1020 490 0 1 {name=l136 lab=vss}
 C {lab_pin.sym} 1020 460 0 1 {name=l137 lab=vss}
 T {reference sink, 2 uA} 920 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M11 L=0.15 W=4 nf=1 ad="1.16" pd="8.58" as="1.16" ps="8.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=M11 L=0.35 W=4 nf=1 ad="1.16" pd="8.58" as="1.16" ps="8.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l138 lab=outp}
 C {lab_pin.sym} 1180 300 0 0 {name=l139 lab=vclamp}
 C {lab_pin.sym} 1220 330 0 1 {name=l140 lab=outn}
 C {lab_pin.sym} 1220 300 0 1 {name=l141 lab=vdd}
 T {clamps, in weak inversion at balance} 1120 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 300 0 0 {name=M12 L=0.15 W=4 nf=1 ad="1.16" pd="8.58" as="1.16" ps="8.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 300 0 0 {name=M12 L=0.35 W=4 nf=1 ad="1.16" pd="8.58" as="1.16" ps="8.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 1 {name=l142 lab=outn}
 C {lab_pin.sym} 1380 300 0 0 {name=l143 lab=vclamp}
 C {lab_pin.sym} 1420 330 0 1 {name=l144 lab=outp}
