@@ -6,7 +6,7 @@ The comparator amplifies the top-plate difference through three AC-coupled pream
 
 The reset level vcm comes from an nfet replica in the bias cell. One 10 uA current runs through a diode-connected copy of a stage 1 pair device (8 / 0.3 um, 1.25 uA/um) over a copy of the tail whose gate is also on the replica node (1 / 1.1 um), so the tail copy runs in triode at about the tail's VDsat plus 0.1 V, as in a wide-swing cascode bias. An nfet_01v8_lvt follower (200 / 0.5 um) with its gate one level diode (40 / 0.5 um) above the replica node copies that node onto vcm within 6 mV, sunk by a second copy of the stack, so vcm settles quickly when rst1 ties the top plates to it (see the note on vcm start-up). vcm therefore sits at the pair's gate-source voltage plus the tail margin at every corner, and the load is free to take the source-gate voltage of strong inversion that a gain near 10 needs. The stage 1 output common mode lies 0.47 V under vcm at ss_cold, 0.24 V under it at tt and 0.05 V over it at ff_hot.
 
-Each stage output carries a clamp referred to its own common mode. A copy of the load (0.42 um wide, at the load's length) gives the common mode, a pfet diode under it and a 2 uA sink from nbias give vclamp, and two pfet_01v8 of the diode's size join outp and outn with their gates on vclamp. They stay in weak inversion at balance and conduct when either output rises about 0.3 V above the common mode, so a saturated stage holds its output difference at 0.45 V (ff_hot) to 0.77 V (ss_cold) and recovers quickly.
+Each stage output carries a clamp referred to its own common mode. A copy of the load (0.42 um wide, at the load's length) gives the common mode, a pfet_01v8_lvt diode under it and a 2 uA sink from nbias give vclamp, and two pfet_01v8_lvt of the diode's size join outp and outn with their gates on vclamp. The lvt devices keep vclamp above ground at ss, -20 C and 1.7 V (see the note on recovery after a single-bit step). They stay in weak inversion at balance and conduct when either output rises about 0.3 V above the common mode, so a saturated stage holds its output difference at 0.45 V (ff_hot) to 0.77 V (ss_cold) and recovers quickly.
 
 The coupling capacitors are cap_mim_m3_1, C12 of 1.2 pF and C23 of 0.8 pF, with the capm plate on the floating stage input. The reset switches are transmission gates of nfet_01v8_lvt and pfet_01v8_lvt to vcm: rst1 on topp and topn, rst2 on the stage 2 inputs and rst3 on the stage 3 inputs. rst1 is mostly nfet (400 / 0.15 um) with a 80 / 0.5 um pfet, which gives 0.10 kOhm at ss_cold and leaks under 1 nA with a top plate at vcm + 0.5 V at ff, 110 C and 1.7 V (see the note on the vcm range). Stage 3 drives the latch inputs through a high_po resistor of about 8.6 kOhm and an isolation gate, onto a 150 fF MIM capacitor per side, which sets the last pole at every corner and holds the latch input against kickback while iso is low.
 
@@ -51,8 +51,8 @@ The preamplifier devices are given below. Widths of mirror devices are whole num
 | load, pfet_01v8 | 1.5 / 0.3 um, about 9 uA | 0.42 / 0.25 um, about 5 uA |
 | bleed, pfet_01v8 | 24 / 1 um, 48 uA | 12 / 1 um, 24 uA |
 | tail, nfet_01v8 | 120 / 1 um, 24 fingers | 60 / 1 um, 12 fingers |
-| clamp reference | load copy 0.42 um, diode 4 / 0.15 um, sink 2 / 1 um | load copy 0.42 / 0.25 um, diode 4 / 0.15 um, sink 2 / 1 um |
-| clamps, pfet_01v8 | two of 4 / 0.15 um | two of 4 / 0.15 um |
+| clamp reference | load copy 0.42 um, diode pfet_01v8_lvt 4 / 0.35 um, sink 2 / 1 um | load copy 0.42 / 0.25 um, diode pfet_01v8_lvt 4 / 0.35 um, sink 2 / 1 um |
+| clamps, pfet_01v8_lvt | two of 4 / 0.35 um | two of 4 / 0.35 um |
 
 The latch devices are given below.
 

@@ -12,7 +12,7 @@ Any clamp that turns on at a device threshold inherits the threshold's spread ov
 
 ## 3 Fix
 
-Each stage carries a small reference leg: a copy of the load (0.42 um wide, at the load's length) from vdd gives the output common mode on node cmcopy, a pfet_01v8 diode (4 / 0.15 um) under it gives vclamp, and an nfet from nbias sinks 2 uA. Two pfet_01v8 devices of the same size as the diode connect outp and outn with their gates on vclamp. At balance their source-gate voltage is that of the diode at a lower density, so they stay in weak inversion and load the outputs little, and they conduct when either output rises about 0.3 V over the common mode at every corner. The clamp current flows into the low side, which also keeps that side from falling onto the pair's tail. The body of every pfet is on vdd.
+Each stage carries a small reference leg: a copy of the load (0.42 um wide, at the load's length) from vdd gives the output common mode on node cmcopy, a pfet_01v8 diode (4 / 0.15 um) under it gives vclamp, and an nfet from nbias sinks 2 uA. Two pfet_01v8 devices of the same size as the diode connect outp and outn with their gates on vclamp. At balance their source-gate voltage is that of the diode at a lower density, so they stay in weak inversion and load the outputs little, and they conduct when either output rises about 0.3 V over the common mode at every corner. The clamp current flows into the low side, which also keeps that side from falling onto the pair's tail. The body of every pfet is on vdd. The reference diode and the clamps were later moved to pfet_01v8_lvt of 4 / 0.35 um, because the pfet_01v8 diode did not fit under the load copy at ss, -20 C and 1.7 V (see the note on recovery after a single-bit step).
 
 ## 4 Result
 

@@ -2,7 +2,7 @@
 
 ## 1 Failure
 
-The decision bench decides -1 mV after a +0.5 V trial (first case) and +1 mV after a -0.5 V trial (mirror case). On the schematic netlists with the extracted comparator core (commit 182abbb), the mirror case took the wrong side at three slow points, and the first case decided right in 20.5 to 22.9 ns at each of them. The figures below come from `signoff sim bench/crossings.toml decision --corner slow_cold_low -j 1 --out build/x1` and `signoff sim signoff/adc.toml decision --corner tt,ss_cold -j 2 --out build/x2`.
+The decision bench decides -1 mV after a +0.5 V trial (first case) and +1 mV after a -0.5 V trial (mirror case). On the schematic netlists with the extracted comparator core (commit 182abbb), the mirror case took the wrong side at ss_cold and slow_cold_low and came within 143 mV of it at the latch input at tt, while the first case decided right in 20.5 to 22.9 ns at all three. The figures below come from `signoff sim bench/crossings.toml decision --corner slow_cold_low -j 1 --out build/x1` and `signoff sim signoff/adc.toml decision --corner tt,ss_cold -j 2 --out build/x2`.
 
 | Corner | t_ns | Latch input, first case and mirror (mV) | Top plates, mirror (mV) |
 |---|---|---|---|
@@ -53,8 +53,31 @@ A smaller bleed share raises the current that pulls a cut-off output down. The p
 | fast_hot_low | | 81.06 | -6.3, -47.6 |
 | fast_passives_high | | 22.70 | -131.9, +70.3 |
 
-The larger load current mended ss_cold and slow_cold_low, but it cut the stage gains, and the latch input fell to tens of millivolts at ff_hot and fast_hot_low, which then failed. Diodes of 6 um and 8 um failed at slow_passives_low as well (development copies of the deck). With 6 um the mirror case read -199.5 mV at the latch input and went wrong, and with 8 um the first case went wrong with -92.8 mV there. At ff_hot, fast_hot_low and slow_passives_low the latch took outp in both cases with -6 to -78 mV read on its input 0.5 ns before the strobe, which this note did not explain. The change was therefore not kept, and the bias cell is as it was.
+The larger load current mended ss_cold and slow_cold_low, but it cut the stage gains, and the latch input fell to tens of millivolts at ff_hot and fast_hot_low, which then failed. Diodes of 6 um and 8 um failed at slow_passives_low as well (development copies of the deck). With 6 um the mirror case read -199.5 mV at the latch input and went wrong, and with 8 um the first case went wrong with -92.8 mV there. At ff_hot, fast_hot_low and slow_passives_low the latch took outp in both cases with -6 to -78 mV read on its input 0.5 ns before the strobe, which this note did not explain. The latch bench with the same change (`signoff sim bench/crossings.toml latch`, run build/x6) gave 1 wrong decision at each of the four corners and the four crossings. The change was therefore not kept, and the bias cell is as it was.
 
-## 5 Open items
+## 5 Fix
 
-The fix belongs in the comparator core. The clamp reference must keep vclamp above ground at ss, -20 C and 1.7 V, for instance with a reference diode that fits under the load copy, so that a saturated stage stops 0.3 V above its common mode and its cut-off side has half as far to fall. The rst2 and rst3 gates need enough conductance at that corner to settle the stage inputs within the reset cycle. Either change touches `preamp`, `preamp1` or `comparator` and their layout, and was not made here. The latch's decisions against tens of millivolts at slow_passives_low and ff_hot, seen only with the changed bias, were not examined.
+The reference diode of each stage's clamp and its two clamps are now pfet_01v8_lvt of 4 / 0.35 um, in preamp1 and preamp alike (the kit has no pfet_01v8_lvt shorter than 0.35 um). The lvt diode fits under the load copy at ss, -20 C and 1.7 V, where vclamp now sits at 27 to 34 mV instead of 2 to 3 mV. A saturated stage 1 there holds its high side at 0.89 V instead of 1.11 V, 0.41 V above its common mode instead of 0.63 V, and its output difference at 0.55 V instead of 0.77 V, so its cut-off side has a third less to fall. At the other corners the diode and the clamps change together, which keeps the clamps near the bias they had at balance, and stage 1's gain moved by 0.6 at most (section 6). The drawn core takes the same devices in the same places in its load rows (layout/comparator.tcl), and `signoff run signoff/comparator.toml --only drc,lvs,pex` passed DRC, LVS and PEX, with an area of 33,432 um2.
+
+A development copy of the decision deck at slow_cold_low with the lvt devices put into the extracted netlist of commit 182abbb brought stage 3's output to the right sign 15.3 ns after the single-bit step, against 22.8 ns before, and 2.9 ns after the double-bit step.
+
+## 6 Results
+
+The figures below come from the extracted core of the fix, by `signoff sim bench/crossings.toml decision --corner CORNERS -j 2 --out build/y1` and `signoff sim bench/crossings.toml latch --corner CORNERS -j 2 --out build/y2`, with the noise row from `signoff sim signoff/adc.toml noise --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/y3`. The figures before the fix are those of section 1 and were not rerun at the other corners.
+
+| Corner | decision t_ns before | decision t_ns | Latch input, first case and mirror (mV) | latch wrong_decisions | noise vn_uv (uV rms) |
+|---|---|---|---|---|---|
+| tt | 20.61 | 20.63 | -275.7, +209.5 | 0 | 78.0 |
+| ss_cold | 86.33 | 23.71 | -462.0, -2.4 | 0 | 69.2 |
+| ss_hot | | 22.84 | -371.3, +25.2 | 0 | 81.6 |
+| ff_hot | | 19.66 | -147.6, +106.8 | 0 | 92.3 |
+| slow_cold_low | 84.26 | 21.29 | -461.7, +96.0 | 0 | |
+| fast_hot_low | | 18.03 | -140.4, +81.3 | 0 | |
+| slow_passives_low | | 19.21 | -345.5, +247.9 | 0 | |
+| fast_passives_high | | 22.56 | -214.7, +166.5 | 0 | |
+
+Every decision is right on the strobe of the trial, in both directions, at the four corners and the four crossings, and the latch row holds at all eight. Stage 1's gain at the four corners is 11.9, 12.0, 10.9 and 10.7 (noise printout, run build/y3), against 12.5, 12.2, 10.7 and 10.7 in the comparator note on the schematic of commit c004394, which was not rerun here. The mirror case at ss_cold is the one with little margin: its latch input read -2.4 mV 0.5 ns before the strobe, and the latch still took the right side. ss_cold pairs the slow devices with high MIM and resistors, and its Td of 21.1 ns is only 2 ns longer than at slow_cold_low. The sequencer and the strobe delay are unchanged, so Td stays at 16.29 to 22.97 ns over the corners and crossings of the sequencer note.
+
+## 7 Open items
+
+The cut-off side of each stage still falls with only the load's share of the side current, so the single-bit step remains the slower direction at every corner. The rst2 and rst3 gates still settle the stage inputs slowly at ss, -20 C and 1.7 V after saturated trials, which the second conversion stores as offset. That was not changed here. The latch's decisions against tens of millivolts at slow_passives_low and ff_hot, seen only with the changed bias, were not examined.
