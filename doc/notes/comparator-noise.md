@@ -35,4 +35,4 @@ The figures below come from `bench/noise.spice` on the schematic with the DAC ar
 | rst1 hold kT/C at the top plates, in the amplifying state (uV) | 23.7 | 20.4 | 25.8 | 29.4 | 30.2 |
 | figure without the rst1 hold kT/C (uV rms) | 79.6 | 70.4 | 84.7 | 96.8 | 98.3 |
 
-Every figure is within the specification's 150 uV. The amplifying state includes the kT/C that the bench's rst1 hold puts on the top plates (the hold's corner is near 4 MHz with the 400 um rst1 nfet, so nearly all of it falls inside the integral), while in the converter that noise is the DAC's sampling kT/C, which the error budget counts apart. The figure is therefore pessimistic by that term and is kept so, and the deck prints the term and the figure without it. Without it the tt figure would meet the stretch figure of 80 uV. The 8.6 kOhm res_high_po at the latch input makes its thermal noise in ngspice, since a copy of it gave the same density as an ideal resistor of its value at every corner (11.96 nV per root hertz at tt). With C12 planted at a tenth of its area (the project's planted fault), the figure rose to 128.3 uV at ss_hot and 152.6 at ff_hot on a copy of commit c004394, and to 117.5 uV at tt and 97.8 at ss_cold on a copy of commit 859cfef, so the noise row fails at ff_hot only, by a margin of 2.6 uV.
+Every figure is within the specification's 150 uV. The amplifying state includes the kT/C that the bench's rst1 hold puts on the top plates (the hold's corner is near 4 MHz with the 400 um rst1 nfet, so nearly all of it falls inside the integral), while in the converter that noise is the DAC's sampling kT/C, which the error budget counts apart. The figure is therefore pessimistic by that term and is kept so, and the deck prints the term and the figure without it. Without it the tt figure would meet the stretch figure of 80 uV. The 8.6 kOhm res_high_po at the latch input makes its thermal noise in ngspice, since a copy of it gave the same density as an ideal resistor of its value at every corner (11.96 nV per root hertz at tt). With C12 at a tenth of its area, the figure rose to 128.3 uV at ss_hot and 152.6 at ff_hot on a copy of commit c004394, on the schematic. Drawn the same way in the layout and extracted, it rose only to 136.5 uV at ff_hot on a copy of commit e16fda1, so that slip no longer fails the noise row (see the note on the planted circuit fault).
