@@ -33,11 +33,12 @@ The latch's strobe inverter and output buffers were the kit's inv_2 and buf_2. T
 
 ## 3 Size
 
-The bounding box measures 452.0 by 73.4 um. The table gives signoff's figure for the layout of commit 40e091c.
+The bounding box measured 452.0 by 73.4 um on the layout of commit 40e091c. The clamps of every stage were later redrawn as pfet_01v8_lvt of 0.35 um length (see the note on the recovery after a single-bit step), and the box of commit e16fda1 measures 453.9 by 73.7 um. The table gives signoff's figure for both.
 
 | Figure | Value |
 |---|---|
-| comparator.area_um2 | 33,300 um2 |
+| comparator.area_um2, commit 40e091c | 33,300 um2 |
+| comparator.area_um2, commit e16fda1 (whole CI run) | 33,432 um2 |
 | devices in the extracted netlist | 354 (fingers counted apart; dummies included) |
 
 The row is long because the rst1 nfets (40 fingers each) and the stage 1 loads (24 fingers each) are single rows of fingers.
