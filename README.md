@@ -20,7 +20,7 @@ The converter is built from the blocks below. Each leaf cell is an xschem schema
 
 ## 2 Results
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit e16fda1, with an empty HOME. Every bench of the converter simulates the comparator core from its extracted layout (the netlist that Magic extracts from the drawn core, with its parallel fingers merged by `scripts/merge_fingers.py`), while the bias cell, the DAC array, its gating and the sequencer are schematics with junction areas and estimated wire loads. signoff therefore reports each row as met "on the schematic" of those cells. Each figure is the worst over the corners that the row names unless the table says otherwise.
+The figures below come from one whole run of `.ci/run` on a clean clone of commit f5c5f69, with an empty HOME, which exited 0 with 29 of 29 project tests passed. An earlier whole run on commit e16fda1 gave the same figures for every row. Every bench of the converter simulates the comparator core from its extracted layout (the netlist that Magic extracts from the drawn core, with its parallel fingers merged by `scripts/merge_fingers.py`), while the bias cell, the DAC array, its gating and the sequencer are schematics with junction areas and estimated wire loads. signoff therefore reports each row as met "on the schematic" of those cells. Each figure is the worst over the corners that the row names unless the table says otherwise.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -55,13 +55,13 @@ The CPU time of each bench in the same run is given below against the plan's bud
 | Bench | Runs | CPU a run | Budget a run | CPU in all |
 |---|---|---|---|---|
 | noise | 4 | 3 s | 10 s | 0.2 min |
-| offset | 80 | 46 s | 30 s | 61.7 min |
-| decision | 4 | 23 s | 1 min | 1.5 min |
-| latch | 4 | 12 s | 20 s | 0.8 min |
-| convert | 4 | 153 s | 5 min | 10.2 min |
-| droop | 1 | 56 s | 3 min | 0.9 min |
+| offset | 80 | 46 s | 30 s | 60.8 min |
+| decision | 4 | 27 s | 1 min | 1.8 min |
+| latch | 4 | 13 s | 20 s | 0.9 min |
+| convert | 4 | 155 s | 5 min | 10.3 min |
+| droop | 1 | 61 s | 3 min | 1.0 min |
 
-The whole of `.ci/run`, build, both configurations, the planted faults and the project's tests included, took 82 CPU minutes (4932 s of user and system time) and 14 minutes on 8 cores, against the limit of 150 CPU minutes. The offset bench exceeds its own budget a sample, since it runs at reltol 1e-4 with its time step capped at 1 ns, and the total stays inside the limit.
+The whole of `.ci/run`, build, both configurations, the planted faults and the project's tests included, took 82 CPU minutes (4941 s of user and system time) and 14 minutes on 8 cores, against the limit of 150 CPU minutes. The offset bench exceeds its own budget a sample, since it runs at reltol 1e-4 with its time step capped at 1 ns, and the total stays inside the limit.
 
 ## 3 Operation
 
