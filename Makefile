@@ -97,6 +97,7 @@ test: $(VENV)/bin/pytest
 
 signoff: all
 	signoff run signoff/adc.toml
+	signoff run signoff/comparator.toml
 
 # -----------------------------------------------------------------------------
 # Comparator runs outside sign-off
