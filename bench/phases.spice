@@ -25,10 +25,12 @@ rclock      clock_source clk_in 100
 * Times from cycle 14 rising: rst2 opens at cycle 15 rising, sampling starts
 * at cycle 15 falling, rst1 opens at cycle 3 falling (the sampling instant),
 * and trial j (9 to 0) starts at cycle 13 - j rising. The delays through the
-* sequencer and the gating are those of the first cut at tt, a little longer
-* than the gating cell's own: drivers off 0.7 ns and input gates on 1.6 ns
-* after sample_phase rises; input gates off 1.5 ns and drivers on 3 ns
-* after track_phase falls, which leaves rst1 about 1 ns to open first.
+* sequencer and the gating were taken from the first cut at tt, a little
+* longer than the gating cell's own: drivers off 0.7 ns and input gates on
+* 1.6 ns after sample_phase rises; input gates off 1.5 ns and drivers on 3 ns
+* after track_phase falls, which leaves rst1 about 1 ns to open first. The
+* redrawn sequencer turns the input gates off 0.7 to 1.4 ns later than this,
+* so the benches give rst1 less time than the converter does.
 .param cycle        = 62.5n
 .param edge         = 0.2n
 .param release      = 62.5n
