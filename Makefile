@@ -119,5 +119,18 @@ crossings: all
 	signoff sim bench/crossings.toml noise latch decision convert \
 	    --corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings
 
+# -----------------------------------------------------------------------------
+# Controller
+# -----------------------------------------------------------------------------
+# The Icarus benches around the real-number model write into build/logic, and
+# the stock flow routes the controller into build/flow.
+.PHONY: logic flow
+
+logic:
+	bash bench/logic.sh
+
+flow:
+	bash flow/run.sh
+
 clean:
 	rm -rf $(BUILD)

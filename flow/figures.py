@@ -33,7 +33,7 @@ def route_violations(path):
             if line.startswith("violation type:"):
                 count += 1
             elif line.strip() and not line[0].isspace():
-                raise ReportError(f"{path} line {number} is not a violation: {line.strip()}")
+                raise ReportError(f"{path} line {number} is not a violation")
     return count
 
 
@@ -57,7 +57,7 @@ def slacks_and_antennas(path):
                     raise ReportError(f"{path} gives the antenna count twice")
                 antennas = int(antenna.group(1))
             elif line:
-                raise ReportError(f"{path} line {number} is not understood: {line}")
+                raise ReportError(f"{path} line {number} is not understood")
     for check in ("setup", "hold"):
         for corner in CORNERS:
             if (check, corner) not in slacks:

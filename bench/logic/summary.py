@@ -29,12 +29,12 @@ def read_log(path, bench, figure, marker):
         for number, line in enumerate(log, 1):
             line = line.rstrip("\n")
             if ERROR.search(line):
-                raise LogError(f"{bench} bench: simulator error at {path} line {number}: {line}")
+                raise LogError(f"{bench} bench: simulator error at {path} line {number}")
             match = summary.match(line)
             if match:
                 values.append(int(match.group(1)))
             elif line.startswith(figure):
-                raise LogError(f"{bench} bench: summary line not understood: {line}")
+                raise LogError(f"{bench} bench: summary line not understood at {path} line {number}")
             elif line.startswith(marker):
                 failures.append(line)
     if len(values) != 1:
