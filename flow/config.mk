@@ -16,11 +16,14 @@ export SDC_FILE        = $(PROJECT_DIR)/flow/sar_ctrl.sdc
 # -----------------------------------------------------------------------------
 # Corners
 # -----------------------------------------------------------------------------
-# Slow at 1.60 V and 100 C lies below the converter's slow corners (1.7 V),
-# fast at 1.95 V and -40 C above its fast one (1.9 V), so both bound it.
+# Both supplies lie beyond the converter's corners (1.60 V under 1.7 V, 1.95 V
+# over 1.9 V). At the slow end, -40 C gave the routed controller less setup
+# slack than 100 C. At the fast end, hot and cold gave hold slacks within
+# 20 ps of each other, so the hot one stands, as the converter's fast corner
+# is hot (the flow's design note gives the other ends' figures).
 export CORNERS         = slow fast
-export SLOW_LIB_FILES  = $(SKY130_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES  = $(SKY130_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export SLOW_LIB_FILES  = $(SKY130_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES  = $(SKY130_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
 # -----------------------------------------------------------------------------
 # Floorplan, placement and repair

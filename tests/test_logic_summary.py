@@ -50,6 +50,7 @@ def test_failures_are_counted_and_named(capsys):
 @pytest.mark.parametrize("conversion, reset", [
     ("logic_conversion_fatal.log", "logic_reset_clean.log"),
     ("logic_conversion_error.log", "logic_reset_clean.log"),
+    ("logic_conversion_vvp_error.log", "logic_reset_clean.log"),
     ("logic_conversion_twice.log", "logic_reset_clean.log"),
     ("logic_conversion_count_only.log", "logic_reset_clean.log"),
     ("logic_conversion_garbled.log", "logic_reset_clean.log"),

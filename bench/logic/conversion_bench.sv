@@ -26,11 +26,13 @@ module conversion_bench;
     localparam real LSB        = FULL_SCALE / 512.0;
 
     // Windows for the edges of the analog phases (ns)
-    localparam real EDGE_WINDOW    = 2.0;
-    localparam real RELEASE_MIN    = 3.0;
-    localparam real RELEASE_MAX    = 9.0;
-    localparam real GATING_WINDOW  = 5.0;
-    localparam real PRINTED_LIMIT  = 60;
+    localparam real EDGE_WINDOW   = 2.0;
+    localparam real RELEASE_MIN   = 3.0;
+    localparam real RELEASE_MAX   = 9.0;
+    localparam real GATING_WINDOW = 5.0;
+
+    // Failures printed before the rest are only counted
+    localparam int  PRINTED_LIMIT = 60;
 
     // Input timing: the next input is applied at cycle 8 of the conversion
     // before (MIDDLE), 10 ns after the sampling instant before (AFTER_SAMPLE),
@@ -182,11 +184,10 @@ module conversion_bench;
             add_input(value - 0.2 * LSB);
         end
 
-        // across the range, alternate halves, off the code edges
+        // code centres across the range, alternate halves
         for (int step = 0; step < 8; step++) begin
-            value = 0.97 * (step + 0.37) / 8.0;
-            add_input(value);
-            add_input(-value - 0.41 * LSB);
+            add_input((37 + 61 * step - 512 + 0.5) * LSB);
+            add_input((986 - 61 * step - 512 + 0.5) * LSB);
         end
     end
 
@@ -244,7 +245,6 @@ module conversion_bench;
     // Results
     // -------------------------------------------------------------------------
     // Checked 15 ns into each cycle 14: the result of the conversion before.
-
     always @(posedge clk) begin : results
         int conversion;
         #15.0;

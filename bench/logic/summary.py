@@ -11,7 +11,9 @@ import sys
 
 BENCHES = (("conversion", "failures", "FAIL"), ("reset", "unknown_outputs", "UNKNOWN"))
 
-ERROR = re.compile(r"^(FATAL|ERROR|Error|error)\b|: error:|Segmentation fault|core dumped")
+# vvp reports an internal error such as "VVP ERROR: %cmp/u operand width
+# mismatch" and runs on to exit 0, so such a line voids the run too.
+ERROR = re.compile(r"^(FATAL|ERROR|VVP ERROR|Error|error)\b|: error:|Segmentation fault|core dumped")
 
 
 class LogError(Exception):
