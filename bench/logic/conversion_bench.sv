@@ -266,7 +266,9 @@ module conversion_bench;
     // -------------------------------------------------------------------------
     // Levels in each half cycle
     // -------------------------------------------------------------------------
-    // Checked 15 ns into each half cycle, clear of every phase edge.
+    // Checked 15 ns into each half cycle, clear of every phase edge. Before
+    // the first conversion no result may be offered: valid stays low and
+    // dout at its reset value.
     always @(clk) begin : levels
         int         cycle;
         int         conversion;
@@ -276,6 +278,11 @@ module conversion_bench;
         logic       tracking;
         logic [9:0] code;
         #15.0;
+        if ($realtime < edge_of(0, 15)) begin
+            if (valid !== 1'b0 || dout !== 10'd0) begin
+                fail($sformatf("before the first result: valid %b and dout %0d", valid, dout));
+            end
+        end
         if ($realtime > START) begin
             cycle      = cycle_at($realtime);
             conversion = conversion_at($realtime);
