@@ -21,17 +21,17 @@ The reset test `bench/logic/reset_bench.sv` holds rst_n low over the rising edge
 
 ## 2 Results
 
-`signoff sim signoff/adc.toml logic --corner tt` on commit 4605df3 gave the figures below.
+`signoff sim signoff/adc.toml logic --corner tt` on commit 42bc60b gave the figures below.
 
 | Figure | Value | Limit |
 |---|---|---|
 | failures | 0 | at most 0 |
 | unknown_outputs | 0 | at most 0 |
-| CPU time of the command | 1.6 s (1.4 s user, 0.2 s system) | 2 minutes in the plan |
+| CPU time of the command | 1.5 s (1.33 s user, 0.14 s system) | 2 minutes in the plan |
 
 ## 3 Known faults
 
-Each bench was run on copies with one slip each, in a folder outside the project, to show that it sees the slip. The figures are given below. The first is the planted fault `tests/faults/trial_bit_off_by_one.patch`, which the configuration's `[[fault]]` applies.
+Each bench was run on copies with one slip each, in a folder outside the project, to show that it sees the slip. The figures are given below. The first is the planted fault `tests/faults/trial_bit_off_by_one.patch`, which the configuration's `[[fault]]` applies. On a copy of commit 42bc60b with that patch, `signoff sim signoff/adc.toml logic --corner tt` missed the logic_bench row with 1110 failures and met logic_reset.
 
 | Copy | Bench | Figure |
 |---|---|---|

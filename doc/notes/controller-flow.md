@@ -34,7 +34,7 @@ Each analog output has an output delay of 28.25 ns on both clock edges. The next
 
 ## 3 Results
 
-The figures below come from `signoff sim signoff/adc.toml flow --corner tt` on commit d5f62ac. The slacks are OpenSTA's worst slack of each corner (`sta::worst_slack -corner`) in the flow's final report, after the flow's own extraction (6_final.spef) of the routed design, with the SDC's derate. They hold every check, setup and recovery as well as hold and removal. The violations are the detailed router's last DRC report (5_route_drc.rpt) plus the nets that `check_antennas` flags on the final design.
+The figures below come from `signoff sim signoff/adc.toml flow --corner tt` on commit 42bc60b, which repeated those of commit d5f62ac to the last digit. The slacks are OpenSTA's worst slack of each corner (`sta::worst_slack -corner`) in the flow's final report, after the flow's own extraction (6_final.spef) of the routed design, with the SDC's derate. They hold every check, setup and recovery as well as hold and removal. The violations are the detailed router's last DRC report (5_route_drc.rpt) plus the nets that `check_antennas` flags on the final design.
 
 | Figure | slow (ss, -40 C, 1.60 V) | fast (ff, 100 C, 1.95 V) | Figure printed |
 |---|---|---|---|
@@ -52,9 +52,9 @@ The routed controller is given below, from the final report's metrics.
 | cell area | 1823 um², taps included, fill excluded |
 | core area | 3442 um² (utilisation 53 %) |
 | die | 62.9 um by 62.9 um (3961 um²) |
-| CPU time | 166.4 s user and 11.6 s system, 3.0 CPU minutes, against the plan's 10 |
+| CPU time | 155.3 s user and 10.7 s system, 2.8 CPU minutes, against the plan's 10 |
 
-The CPU time is that of the whole command under `/usr/bin/time`, while other simulations shared the machine; an earlier run of the same flow with the first corner choice took 103.8 s user and 11.3 s system. The layout figure `doc/controller_layout.png` is made from the final GDS by `doc/controller_layout.py`.
+The CPU time is that of the whole command under `/usr/bin/time`, while other simulations shared the machine. On commit d5f62ac it took 166.4 s user and 11.6 s system, and with the first corner choice 103.8 s user and 11.3 s system. The layout figure `doc/controller_layout.png` is made from the final GDS by `doc/controller_layout.py`.
 
 ## 4 Corners
 
