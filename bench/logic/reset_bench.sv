@@ -121,8 +121,8 @@ module reset_bench;
     // -------------------------------------------------------------------------
     // Each output is read 0.5 ns after every clock edge and 0.5 ns before the
     // next, from the first rising edge on. An output counts once however often
-    // it is unknown. The model's hold latch, like the circuit's, has no reset:
-    // its comp is read from the first strobe on.
+    // it is unknown. The circuit's hold latch takes no reset, so the model's
+    // comp is read from the first strobe on.
     localparam int OUTPUTS = 17;
 
     string names[OUTPUTS] = '{
