@@ -47,11 +47,11 @@ module sar_adc_model (
     real weight_n [0:9];
     real weight_dummy_p     = 1.0 / 1024.0;
     real weight_dummy_n     = 1.0 / 1024.0;
-    real gate_input      [0:GATE_POINTS_MAX-1];
-    real gate_resistance [0:GATE_POINTS_MAX-1];
+    real gate_input       [0:GATE_POINTS_MAX-1];
+    real gate_resistance  [0:GATE_POINTS_MAX-1];
+    real gate_capacitance [0:GATE_POINTS_MAX-1];
     int  gate_points        = 1;
     real source_resistance  = 0.0;
-    real gate_capacitance   = 15.0e-12;
     real topplate_capacitance_p = 15.0e-12;
     real topplate_capacitance_n = 15.0e-12;
     real temperature        = 0.0;
@@ -99,32 +99,37 @@ module sar_adc_model (
         return 1'b1;
     endfunction
 
-    // Returns 0 for a name the model does not know.
+    // Returns 0 for a name the model does not know. Names are compared in an
+    // if chain, because vvp stops on a case statement over strings.
     function automatic bit set_parameter(input string name, input real value);
+        string indexed;
         for (int k = 0; k < 10; k++) begin
-            if (name == $sformatf("weight_p_%0d", k)) begin weight_p[k] = value; return 1'b1; end
-            if (name == $sformatf("weight_n_%0d", k)) begin weight_n[k] = value; return 1'b1; end
+            indexed = $sformatf("weight_p_%0d", k);
+            if (name == indexed) begin weight_p[k] = value; return 1'b1; end
+            indexed = $sformatf("weight_n_%0d", k);
+            if (name == indexed) begin weight_n[k] = value; return 1'b1; end
         end
         for (int k = 0; k < GATE_POINTS_MAX; k++) begin
-            if (name == $sformatf("gate_input_%0d", k)) begin gate_input[k] = value; return 1'b1; end
-            if (name == $sformatf("gate_resistance_%0d", k)) begin gate_resistance[k] = value; return 1'b1; end
+            indexed = $sformatf("gate_input_%0d", k);
+            if (name == indexed) begin gate_input[k] = value; return 1'b1; end
+            indexed = $sformatf("gate_resistance_%0d", k);
+            if (name == indexed) begin gate_resistance[k] = value; return 1'b1; end
+            indexed = $sformatf("gate_capacitance_%0d", k);
+            if (name == indexed) begin gate_capacitance[k] = value; return 1'b1; end
         end
-        case (name)
-            "vrefp":                  vrefp                  = value;
-            "vrefn":                  vrefn                  = value;
-            "vcm":                    vcm                    = value;
-            "weight_dummy_p":         weight_dummy_p         = value;
-            "weight_dummy_n":         weight_dummy_n         = value;
-            "gate_points":            gate_points            = int'(value);
-            "source_resistance":      source_resistance      = value;
-            "gate_capacitance":       gate_capacitance       = value;
-            "topplate_capacitance_p": topplate_capacitance_p = value;
-            "topplate_capacitance_n": topplate_capacitance_n = value;
-            "temperature":            temperature            = value;
-            "comparator_noise":       comparator_noise       = value;
-            "comparator_offset":      comparator_offset      = value;
-            default:                  return 1'b0;
-        endcase
+        if      (name == "vrefp")                  vrefp                  = value;
+        else if (name == "vrefn")                  vrefn                  = value;
+        else if (name == "vcm")                    vcm                    = value;
+        else if (name == "weight_dummy_p")         weight_dummy_p         = value;
+        else if (name == "weight_dummy_n")         weight_dummy_n         = value;
+        else if (name == "gate_points")            gate_points            = int'(value);
+        else if (name == "source_resistance")      source_resistance      = value;
+        else if (name == "topplate_capacitance_p") topplate_capacitance_p = value;
+        else if (name == "topplate_capacitance_n") topplate_capacitance_n = value;
+        else if (name == "temperature")            temperature            = value;
+        else if (name == "comparator_noise")       comparator_noise       = value;
+        else if (name == "comparator_offset")      comparator_offset      = value;
+        else                                       return 1'b0;
         return 1'b1;
     endfunction
 
@@ -163,8 +168,9 @@ module sar_adc_model (
             weight_p[k] = (2.0 ** k) / 1024.0;
             weight_n[k] = (2.0 ** k) / 1024.0;
         end
-        gate_input[0]      = 0.9;
-        gate_resistance[0] = 10.0;
+        gate_input[0]       = 0.9;
+        gate_resistance[0]  = 10.0;
+        gate_capacitance[0] = 15.0e-12;
 
         if ($value$plusargs("parameters=%s", parameter_path)) read_parameters(parameter_path);
         void'($value$plusargs("seed=%d", seed));
@@ -175,6 +181,7 @@ module sar_adc_model (
             if (gate_input[k] <= gate_input[k - 1])
                 $fatal(1, "sar_adc_model: gate_input_%0d does not rise", k);
         end
+        tabulate_time_constant();
     end
 
     // -------------------------------------------------------------------------
@@ -207,17 +214,62 @@ module sar_adc_model (
     // Sampling gates
     // -------------------------------------------------------------------------
     // Each side's bottom plates track the input through the gate resistance
-    // R(vin), taken from the table by linear interpolation, and the source
-    // resistance. Every plate's gate scales with its weight, so one time
-    // constant serves the whole side.
-    function automatic real gate_r(input real voltage);
+    // R(vin) and the source resistance onto the plate capacitance C(vin), both
+    // taken from the table by linear interpolation. Every plate's gate scales
+    // with its weight, so one time constant serves the whole side.
+    // Segment of the table that holds the voltage, and the fraction along it
+    function automatic int segment(input real voltage);
         int k;
-        if (voltage <= gate_input[0]) return gate_resistance[0];
-        if (voltage >= gate_input[gate_points - 1]) return gate_resistance[gate_points - 1];
         k = 0;
-        while (gate_input[k + 1] < voltage) k++;
-        return gate_resistance[k] + (gate_resistance[k + 1] - gate_resistance[k])
-               * (voltage - gate_input[k]) / (gate_input[k + 1] - gate_input[k]);
+        while (k < gate_points - 2 && gate_input[k + 1] < voltage) k++;
+        return k;
+    endfunction
+
+    function automatic real fraction(input int k, input real voltage);
+        if (gate_points < 2) return 0.0;
+        if (voltage <= gate_input[k]) return 0.0;
+        if (voltage >= gate_input[k + 1]) return 1.0;
+        return (voltage - gate_input[k]) / (gate_input[k + 1] - gate_input[k]);
+    endfunction
+
+    function automatic real tabulated(input real voltage);
+        int  k;
+        real along;
+        real resistance;
+        real capacitance;
+        k     = segment(voltage);
+        along = fraction(k, voltage);
+        if (gate_points < 2) begin
+            resistance  = gate_resistance[0];
+            capacitance = gate_capacitance[0];
+        end else begin
+            resistance  = gate_resistance[k]  + along * (gate_resistance[k + 1]  - gate_resistance[k]);
+            capacitance = gate_capacitance[k] + along * (gate_capacitance[k + 1] - gate_capacitance[k]);
+        end
+        return (resistance + source_resistance) * capacitance;
+    endfunction
+
+    // The time constant is tabulated once on a fine even grid, so each update
+    // costs one look-up instead of a search of the table.
+    localparam int TAU_POINTS = 1001;
+    real tau_grid [0:TAU_POINTS-1];
+    real tau_start;
+    real tau_step;
+
+    task automatic tabulate_time_constant();
+        tau_start = gate_input[0];
+        tau_step  = (gate_points < 2) ? 1.0 : (gate_input[gate_points - 1] - tau_start) / (TAU_POINTS - 1);
+        for (int k = 0; k < TAU_POINTS; k++) tau_grid[k] = tabulated(tau_start + k * tau_step);
+    endtask
+
+    function automatic real time_constant(input real voltage);
+        real position;
+        int  k;
+        position = (voltage - tau_start) / tau_step;
+        if (position <= 0.0) return tau_grid[0];
+        if (position >= TAU_POINTS - 1) return tau_grid[TAU_POINTS - 1];
+        k = int'($floor(position));
+        return tau_grid[k] + (position - k) * (tau_grid[k + 1] - tau_grid[k]);
     endfunction
 
     // Between two changes the input is taken as held, so each update is the
@@ -229,9 +281,7 @@ module sar_adc_model (
     real last_update = 0.0;
 
     function automatic real tracked(input real plate, input real target, input real interval_s);
-        real tau_s;
-        tau_s = (gate_r(target) + source_resistance) * gate_capacitance;
-        return target + (plate - target) * $exp(-interval_s / tau_s);
+        return target + (plate - target) * $exp(-interval_s / time_constant(target));
     endfunction
 
     task automatic advance_plates();
