@@ -175,10 +175,12 @@ def dac_parameters(found):
         bits = [need(found, f"c_{side}_{bit}", "cdac weights") for bit in range(BITS)]
         dummy = need(found, f"c_dummy_{side}", "cdac weights")
         array = sum(bits) + dummy
-        if min(bits + [dummy]) <= 0.0 or top <= array:
+        unit = array / 2 ** BITS
+        # A plate whose driver never moves reads about zero and is kept, since
+        # the model must convert as that array does; a negative one is not.
+        if min(bits + [dummy]) < -1e-3 * unit or top <= array:
             raise ExtractionError(f"cdac weights: side {side} capacitances out of order "
                                   f"(array {array:.4g} F, top plate {top:.4g} F)")
-        unit = array / 2 ** BITS
         for bit, capacitance in enumerate(bits):
             parameters[f"weight_{side}_{bit}"] = capacitance / top
             worst = max(worst, abs(capacitance / unit - 2 ** bit))

@@ -73,6 +73,16 @@ def test_weight_error_is_the_worst_bit_of_either_side():
     assert extras["weight_error_lsb"] == pytest.approx(10 * 1024 / 1026 - 8)
 
 
+def test_plate_on_its_neighbour_driver_is_modelled():
+    found = binary_array()
+    found["c_p_5"] = 96 * UNIT
+    found["c_p_6"] = 0.0
+    parameters, extras = extract.dac_parameters(found)
+    assert parameters["weight_p_6"] == 0.0
+    assert parameters["weight_p_5"] == pytest.approx(96 * UNIT / TOP)
+    assert extras["weight_error_lsb"] == pytest.approx(64.0)
+
+
 def test_missing_bit_fails():
     found = binary_array()
     del found["c_n_4"]
