@@ -15,7 +15,7 @@ VENV      := $(BUILD)/venv
 CORNER    ?= tt
 SAMPLES   ?= 1-20
 
-.PHONY: all netlists cosim layout extracted convert test signoff clean offset_full_search tracking_ramp crossings
+.PHONY: all netlists cosim layout extracted convert test signoff clean offset_full_search tracking_ramp crossings linearity
 
 all: netlists cosim extracted
 
@@ -118,6 +118,26 @@ CROSSINGS := slow_cold_low,fast_hot_low,slow_passives_low,fast_passives_high
 crossings: all
 	signoff sim bench/crossings.toml noise latch decision convert \
 	    --corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings
+
+# -----------------------------------------------------------------------------
+# Model
+# -----------------------------------------------------------------------------
+# DNL and INL over every code and a long spectrum of the real-number model,
+# with the kit's MIM mismatch of two fixed-seed draws at tt, outside CI. The
+# records and figures go to build/linearity, the plots of the first draw to
+# doc/model_spectrum.png and doc/model_linearity.png.
+LINEARITY := $(BUILD)/linearity
+PLOT_VENV := $(BUILD)/plot-venv
+
+$(PLOT_VENV)/bin/python:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet numpy matplotlib
+
+linearity: all $(PLOT_VENV)/bin/python
+	@mkdir -p $(LINEARITY)
+	set -o pipefail; signoff sim bench/linearity.toml linearity --corner tt --samples 2 -j 1 \
+	    --out $(LINEARITY)/runs | tee $(LINEARITY)/signoff.txt
+	$(PLOT_VENV)/bin/python doc/model_figures.py $(LINEARITY)
 
 clean:
 	rm -rf $(BUILD)

@@ -103,12 +103,10 @@ def settings_from(environment):
     return settings
 
 
-def main():
-    settings = settings_from(os.environ)
+def parameterize(settings):
+    """Block runs at the corner; returns the parameter file and the extras."""
     folder = settings["folder"]
     extract.write_spiceinit(folder, ROOT)
-
-    # block runs at the corner
     weights = extract.figures(block_run("cdac_weights", "model/cdac_weights.spice", settings))
     gates = extract.figures(block_run("gate_resistance", "model/gate_resistance.spice", settings))
     noise = extract.figures(block_run("noise", "bench/noise.spice", settings))
@@ -123,6 +121,13 @@ def main():
     parameter_path = os.path.join(folder, "model_parameters.txt")
     extract.write_parameters(parameter_path, parameters,
                              f"model parameters at {settings['corner']}, from the block runs beside this file")
+    return parameter_path, extras
+
+
+def main():
+    settings = settings_from(os.environ)
+    folder = settings["folder"]
+    parameter_path, extras = parameterize(settings)
 
     # whole converter on transistors
     results = transistor_codes(settings)

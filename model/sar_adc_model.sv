@@ -24,6 +24,8 @@ module sar_adc_model (
     // -------------------------------------------------------------------------
     // Sequencer and gating delays (ns)
     // -------------------------------------------------------------------------
+    // Typical delays of the architecture's timing. The codes do not depend on
+    // them, since the model's DAC and comparator settle at once.
     localparam real RELEASE_DELAY   = 6.0;
     localparam real STROBE_DELAY    = 19.0;
     localparam real DRIVE_OFF_DELAY = 0.7;
@@ -39,26 +41,27 @@ module sar_adc_model (
     // Parameters, ideal by default
     // -------------------------------------------------------------------------
     // Weights are the top-plate step for a volt on a bit's bottom plate. The
-    // default array is exactly binary with no top-plate load.
-    real vrefp              = 1.4;
-    real vrefn              = 0.4;
-    real vcm                = 0.9;
-    real weight_p [0:9];
-    real weight_n [0:9];
-    real weight_dummy_p     = 1.0 / 1024.0;
-    real weight_dummy_n     = 1.0 / 1024.0;
+    // default array is exactly binary with no top-plate load, and a
+    // temperature of 0 K leaves the sampling free of kT/C noise.
+    real vrefp                  = 1.4;
+    real vrefn                  = 0.4;
+    real vcm                    = 0.9;
+    real weight_p         [0:9];
+    real weight_n         [0:9];
+    real weight_dummy_p         = 1.0 / 1024.0;
+    real weight_dummy_n         = 1.0 / 1024.0;
     real gate_input       [0:GATE_POINTS_MAX-1];
     real gate_resistance  [0:GATE_POINTS_MAX-1];
     real gate_capacitance [0:GATE_POINTS_MAX-1];
-    int  gate_points        = 1;
-    real source_resistance  = 0.0;
+    int  gate_points            = 1;
+    real source_resistance      = 0.0;
     real topplate_capacitance_p = 15.0e-12;
     real topplate_capacitance_n = 15.0e-12;
-    real temperature        = 0.0;
-    real comparator_noise   = 0.0;
-    real comparator_offset  = 0.0;
+    real temperature            = 0.0;
+    real comparator_noise       = 0.0;
+    real comparator_offset      = 0.0;
 
-    int  seed = 1;
+    int  seed                   = 1;
 
     // -------------------------------------------------------------------------
     // Controller
@@ -198,8 +201,8 @@ module sar_adc_model (
     // turn off after rst1 opens and before the drivers set the code.
     assign rst1 = track_phase;
     assign rst2 = reset_phase;
-    assign #(0.0, RELEASE_DELAY)          rst3  = reset_phase;
-    assign #(PASS_ON_DELAY, PASS_OFF_DELAY) pass  = sample_phase;
+    assign #(0.0, RELEASE_DELAY)              rst3  = reset_phase;
+    assign #(PASS_ON_DELAY, PASS_OFF_DELAY)   pass  = sample_phase;
     assign #(DRIVE_ON_DELAY, DRIVE_OFF_DELAY) drive = ~sample_phase;
 
     initial strobe = 1'b0;
@@ -217,6 +220,7 @@ module sar_adc_model (
     // R(vin) and the source resistance onto the plate capacitance C(vin), both
     // taken from the table by linear interpolation. Every plate's gate scales
     // with its weight, so one time constant serves the whole side.
+
     // Segment of the table that holds the voltage, and the fraction along it
     function automatic int segment(input real voltage);
         int k;

@@ -24,7 +24,7 @@ module sar_adc_model_bench;
     string dc_path;
     string code_path = "codes.txt";
     bit    dc_mode;
-    real   dc_inputs [0:255];
+    real   dc_inputs [$];
     int    dc_count;
 
     // -------------------------------------------------------------------------
@@ -80,11 +80,8 @@ module sar_adc_model_bench;
         real value;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "bench: cannot open %s", path);
-        dc_count = 0;
-        while ($fscanf(file, "%f", value) == 1) begin
-            dc_inputs[dc_count] = value;
-            dc_count++;
-        end
+        while ($fscanf(file, "%f", value) == 1) dc_inputs.push_back(value);
+        dc_count = dc_inputs.size();
         if (!$feof(file)) $fatal(1, "bench: %s holds a line that is not a number", path);
         $fclose(file);
         if (dc_count == 0) $fatal(1, "bench: %s holds no input", path);
