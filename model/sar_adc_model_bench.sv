@@ -22,7 +22,7 @@ module sar_adc_model_bench;
     real   phase     = 0.3;
     real   common    = 0.9;
     string dc_path;
-    string code_path = "codes.txt";
+    string code_path;
     bit    dc_mode;
     real   dc_inputs [$];
     int    dc_count;
@@ -87,14 +87,16 @@ module sar_adc_model_bench;
         if (dc_count == 0) $fatal(1, "bench: %s holds no input", path);
     endtask
 
-    initial begin
+    task automatic read_settings();
         void'($value$plusargs("points=%d", points));
         void'($value$plusargs("cycles=%d", cycles));
         void'($value$plusargs("amplitude=%f", amplitude));
-        void'($value$plusargs("codes=%s", code_path));
+        if (!$value$plusargs("codes=%s", code_path)) $fatal(1, "bench: no +codes=PATH");
         dc_mode = $value$plusargs("dc_inputs=%s", dc_path);
         if (dc_mode) read_inputs(dc_path);
-    end
+    endtask
+
+    bit settings_ready = 1'b0;
 
     // Sine: the input moves every INPUT_STEP while the input gates are on,
     // the only time the converter sees it, and holds in between. DC: each
@@ -105,7 +107,7 @@ module sar_adc_model_bench;
     endfunction
 
     initial begin
-        #0;
+        wait (settings_ready);
         if (!dc_mode) begin
             forever begin
                 vinp = common + sine($realtime);
@@ -126,8 +128,10 @@ module sar_adc_model_bench;
     int wanted;
 
     initial begin
-        #0;
+        read_settings();
+        settings_ready = 1'b1;
         file   = $fopen(code_path, "w");
+        if (file == 0) $fatal(1, "bench: cannot write %s", code_path);
         wanted = dc_mode ? dc_count : points;
         taken  = -1;
         if (dc_mode) begin
