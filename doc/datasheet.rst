@@ -1,0 +1,647 @@
+.. ============================================================================
+.. datasheet.rst  datasheet of the 10-bit SAR converter
+.. ============================================================================
+
+=========================
+nasartelemetry datasheet
+=========================
+
+1 Description
+=============
+
+nasartelemetry is a 10-bit, 1 MS/s fully differential charge-redistribution
+SAR converter on SKY130, for the voltage and thermal telemetry of an
+accelerator chip. The input is sampled on the bottom plates of a binary
+cap_mim_m3_1 array on each side, which is then switched between references
+of 1.4 V and 0.4 V, so the full scale is ±1.0 V differential and one LSB is
+1.953 mV. The top plates feed a comparator of three AC-coupled preamplifier
+stages with output offset storage and a cross-coupled regenerative latch
+behind series isolation gates. A SystemVerilog controller runs each
+conversion and its auto-zero from a 16 MHz clock, sixteen cycles a
+conversion.
+
+The comparator core (preamplifiers, coupling capacitors, reset and
+isolation gates, latch) is drawn in Magic and simulated from its
+extraction. The bias cell, the DAC array, its gating and
+the sequencer are xschem schematics with junction areas and estimated wire
+loads, and the top level is hand-written SPICE in which the controller runs
+through d_cosim and Verilator.
+
+The main figures are given below. The power is that of run A (section 4.2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Resolution
+     - 10 bits
+   * - Conversion rate
+     - 1 MS/s, sixteen cycles of a 16 MHz clock
+   * - Full scale
+     - ±1.0 V differential, one LSB of 1.953 mV
+   * - Supply and temperature
+     - 1.7 to 1.9 V, -20 to 110 C
+   * - Power at tt, 1.8 V, 27 C and 1 MS/s
+     - 0.563 mW (extracted, run A)
+   * - DAC capacitance a side
+     - 14.38 pF at tt, 1024 units of 2.5 um square
+
+The converter's blocks are shown below.
+
+::
+
+    vinp ─TG─┐            ┌──────────── comparator (drawn core) ─────────────┐
+             ├─ cdac_p ─ topp ─┬─[A1]─┬─C12─┬─[A2]─┬─C23─┬─[A3]─┬─iso─[latch]─┐ │
+    vrefp ───┤   (bottom plates) │rst1  │     │rst2  │     │rst3  │           │ │
+    vrefn ───┤                   vcm    │     vcm    │     vcm    │           │ │
+             ├─ cdac_n ─ topn ─┴─[A1]─┴─C12─┴─[A2]─┴─C23─┴─[A3]─┴─iso─[latch]─┘ │
+    vinn ─TG─┘            └───────────────────────────────────────────────────┘
+    ibias ─[bias]─ nbias, pbias, vcm, istrobe      latch ─ SR hold ─ comp ─┐
+    clk ─[clock buffer]─┬─ sequencer (strobe delay, phase drivers) ─ rst1..3, iso, sample
+                        └─ sar_ctrl (d_cosim) ─ bits[9:0], phases ─────────┘ dout[9:0], valid
+
+2 Ports
+=======
+
+The top level ``sar_adc`` has the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - supply of 1.7 to 1.9 V, and ground
+   * - vinp, vinn
+     - input
+     - differential input, 0.4 to 1.4 V a side, full scale ±1.0 V
+   * - vrefp, vrefn
+     - input
+     - references of 1.4 V and 0.4 V
+   * - ibias
+     - input
+     - bias current of 10 uA into an nfet diode
+   * - clk_in
+     - input
+     - 16 MHz clock, sixteen cycles a conversion
+   * - rst_n
+     - input
+     - controller reset, active low
+   * - dout9 to dout0
+     - output
+     - result, offset binary, most significant bit first
+   * - valid
+     - output
+     - high for one cycle after each new result
+
+3 Operation and timing
+======================
+
+3.1 Conversion cycle
+--------------------
+
+A conversion takes sixteen cycles of 62.5 ns. The controller changes its
+outputs on the rising clock edge unless the table below says otherwise, and
+the cycles are counted 0 to 15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Cycle
+     - Action
+   * - 14 rising
+     - The decision of the last trial is taken, dout and valid update,
+       rst1, rst2 and rst3 close and the DAC holds the mid code on the
+       references.
+   * - 15 rising
+     - rst2 opens, so C12 stores stage 1's output offset, and rst3 opens
+       about 6 ns later through the sequencer's release delay, so C23
+       stores stage 2's.
+   * - 15 falling
+     - The reference drivers turn off and then the input gates turn on,
+       while rst1 holds the top plates at vcm and the bottom plates track
+       the input.
+   * - 3 falling
+     - rst1 opens, which is the sampling instant. The input gates then turn
+       off and the drivers set the code of the first trial.
+   * - 4 to 13
+     - Trials of bits 9 to 0, one a cycle. Each is strobed Td after the
+       rising edge (about 19 ns at tt, from the design note on the
+       sequencer), and the SR latch holds its decision until the next edge.
+
+The offsets are stored while the bottom plates sit on the references, so an
+input that moves during the storage is never stored as offset. A result is
+therefore available 10.5 cycles (656 ns) after its sampling instant, and
+one result is given every microsecond.
+
+3.2 Reset
+---------
+
+While rst_n is low the controller holds its sampling state. Every reset
+switch is closed, the input gates are on, the reference drivers are off,
+the strobe is disabled, valid is low and dout is 0. The testbenches hold
+rst_n low over the first two rising clock edges. The controller holds
+cycle 13 during reset, so the first rising edge after rst_n rises starts
+cycle 14, the next one stores the offsets, and the first conversion samples
+at the falling edge of the following cycle 3. That first cycle 14 edge
+leaves valid low, since no conversion has run.
+
+4 Electrical characteristics
+============================
+
+4.1 Corners
+-----------
+
+Every row is judged at the sign-off corners below unless it names fewer.
+The references are bench sources of 1.4 V and 0.4 V at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 18 18 18
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - Resistors
+     - Capacitors
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - nominal
+     - nominal
+   * - ss_cold
+     - ss
+     - 1.7
+     - -20
+     - high
+     - high
+   * - ss_hot
+     - ss
+     - 1.7
+     - 110
+     - high
+     - high
+   * - ff_hot
+     - ff
+     - 1.9
+     - 110
+     - low
+     - low
+
+4.2 Runs
+--------
+
+Every figure of this datasheet names one of the runs below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Run
+     - Description
+   * - A
+     - The whole CI run (``.ci/run``) on a clean clone of commit 7ed4e99
+       with an empty HOME, which signed off both configurations and ran the
+       project's tests. Its converter benches simulate the extracted
+       comparator core and every other cell from its schematic.
+   * - B
+     - The model bench of the converter's configuration. Not yet run.
+   * - C
+     - ``make crossings`` on commit e16fda1, outside CI, with the extracted
+       core (design note on the crossings).
+
+4.3 Characteristics over corners
+--------------------------------
+
+The table below holds every row of the specification and the project's own
+rows, with the limit and the figure at each corner. A netlist of
+"extracted" means the extracted comparator core with every other cell as a
+schematic. signoff labels these figures "met on the schematic" because the
+bias cell, the DAC and the sequencer have no layout. A blank cell is a
+corner that the row does not name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 9 9 9 9 22
+
+   * - Characteristic
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Netlist, run
+   * - Comparator input-referred noise, estimate from .noise and the kT/C
+       frozen on the coupling capacitors (uV rms)
+     - 150 at most, stretch 80
+     - 78.0
+     - 69.2
+     - 81.6
+     - 92.3
+     - extracted, A
+   * - Residual offset after auto-zero at the last trial, \|mean\| + 3
+       sigma of 20 mismatch samples (mV)
+     - 1.5 at most
+     - 0.28
+     - 0.23
+     - 0.23
+     - 0.42
+     - extracted, A
+   * - Offset before auto-zero, sigma of 20 mismatch samples (mV)
+     - reported
+     - 2.10
+     - 2.02
+     - 2.15
+     - 2.17
+     - extracted, A
+   * - Correct decision on -1 mV after a +0.5 V trial, from the DAC step,
+       nominal devices (ns)
+     - 30 at most
+     - 20.6
+     - 23.7
+     - 22.8
+     - 19.7
+     - extracted, A
+   * - Six DC inputs, worst distance from the line through the outermost
+       two (LSB)
+     - 2 at most, at tt
+     - 0.4
+     -
+     -
+     -
+     - extracted, A
+   * - Four inner DC inputs, worst distance from the end-point line (LSB)
+     - 3 at most
+     - 0.4
+     - 0.4
+     - 0.8
+     - 0.4
+     - extracted, A
+   * - Gain error at full scale (LSB)
+     - reported
+     - 0.21
+     - 0.21
+     - 0.21
+     - 0.21
+     - extracted, A
+   * - Power from supply, references and bias at 1 MS/s (mW)
+     - 0.9 at most, at tt
+     - 0.563
+     -
+     -
+     -
+     - extracted, A
+   * - Model SNDR, coherent sine near Nyquist (dB)
+     - 56 at least, stretch 59
+     - not yet run
+     - not yet run
+     - not yet run
+     -
+     - model, B
+   * - Model against transistor codes for the same DC inputs (LSB)
+     - 1 at most
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - model and extracted, B
+   * - Self-checking controller bench around the model, failures
+     - 0
+     - not yet run
+     -
+     -
+     -
+     - model and RTL
+   * - Icarus reset test, outputs unknown after reset
+     - 0
+     - not yet run
+     -
+     -
+     -
+     - RTL
+   * - Controller flow, routing DRC and antenna violations, worst setup
+       and hold slack
+     - 0, and 0 ns at least
+     - section 6
+     -
+     -
+     -
+     - routed netlist
+   * - Code shift from a 100 mV droop across the offset-storage edges
+       (LSB), project row
+     - 1 at most
+     - 0
+     -
+     -
+     -
+     - extracted, A
+   * - Wrong decisions on 1 mV right after a full-scale opposite trial,
+       both directions, project row
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted, A
+
+The stretch noise figure of 80 uV is met at tt and ss_cold and missed at
+ss_hot and ff_hot. The six DC inputs of the linearity rows gave the same
+codes at every corner in run A, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Input (V)
+     - -0.95
+     - -0.57
+     - -0.19
+     - 0.19
+     - 0.57
+     - 0.95
+   * - Ideal code
+     - 25.6
+     - 220.2
+     - 414.7
+     - 609.3
+     - 803.8
+     - 998.4
+   * - Code, every corner
+     - 25
+     - 220
+     - 414
+     - 609
+     - 803
+     - 998
+
+4.4 Comparator operating point
+------------------------------
+
+The noise bench prints the comparator's operating point beside its figure.
+The values of run A are given below (extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Gains of stages 1, 2 and 3 at 1 MHz
+     - 11.9, 7.9, 8.0
+     - 12.0, 9.1, 9.1
+     - 10.9, 8.8, 8.9
+     - 10.7, 7.0, 7.0
+   * - Chain gain to the latch input
+     - 606
+     - 812
+     - 699
+     - 412
+   * - Chain bandwidth (MHz)
+     - 21.5
+     - 19.6
+     - 16.3
+     - 23.5
+   * - Reset level vcm (V)
+     - 0.932
+     - 0.947
+     - 0.953
+     - 0.908
+   * - Margins of vcm to its window, lower and upper (V)
+     - 0.034, 0.168
+     - 0.017, 0.053
+     - 0.058, 0.047
+     - 0.054, 0.292
+   * - Latch input pair overdrive (V)
+     - 0.81
+     - 0.71
+     - 0.79
+     - 0.92
+   * - Supply current of the bias cell and comparator (uA)
+     - 282
+     - 270
+     - 283
+     - 291
+
+4.5 Crossings
+-------------
+
+The crossings of the specification's ranges were run once outside CI
+(run C). They take slow and cold devices at 1.7 V with nominal passives,
+fast and hot devices at 1.7 V, and slow or fast devices at 1.8 V and 27 C
+with the opposite passives. Every row held at every crossing. The noise
+figure ranged from 70.9 to 93.3 uV rms, the decision from 18.0 to 22.6 ns,
+the linearity error was 0.4 LSB and the power 0.504 to 0.578 mW.
+
+5 Curves
+========
+
+5.1 Model spectrum
+------------------
+
+The spectrum of the model's coherent sine near Nyquist at tt is shown
+below. Not yet run.
+
+.. figure:: model_spectrum.png
+   :width: 600px
+
+   Model spectrum at tt (model, run B).
+
+5.2 Linearity
+-------------
+
+The INL and DNL of the model over every code, with the DAC's weights drawn
+with the kit's MIM mismatch, are shown below. Not yet run.
+
+.. figure:: model_linearity.png
+   :width: 600px
+
+   INL and DNL of the model (model, ``make linearity``).
+
+5.3 Noise and offset over corners
+---------------------------------
+
+The comparator's noise and residual offset at the four corners are shown
+below against their limits.
+
+.. figure:: noise_offset_corners.png
+   :width: 600px
+
+   Comparator noise and residual offset (\|mean\| + 3 sigma of 20 samples)
+   over the corners (extracted, run A). Generated by
+   ``doc/corner_figures.py`` from that run's values.
+
+5.4 Comparator core layout
+--------------------------
+
+The drawn comparator core is shown below. Its 82 devices and 18 ports
+matched the schematic in netgen, signoff's DRC found no violation, and its area
+is 33,432 um² with 1761 fF of extracted wiring (run A). The core's planted
+layout fault, one C12 with its plates exchanged, was caught by LVS.
+
+.. figure:: comparator_layout.png
+   :width: 700px
+
+   Comparator core, signal flow from the top-plate inputs on the left to
+   the latch on the right (generated by ``doc/comparator_layout.py`` from
+   the core's GDS).
+
+5.5 Controller layout
+---------------------
+
+The routed controller is shown below. Not yet run.
+
+.. figure:: controller_layout.png
+   :width: 400px
+
+   Controller after the stock OpenROAD flow on sky130_fd_sc_hd.
+
+6 Controller implementation
+===========================
+
+The controller ``sar_ctrl`` is synthesized by Yosys and placed and routed by
+the kit's stock OpenROAD flow on sky130_fd_sc_hd, and timed at the slow and
+fast corners with a 5 % derate for the 16 MHz clock. The figures of the
+routed design are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Limit
+     - Value
+   * - Routing DRC and antenna violations
+     - 0
+     - not yet run
+   * - Worst setup slack, slow and fast corners, 5 % derate (ns)
+     - 0 at least
+     - not yet run
+   * - Worst hold slack, slow and fast corners, 5 % derate (ns)
+     - 0 at least
+     - not yet run
+   * - Standard cells
+     - none
+     - not yet run
+   * - Core area (um²)
+     - none
+     - not yet run
+   * - CPU time of the flow (min)
+     - 10, plan's budget
+     - not yet run
+
+7 Design review
+===============
+
+The plan and the first cut were reviewed by readers who had no part in
+them, and each finding keeps its identifier in the nasartelemetry design
+review (section 2). The findings and the rows that now cover them are
+summarized below. A row named as met was met in run A.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Finding
+     - Failing case
+     - Covered by
+   * - R1
+     - input stored with the offsets
+     - linearity and decision rows, met
+   * - R2
+     - stage output common mode collapses at ss_cold
+     - operating point of section 4.4
+   * - R3
+     - recovery after a +0.5 V trial too slow
+     - decision row, met
+   * - R4
+     - noise frozen on C12 and C23 left out
+     - noise row, met
+   * - R5
+     - raw offset read after auto-zero
+     - offset before auto-zero, reported, and its project test, passed
+   * - R6
+     - stage 3 offset and stage 1 linear range
+     - residual offset row, met
+   * - R7
+     - DAC mismatch read as comparator offset
+     - residual offset row, read at the top plates
+   * - R8
+     - controller registers unknown after start
+     - convert bench with rst_n, and the Icarus reset test, not yet run
+   * - R9
+     - dead zone of the input gates at mid-rail
+     - input gate sweep (design note), and the model SNDR, not yet run
+   * - R10
+     - tracking residue through rst1
+     - ``make tracking_ramp`` (design note on the comparator benches)
+   * - R11
+     - CPU time of an offset search
+     - CPU table of the README
+   * - S1
+     - comparator rows never judged on the extracted core
+     - configuration of the drawn core, with its noise row open as
+       section 8 says
+   * - S2
+     - droop during offset storage
+     - droop row, met
+   * - V1
+     - reset level running the wrong way over corners
+     - vcm margins of section 4.4, offset and linearity at ff_hot, met
+   * - V2
+     - latch repeating the previous decision
+     - latch and decision rows, met
+   * - V3
+     - stage gains of 3 to 6.5
+     - gains of section 4.4
+   * - V4
+     - offset figure leaving out the latch
+     - residual offset row and its known-answer test, met and passed
+   * - V5, V11
+     - CI over its CPU limit
+     - CPU table of the README
+   * - V6
+     - ideal parts standing in for the DAC in the noise bench
+     - noise row on the DAC's own capacitors and drivers, met
+   * - V7
+     - latch pair below threshold at ss_cold
+     - latch overdrive of section 4.4, latch and decision rows, met
+   * - V8
+     - starved tails of stages 2 and 3
+     - tail margins printed by the noise bench at every corner
+   * - V9
+     - reset-level window stated where it does not bind
+     - vcm margins of section 4.4
+   * - V10
+     - offset resolved only to 1 LSB
+     - residual offset row and its known-answer test, met and passed
+
+8 Open items
+============
+
+The sign-off's pending list holds every item that is not yet met, and CI
+prints it. At commit 7ed4e99 it holds the items below.
+
+The noise row of the drawn core's own configuration runs on the extracted
+core at every corner and meets its limit there, with the figures of section
+4.3. signoff does not credit it while the deck's bias cell and DAC array
+have no layout, so it stands open with a reason that names the tool, and
+the converter's noise row, on the same extracted core, stands in for it.
+
+The rows of the real-number model (SNDR and the agreement with the
+transistor codes), the controller's self-checking bench and its Icarus
+reset test, and the three rows of the controller's flow are not built. The
+model, the controller's flow, the numpy SNDR measurement, the planted fault
+that moves a figure of the model and the planted fault in the controller
+are listed as parts not built. The list also names the error budget and
+this datasheet, which are now written.
