@@ -120,9 +120,9 @@ the cycles are counted 0 to 15.
        rst1, rst2 and rst3 close and the DAC holds the mid code on the
        references.
    * - 15 rising
-     - rst2 opens, so C12 stores stage 1's output offset, and rst3 opens
-       about 6 ns later through the sequencer's release delay, so C23
-       stores stage 2's.
+     - rst2 opens and C12 stores the output offset of stage 1. rst3 opens
+       about 6 ns later through the release delay of the sequencer, and
+       C23 stores that of stage 2.
    * - 15 falling
      - The reference drivers turn off and then the input gates turn on,
        while rst1 holds the top plates at vcm and the bottom plates track
@@ -135,10 +135,9 @@ the cycles are counted 0 to 15.
        rising edge (about 19 ns at tt, from the design note on the
        sequencer), and the SR latch holds its decision until the next edge.
 
-The offsets are stored while the bottom plates sit on the references, so an
-input that moves during the storage is never stored as offset. A result is
-therefore available 10.5 cycles (656 ns) after its sampling instant, and
-one result is given every microsecond.
+The offsets are stored while the bottom plates sit on the references, and
+an input that moves during the storage cannot reach them. A result comes
+out 10.5 cycles (656 ns) after its sampling instant, one each microsecond.
 
 3.2 Reset
 ---------
@@ -147,7 +146,7 @@ While rst_n is low the controller holds its sampling state. Every reset
 switch is closed, the input gates are on, the reference drivers are off,
 the strobe is disabled, valid is low and dout is 0. The testbenches hold
 rst_n low over the first two rising clock edges. The controller holds
-cycle 13 during reset, so the first rising edge after rst_n rises starts
+cycle 13 during reset. The first rising edge after rst_n rises starts
 cycle 14, the next one stores the offsets, and the first conversion samples
 at the falling edge of the following cycle 3. That first cycle 14 edge
 leaves valid low, since no conversion has run.
@@ -634,9 +633,10 @@ prints it. At commit 7ed4e99 it holds the items below.
 
 The noise row of the drawn core's own configuration runs on the extracted
 core at every corner and meets its limit there, with the figures of section
-4.3. signoff does not credit it while the deck's bias cell and DAC array
-have no layout, so it stands open with a reason that names the tool, and
-the converter's noise row, on the same extracted core, stands in for it.
+4.3. signoff does not credit it while the bias cell and the DAC array of
+the deck have no layout. It stands open with a reason that names the tool,
+and the noise row of the converter, on the same extracted core, stands in
+for it.
 
 The rows of the real-number model (SNDR and the agreement with the
 transistor codes), the controller's self-checking bench and its Icarus
