@@ -208,9 +208,10 @@ Every figure of this datasheet names one of the runs below.
      - Description
    * - A
      - The whole CI run (``.ci/run``) on a clean clone of commit 7ed4e99
-       with an empty HOME, which signed off both configurations and ran the
-       project's tests. Its converter benches simulate the extracted
-       comparator core and every other cell from its schematic.
+       with an empty HOME. It ran ``signoff run`` on both configurations,
+       each of which ended open on the items of section 8, and the 29 tests
+       of the project, which passed. Its converter benches simulate the
+       extracted comparator core and every other cell from its schematic.
    * - B
      - The model bench of the converter's configuration. Not yet run.
    * - C
