@@ -133,7 +133,8 @@ the cycles are counted 0 to 15.
    * - 4 to 13
      - Trials of bits 9 to 0, one a cycle. Each is strobed Td after the
        rising edge (about 19 ns at tt, from the design note on the
-       sequencer), and the SR latch holds its decision until the next edge.
+       sequencer), and the SR latch holds its decision until the controller
+       takes it at the next rising edge.
 
 The offsets are stored while the bottom plates sit on the references, and
 an input that moves during the storage cannot reach them. A result comes
