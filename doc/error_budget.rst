@@ -87,8 +87,14 @@ removes all of it but the residual.
 ===============
 
 The terms and their sum are given below for each corner. The comparator
-and hold terms are referred to the differential input, and the SNDR of the
-model comes from the model bench of the sign-off configuration.
+and hold terms are referred to the differential input. The SNDR of the
+model comes from ``signoff sim`` of the model bench at each corner, as
+recorded in the design note on the real-number model. That bench takes its
+parameters from block simulations at the corner, among them the comparator
+noise without the hold term and a kT/C drawn at each sampling instant, and
+measures a sine of -0.5 dBFS. The prediction is given at that amplitude as
+well. The row of the specification names tt, ss_cold and ss_hot, and the
+figure at ff_hot is given for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -154,12 +160,18 @@ model comes from the model bench of the sign-off configuration.
      - 61.87
      - 61.85
      - 20 log10 (0.707 V / sum)
-   * - Model SNDR, coherent sine near Nyquist (dB)
-     - not yet run
-     - not yet run
-     - not yet run
-     - not a corner of the row
-     - model bench
+   * - Predicted SNR, sine at -0.5 dBFS (dB)
+     - 61.38
+     - 61.40
+     - 61.37
+     - 61.35
+     - as above, 0.5 dB less signal
+   * - Model SNDR, sine of 509 cycles in 1024 conversions at -0.5 dBFS (dB)
+     - 61.25
+     - 61.57
+     - 61.55
+     - 61.03
+     - model bench, design note on the real-number model
    * - Residual offset, static, not summed (mV)
      - 0.28
      - 0.23
@@ -170,8 +182,22 @@ model comes from the model bench of the sign-off configuration.
 Quantization sets the predicted SNR at each corner, and the comparator and
 the sampling kT/C together take 0.07 to 0.12 dB from it. Counting the whole
 noise row, hold term included, on top of the computed kT/C lowers each
-prediction by 0.01 dB or less. The specification asks the model for 56 dB
-(stretch 59 dB), which leaves about 6 dB for the terms of section 7.
+prediction by 0.01 dB or less.
+
+At -0.5 dBFS the model lies within 0.2 dB of the prediction at tt, ss_cold
+and ss_hot and 0.3 dB under it at ff_hot. A record of 1024 conversions
+estimates its noise from about 510 bins, which leaves a spread near 0.2 dB
+(one sigma). The longer record of the model's
+linearity run (8192 conversions at tt, with the kit's MIM mismatch drawn
+twice) gave 61.37 dB for both draws, against 61.38 dB predicted. The
+specification asks the model for 56 dB (stretch 59 dB), which the model
+meets at every corner of the row with 2 dB or more to spare on the stretch
+figure.
+
+The model's DAC deck measured 0.87 pF of load on the top plates besides the
+array at tt, against the 250 fF of wiring counted in section 3, because it
+includes the comparator and its reset gates as the load. With that load the referred kT/C grows by 2 % and the
+comparator term by 4 %, and the prediction falls by 0.01 dB.
 
 7 Terms not counted
 ===================
