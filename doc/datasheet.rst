@@ -210,14 +210,14 @@ Every figure of this datasheet names one of the runs below.
    * - A
      - The whole CI run (``.ci/run``) on a clean clone of commit 7ed4e99
        with an empty HOME. It ran ``signoff run`` on both configurations,
-       each of which ended open on the items of section 8, and the 29 tests
+       each of which ended open on the items then pending, and the 29 tests
        of the project, which passed. Its converter benches simulate the
        extracted comparator core and every other cell from its schematic.
    * - B
      - ``signoff sim signoff/adc.toml model`` at each corner, one corner a
        run, and ``make linearity`` at tt with two fixed-seed mismatch
-       draws, before commit 5914632 (design note on the real-number
-       model). The model takes its parameters from block simulations at
+       draws, as recorded in the design note on the real-number model at
+       commit 5914632. The model takes its parameters from block simulations at
        the corner with the extracted core, and the same command converts
        the six DC inputs on the whole converter.
    * - C
