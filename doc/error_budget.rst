@@ -187,17 +187,17 @@ prediction by 0.01 dB or less.
 At -0.5 dBFS the model lies within 0.2 dB of the prediction at tt, ss_cold
 and ss_hot and 0.3 dB under it at ff_hot. A record of 1024 conversions
 estimates its noise from about 510 bins, which leaves a spread near 0.2 dB
-(one sigma). The longer record of the model's
-linearity run (8192 conversions at tt, with the kit's MIM mismatch drawn
-twice) gave 61.37 dB for both draws, against 61.38 dB predicted. The
-specification asks the model for 56 dB (stretch 59 dB), which the model
-meets at every corner of the row with 2 dB or more to spare on the stretch
-figure.
+(one sigma). The longer record of the model's linearity run (8192
+conversions at tt, with the kit's MIM mismatch drawn twice) gave 61.37 dB
+for both draws, against 61.38 dB predicted. The specification asks the model
+for 56 dB (stretch 59 dB), which the model meets at every corner of the row
+with 2 dB or more to spare on the stretch figure.
 
 The model's DAC deck measured 0.87 pF of load on the top plates besides the
 array at tt, against the 250 fF of wiring counted in section 3, because it
-includes the comparator and its reset gates as the load. With that load the referred kT/C grows by 2 % and the
-comparator term by 4 %, and the prediction falls by 0.01 dB.
+includes the comparator and its reset gates as the load. With that load the
+referred kT/C grows by 2 % and the comparator term by 4 %, and the
+prediction falls by 0.01 dB.
 
 7 Terms not counted
 ===================
