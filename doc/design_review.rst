@@ -93,16 +93,16 @@ The findings are listed in the order of the review.
      - rst_n on the controller, the d_cosim vector and the top level, a
        reset state equal to the sampling state, and a d_cosim library built
        with --x-initial unique and a seeded random reset.
-     - convert bench, which holds rst_n low over two edges; the Icarus reset
-       test is later work
+     - convert bench, which holds rst_n low over two edges, and the
+       logic_reset row (Icarus reset test)
    * - R9
      - The input gates have a dead zone at mid-rail at ss_cold and 1.7 V,
        and an undersized gate gives HD3 near -34 dB.
      - degrades the model SNDR
      - Gates sized from a resistance sweep over the input range at ss_cold,
        the n side on nfet_03v3_nvt.
-     - gate sweep deck, recorded in the datasheet; the model's sampler
-       simulation is later work
+     - gate sweep deck, recorded in the datasheet, and the model bench's
+       gate resistance run at every corner behind the sndr row
    * - R10
      - Tracking current through rst1 leaves 94 mV across the top plates at
        the sampling instant for a full-scale 500 kHz sine.

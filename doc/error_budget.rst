@@ -17,11 +17,12 @@ error and does not enter the signal-to-noise ratio. The sum gives a
 predicted SNR for a full-scale sine at each sign-off corner, which is set
 beside the SNDR of the model.
 
-The transistor figures come from the whole CI run on commit 7ed4e99. Its
-converter configuration simulates the comparator core from the extracted
-layout and every other cell from its schematic. The capacitances come from
-the netlist of the cdac cell and the kit model of cap_mim_m3_1 at the
-capacitance setting of each corner.
+The transistor and model figures come from the whole CI run on commit
+0baf890, whose transistor figures equal those of the earlier whole run on
+commit 7ed4e99. Its converter configuration simulates the comparator core
+from the extracted layout and every other cell from its schematic. The
+capacitances come from the netlist of the cdac cell and the kit model of
+cap_mim_m3_1 at the capacitance setting of each corner.
 
 2 Quantization
 ==============
@@ -88,8 +89,7 @@ removes all of it but the residual.
 
 The terms and their sum are given below for each corner. The comparator
 and hold terms are referred to the differential input. The SNDR of the
-model comes from ``signoff sim`` of the model bench at each corner, as
-recorded in the design note on the real-number model. That bench takes its
+model comes from the model bench of the same run at each corner. That bench takes its
 parameters from block simulations at the corner, among them the comparator
 noise without the hold term and a kT/C drawn at each sampling instant, and
 measures a sine of -0.5 dBFS. The prediction is given at that amplitude as
@@ -141,13 +141,13 @@ figure at ff_hot is given for comparison.
      - 19.7
      - 24.9
      - 28.8
-     - noise bench, extracted core, whole CI run on commit 7ed4e99
+     - noise bench, extracted core, whole CI run on commit 0baf890
    * - Comparator noise without the hold term (uV rms)
      - 76.0
      - 67.4
      - 79.0
      - 89.8
-     - noise bench, extracted core, whole CI run on commit 7ed4e99
+     - noise bench, extracted core, whole CI run on commit 0baf890
    * - Root-sum-square (uV rms)
      - 569.4
      - 568.2
@@ -171,13 +171,13 @@ figure at ff_hot is given for comparison.
      - 61.57
      - 61.55
      - 61.03
-     - model bench, design note on the real-number model
+     - model bench, whole CI run on commit 0baf890
    * - Residual offset, static, not summed (mV)
      - 0.28
      - 0.23
      - 0.23
      - 0.42
-     - offset bench, extracted core, whole CI run on commit 7ed4e99
+     - offset bench, extracted core, whole CI run on commit 0baf890
 
 Quantization sets the predicted SNR at each corner, and the comparator and
 the sampling kT/C together take 0.07 to 0.12 dB from it. Counting the whole

@@ -20,7 +20,7 @@ The converter is built from the blocks below. Each leaf cell is an xschem schema
 
 ## 2 Results
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit f5c5f69, with an empty HOME, which exited 0 with 29 of 29 project tests passed. An earlier whole run on commit e16fda1 gave the same figures for every row. Every bench of the converter simulates the comparator core from its extracted layout (the netlist that Magic extracts from the drawn core, with its parallel fingers merged by `scripts/merge_fingers.py`), while the bias cell, the DAC array, its gating and the sequencer are schematics with junction areas and estimated wire loads. signoff therefore reports each row as met "on the schematic" of those cells. Each figure is the worst over the corners that the row names unless the table says otherwise.
+The figures below come from one whole run of `.ci/run` on a clean clone of commit 0baf890, with an empty HOME, which exited 0 with 87 of 87 project tests passed. The converter's configuration ended SIGNOFF PASS with its three planted faults caught, and the drawn core's configuration ended SIGNOFF OPEN on the one row that `signoff/pending` lists. The transistor figures equal, row for row, those of the earlier whole runs on commits f5c5f69 and 7ed4e99. Every bench of the converter simulates the comparator core from its extracted layout (the netlist that Magic extracts from the drawn core, with its parallel fingers merged by `scripts/merge_fingers.py`), while the bias cell, the DAC array, its gating and the sequencer are schematics with junction areas and estimated wire loads. signoff therefore reports each row as met "on the schematic" of those cells. The model takes its parameters from block simulations at each corner, and the controller's rows come from its benches in Icarus and its run through the stock OpenROAD flow. Each figure is the worst over the corners that the row names unless the table says otherwise.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -34,34 +34,46 @@ The figures below come from one whole run of `.ci/run` on a clean clone of commi
 | Power at 1 MS/s from supply, references and bias (mW) | 0.9 at tt | 0.563 | | | | met |
 | Code shift from a droop during auto-zero (LSB) | 1, project row | 0 | | | | met |
 | Wrong decisions on 1 mV after a full-scale opposite trial | 0, project row | 0 | 0 | 0 | 0 | met |
+| Model SNDR, sine of 509 cycles in 1024 conversions at -0.5 dBFS (dB) | 56 (tt and slow corners) | 61.25 | 61.57 | 61.55 | 61.03 | met, stretch 59 met |
+| Model against transistor codes, six DC inputs (LSB) | 1 | 0 | 0 | 1 | 0 | met |
+| Controller bench around the model, failures | 0 | 0 | | | | met |
+| Icarus reset test, unknown outputs | 0 | 0 | | | | met |
+| Routed controller, DRC and antenna violations | 0 | 0 | | | | met |
+| Routed controller, worst setup and hold slack, slow and fast ends, 5 % derate (ns) | 0 | 0.250, 0.242 | | | | met |
 
 The configuration of the drawn core, `signoff/comparator.toml`, gave zero DRC errors in Magic and KLayout, an LVS match of 82 devices and 18 ports, a capacitance-only extraction and a core area of 33,432 um2 in the same run, and its planted layout fault (one C12 with its plates exchanged) was caught by LVS. Its noise row ran on the extracted core at every corner with the figures above, but signoff does not credit it while the deck's bias cell and DAC array have no layout. That row stands in `signoff/pending` with a reason that starts with 'tool:', and the converter's noise row stands in for it.
 
-The codes of the six DC inputs were the same at every corner, as listed below.
+The codes of the six DC inputs are listed below. They were the same at every corner except ss_hot, where -0.19 V gave 415, the nearer code to its ideal value. The model gave 414 there, which is the one disagreement of the agreement row.
 
 | Input (V) | -0.95 | -0.57 | -0.19 | 0.19 | 0.57 | 0.95 |
 |---|---|---|---|---|---|---|
 | Ideal code | 25.6 | 220.2 | 414.7 | 609.3 | 803.8 | 998.4 |
-| Code, every corner | 25 | 220 | 414 | 609 | 803 | 998 |
+| Code, tt, ss_cold and ff_hot | 25 | 220 | 414 | 609 | 803 | 998 |
+| Code, ss_hot | 25 | 220 | 415 | 609 | 803 | 998 |
 
-The crossings of the specification's ranges (slow and cold at 1.7 V, fast and hot at 1.7 V, and passives against transistors both ways) were run once outside CI by `make crossings`, and every row held there. The figures are in the design note on the crossings. The rows of the model, the controller's bench and reset test and the flow are not built yet and stand in `signoff/pending`.
+The crossings of the specification's ranges (slow and cold at 1.7 V, fast and hot at 1.7 V, and passives against transistors both ways) were run once outside CI by `make crossings`, and every row held there. The figures are in the design note on the crossings. `make linearity` gave the model's DNL and INL over every code with the kit's MIM mismatch at two fixed seeds (worst DNL 0.125 LSB, worst INL 0.094 LSB, no missing code, 61.37 dB on 8192 points), as the design note on the model records.
+
+The datasheet, `doc/datasheet.rst`, gives the characteristics over corners with the main curves, and the error budget, `doc/error_budget.rst`, sums quantization, sampling kT/C and comparator noise to a predicted SNR of 61.85 to 61.90 dB for a full-scale sine, beside the model's SNDR.
 
 The core's layout, drawn by `layout/comparator.tcl`, is shown below (generated by `doc/comparator_layout.py` from the GDS).
 
 ![Comparator core layout](doc/comparator_layout.png)
 
-The CPU time of each bench in the same run is given below against the plan's budget. Each figure is the analysis time that ngspice printed in the bench's logs, with one thread a run while eight runs shared the machine. Reading the kit's models adds a few seconds to every run.
+The CPU time of each bench in the same run is given below against the plan's budget. For a deck, each figure is the analysis time that ngspice printed in the bench's logs, with one thread a run while eight runs shared the machine, and reading the kit's models adds a few seconds to every run. The model bench prints its own CPU time, block runs, model records and the six conversions on transistors included. The flow's figure is the sum of the CPU times that its steps printed.
 
 | Bench | Runs | CPU a run | Budget a run | CPU in all |
 |---|---|---|---|---|
 | noise | 4 | 3 s | 10 s | 0.2 min |
-| offset | 80 | 46 s | 30 s | 60.8 min |
-| decision | 4 | 27 s | 1 min | 1.8 min |
-| latch | 4 | 13 s | 20 s | 0.9 min |
-| convert | 4 | 155 s | 5 min | 10.3 min |
-| droop | 1 | 61 s | 3 min | 1.0 min |
+| offset | 80 | 43 s | 30 s | 56.8 min |
+| decision | 4 | 26 s | 1 min | 1.7 min |
+| latch | 4 | 14 s | 20 s | 1.0 min |
+| convert | 4 | 158 s | 5 min | 10.5 min |
+| droop | 1 | 66 s | 3 min | 1.1 min |
+| model | 4, and 3 for its planted fault | 234 s | 7 min | 27.3 min |
+| logic | 1 | 1.5 s | 2 min | 0.0 min |
+| flow | 1 | 157 s | 10 min | 2.6 min |
 
-The whole of `.ci/run`, build, both configurations, the planted faults and the project's tests included, took 82 CPU minutes (4941 s of user and system time) and 14 minutes on 8 cores, against the limit of 150 CPU minutes. The offset bench exceeds its own budget a sample, since it runs at reltol 1e-4 with its time step capped at 1 ns, and the total stays inside the limit.
+The whole of `.ci/run`, build, both configurations, the planted faults and the project's tests included, took 109 CPU minutes (6523 s of user and system time) and 23 minutes on 8 cores, against the limit of 150 CPU minutes. The offset bench exceeds its own budget a sample, since it runs at reltol 1e-4 with its time step capped at 1 ns, and the total stays inside the limit.
 
 ## 3 Operation
 
@@ -92,7 +104,7 @@ The top level `sar_adc` has the ports below.
 
 ## 5 Use
 
-The project needs the tools of this machine: ngspice 45 with d_cosim, xschem, Verilator with ngspice's `vlnggen`, Magic, netgen and KLayout, Python 3 with NumPy, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project needs the tools of this machine: ngspice 45 with d_cosim, xschem, Verilator with ngspice's `vlnggen`, Magic, netgen and KLayout, Icarus Verilog, Yosys and OpenROAD with the kit's OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine. The first builds the netlists, the controller library, the comparator's layout and its extracted netlist, and runs the six DC conversions at the typical corner, printing the codes. The second builds a Python environment and runs the tests of the project's own measurements.
 
@@ -101,7 +113,7 @@ make convert
 make test
 ```
 
-`make signoff` runs the converter's sign-off, `make layout` draws the comparator core into `build/layout`, `make crossings` runs the crossing corners, and `.ci/run` runs what CI runs. `make tracking_ramp` and `make offset_full_search` run the longer comparator records outside CI.
+`make signoff` runs the converter's sign-off, `make layout` draws the comparator core into `build/layout`, `make crossings` runs the crossing corners, and `.ci/run` runs what CI runs. `make logic` runs the controller's bench and reset test in Icarus, and `make flow` routes the controller into `build/flow`. `make tracking_ramp` and `make offset_full_search` run the longer comparator records outside CI, and `make linearity` runs the model's DNL, INL and long spectrum into `build/linearity` (it installs matplotlib into `build/plot-venv` for the plots).
 
 ## 6 Departures from the plan
 
