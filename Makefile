@@ -14,6 +14,7 @@ COSIM     := $(BUILD)/cosim/sar_ctrl.so
 VENV      := $(BUILD)/venv
 CORNER    ?= tt
 SAMPLES   ?= 1-20
+WORKERS   ?= 2
 
 .PHONY: all netlists cosim layout extracted convert test signoff clean offset_full_search tracking_ramp crossings linearity
 
@@ -106,7 +107,8 @@ signoff: all
 # six CPU hours for 20 samples), and a ramp through the sampling instant.
 # Results go to build/offset_full_search and build/tracking_ramp.
 offset_full_search: all
-	python3 scripts/comparator_runs.py full_search --corner $(CORNER) --samples $(SAMPLES)
+	python3 scripts/comparator_runs.py full_search --corner $(CORNER) --samples $(SAMPLES) \
+	    --workers $(WORKERS)
 
 tracking_ramp: all
 	python3 scripts/comparator_runs.py tracking_ramp --corner $(CORNER)

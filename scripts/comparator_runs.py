@@ -4,7 +4,7 @@
 # =============================================================================
 """Longer comparator runs that no sign-off row gates.
 
-    python3 scripts/comparator_runs.py full_search [--corner tt] [--samples 1-20]
+    python3 scripts/comparator_runs.py full_search [--corner tt] [--samples 1-20] [--workers 2]
     python3 scripts/comparator_runs.py tracking_ramp [--corner tt]
 
 Both start from a deck that signoff writes for one of the comparator benches
@@ -152,11 +152,11 @@ def full_search_sample(run_folder, spiceinit, nominal_deck, sample):
     return (x_low + x_high) / 2, abs(x_low - x_high), steps
 
 
-def full_search(config, corner, samples):
+def full_search(config, corner, samples, workers):
     run_folder, spiceinit = donor(config, "offset", corner)
     nominal_deck = (run_folder / "run.sp").read_text()
     results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(full_search_sample, run_folder, spiceinit, nominal_deck, n): n
                    for n in samples}
         for future in concurrent.futures.as_completed(futures):
@@ -236,10 +236,11 @@ def main():
     parser.add_argument("--config", default="signoff/adc.toml")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--samples", type=sample_list, default=sample_list("1-20"))
+    parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args()
     try:
         if args.run == "full_search":
-            passed = full_search(args.config, args.corner, args.samples)
+            passed = full_search(args.config, args.corner, args.samples, args.workers)
         else:
             passed = tracking_ramp(args.config, args.corner)
     except (RunError, subprocess.CalledProcessError) as error:
