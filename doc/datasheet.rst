@@ -361,8 +361,11 @@ corner that the row does not name.
      - 0
      - extracted, A
 
-The stretch noise figure of 80 uV is met at tt and ss_cold and missed at
-ss_hot and ff_hot. The stretch SNDR of 59 dB is met at every corner of its
+The residual offset row comes from the offset bench's search within one
+run. A full search of the twenty samples at tt, one conversion a step and
+outside CI, gave 0.44 mV as \|mean\| + 3 sigma against the bench's
+0.28 mV, with every sample about 0.1 mV more negative. The stretch noise
+figure of 80 uV is met at tt and ss_cold and missed at ss_hot and ff_hot. The stretch SNDR of 59 dB is met at every corner of its
 row, and the model gave 61.03 dB at ff_hot, outside the row. The predicted
 SNR of the error budget is 61.35 to 61.40 dB at -0.5 dBFS (nasartelemetry
 error budget, section 6). The codes of the six DC inputs of the linearity

@@ -51,6 +51,8 @@ The codes of the six DC inputs are listed below. They were the same at every cor
 | Code, tt, ss_cold and ff_hot | 25 | 220 | 414 | 609 | 803 | 998 |
 | Code, ss_hot | 25 | 220 | 415 | 609 | 803 | 998 |
 
+The full search of all twenty offset samples at tt (`make offset_full_search`, outside CI, about 3 CPU hours) gave 0.44 mV as abs(mean) + 3 sigma, against the 0.28 mV of the offset bench's in-run search. The two rank the samples alike, but the in-run search reads about 0.1 mV less negative, as the design note on the full offset search records.
+
 The crossings of the specification's ranges (slow and cold at 1.7 V, fast and hot at 1.7 V, and passives against transistors both ways) were run once outside CI by `make crossings`, and every row held there. The figures are in the design note on the crossings. `make linearity` gave the model's DNL and INL over every code with the kit's MIM mismatch at two fixed seeds (worst DNL 0.125 LSB, worst INL 0.094 LSB, no missing code, 61.37 dB on 8192 points), as the design note on the model records.
 
 The datasheet, `doc/datasheet.rst`, gives the characteristics over corners with the main curves, and the error budget, `doc/error_budget.rst`, sums quantization, sampling kT/C and comparator noise to a predicted SNR of 61.85 to 61.90 dB for a full-scale sine, beside the model's SNDR.

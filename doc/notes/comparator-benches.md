@@ -120,4 +120,4 @@ The offset row at 80 samples therefore takes about 140 to 170 CPU minutes agains
 | tracking ramp, commit f5c5f69, ss_cold | make tracking_ramp CORNER=ss_cold | stage 1 input 11.14 mV at rst1 opening, input 1.71 mV at the gates, so the top plates lag by 9.4 mV, just inside the plan's 10 mV |
 | full search, samples 1 and 2 | make offset_full_search SAMPLES=1-2 | flips at -0.164 and -0.042 mV, brackets 0.030 mV, 11 conversions each, 18 min on two threads |
 
-The in-run search of the same two samples (reltol 1e-4) read -0.125 mV (bracket -0.150 to -0.100 mV) and -0.042 mV. The full search's bracket for sample 1, -0.179 to -0.149 mV, meets the in-run bracket at its low end, so the two agree within their resolutions. The other 18 samples were not run: at about 100 CPU seconds a conversion the whole target takes about 6 CPU hours at one corner.
+The in-run search of the same two samples (reltol 1e-4) read -0.125 mV (bracket -0.150 to -0.100 mV) and -0.042 mV. The full search's bracket for sample 1, -0.179 to -0.149 mV, meets the in-run bracket at its low end, so the two agree within their resolutions. Both were run on an earlier schematic. All twenty samples were later run on the extracted core, as the note on the full offset search records.
