@@ -75,7 +75,7 @@ The CPU time of each bench in the same run is given below against the plan's bud
 | logic | 1 | 1.5 s | 2 min | 0.0 min |
 | flow | 1 | 157 s | 10 min | 2.6 min |
 
-The whole of `.ci/run`, build, both configurations, the planted faults and the project's tests included, took 109 CPU minutes (6523 s of user and system time) and 23 minutes on 8 cores, against the limit of 150 CPU minutes. The offset bench exceeds its own budget a sample, since it runs at reltol 1e-4 with its time step capped at 1 ns, and the total stays inside the limit.
+The whole of `.ci/run`, build, both configurations, the planted faults and the project's tests included, took 109 CPU minutes (6523 s of user and system time) and 23 minutes on 8 cores, against the limit of 150 CPU minutes. A second whole run on a clean clone of commit bc51bb4, which changes only documents and the parallelism of a make target outside CI, exited 0 with the same figures for every row and 87 of 87 tests, but took 134 CPU minutes (8031 s) and 29 minutes, because every bench ran about a quarter slower during that run (the offset bench 53 s a sample, the model bench 239 to 293 s a corner). The margin to the limit is therefore about 10 % on a slow machine. The offset bench exceeds its own budget a sample, since it runs at reltol 1e-4 with its time step capped at 1 ns, and the total stays inside the limit.
 
 ## 3 Operation
 
