@@ -116,28 +116,37 @@ the cycles are counted 0 to 15.
    * - Cycle
      - Action
    * - 14 rising
-     - The decision of the last trial is taken, dout and valid update,
-       rst1, rst2 and rst3 close and the DAC holds the mid code on the
-       references.
-   * - 15 rising
-     - rst2 opens and C12 stores the output offset of stage 1. rst3 opens
-       about 6 ns later through the release delay of the sequencer, and
-       C23 stores that of stage 2.
-   * - 15 falling
+     - The decision of the last trial is taken, dout and valid update, and
+       rst1, rst2 and rst3 close while the DAC keeps the last code, which
+       moves by 1 LSB at most.
+   * - 0 rising
+     - rst2 opens and C12 stores the settled output offset of stage 1.
+       rst3 opens about 6 ns later through the release delay of the
+       sequencer, and C23 stores that of stage 2.
+   * - 0 falling
      - The reference drivers turn off and then the input gates turn on,
        while rst1 holds the top plates at vcm and the bottom plates track
        the input.
+   * - 1 rising
+     - The bits take the mid code while the drivers are off.
    * - 3 falling
      - rst1 opens, which is the sampling instant. The input gates then turn
        off and the drivers set the code of the first trial.
    * - 4 to 13
-     - Trials of bits 9 to 0, one a cycle. Each is strobed Td after the
-       rising edge (about 19 ns at tt, from the design note on the
-       sequencer), and the SR latch holds its decision until the controller
-       takes it at the next rising edge.
+     - Trials of bits 9 to 0, one a cycle. At each rising edge the
+       controller raises its trigger beside the bits. The trigger passes a
+       replica of one bit's DAC gating in the sequencer, and the strobe
+       rises Td after the replica's output, so the controller's
+       clock-to-output and the gating delay cancel. The SR latch holds each
+       decision until the controller takes it at the next rising edge.
 
-The offsets are stored while the bottom plates sit on the references, and
-an input that moves during the storage cannot reach them. A result comes
+Stage 1 has two cycles (125 ns) after the resets close to settle before
+rst2 opens, and the input gates track for three cycles (187.5 ns) before
+the sampling instant. The offsets are stored while the bottom plates sit on
+the references, and an input that moves during the storage cannot reach
+them. Since the DAC keeps the previous conversion's last code through the
+reset, the top plates move by 1 LSB at most when rst1 closes, and the
+stored offsets do not depend on the previous conversion. A result comes
 out 10.5 cycles (656 ns) after its sampling instant, one each microsecond.
 
 3.2 Reset

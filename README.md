@@ -79,15 +79,16 @@ The whole of `.ci/run`, build, both configurations, the planted faults and the p
 
 ## 3 Operation
 
-One conversion takes sixteen cycles of the 16 MHz clock. The controller changes its outputs on the rising edge unless the table says otherwise. The offsets are stored while the bottom plates sit on the references, so an input that moves during the offset storage is never stored as offset.
+One conversion takes sixteen cycles of the 16 MHz clock, and conversions follow one another without a gap. The controller changes its outputs on the rising edge unless the table says otherwise. The offsets are stored while the bottom plates sit on the references, so an input that moves during the offset storage is never stored as offset, and the DAC keeps the last code of the previous conversion through the reset, so no top-plate jump reaches a stage that is about to store its offset.
 
 | Cycle | Action |
 |---|---|
-| 14 rising | the last decision is taken, dout and valid update, rst1, rst2 and rst3 close and the DAC holds the mid code on the references |
-| 15 rising | rst2 opens, so C12 stores stage 1's output offset, and rst3 opens 6 ns later through the sequencer's release delay |
-| 15 falling | the drivers turn off and the input gates turn on, break-before-make, while rst1 holds the top plates at vcm |
+| 14 rising | the last decision is taken, dout and valid update, and rst1, rst2 and rst3 close while the DAC keeps the last code, which moves by 1 LSB at most |
+| 0 rising | rst2 opens, so C12 stores stage 1's settled output offset, and rst3 opens 6 ns later through the sequencer's release delay |
+| 0 falling | the drivers turn off and the input gates turn on, break-before-make, while rst1 holds the top plates at vcm |
+| 1 rising | the bits take the mid code, with the drivers off |
 | 3 falling | rst1 opens, which is the sampling instant, then the input gates turn off and the drivers set the mid code |
-| 4 to 13 rising | trials 9 to 0, each strobed Td (about 19 ns at tt) after the edge, the decision held by the SR latch |
+| 4 to 13 rising | trials 9 to 0; the controller raises its trigger beside the bits, and the strobe rises Td after the trigger has passed a replica of one bit's DAC gating, so the controller's clock-to-output and the gating delay do not take time from the preamplifiers; the SR latch holds each decision |
 
 ## 4 Ports
 
