@@ -14,6 +14,8 @@ only its input and its control section. Results go to build/<name>/.
 
 import argparse
 import concurrent.futures
+import itertools
+import math
 import pathlib
 import re
 import shutil
@@ -26,9 +28,11 @@ BUILD = ROOT / "build"
 # Input level of code 665, the offset bench's tenth trial (V differential)
 TRIAL_LEVEL = 0.298828125
 
-# Full search: starting bracket of the input shift and the x resolution (V)
+# Full search: starting bracket of the input shift, the x resolution (V) and
+# the most runs a sample
 SEARCH_SPAN       = 8e-3
 SEARCH_RESOLUTION = 0.05e-3
+SEARCH_STEPS      = 30
 
 # Tracking ramp: slope of each side, full scale at 500 kHz (V/s)
 RAMP_SLOPE = 1.57e6
@@ -83,7 +87,13 @@ def value(log, name):
     found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", log, re.MULTILINE)
     if len(found) != 1:
         raise RunError(f"{name} printed {len(found)} times")
-    return float(found[0])
+    try:
+        number = float(found[0])
+    except ValueError:
+        raise RunError(f"{name}: '{found[0]}' is not a number") from None
+    if not math.isfinite(number):
+        raise RunError(f"{name}: {number}")
+    return number
 
 
 # -----------------------------------------------------------------------------
@@ -112,12 +122,49 @@ echo "decided_tenth = $&decided"
 """
 
 
+def tenth_trial(log):
+    """x at the tenth trial's strobe and whether its held decision is high."""
+    return value(log, "x_tenth"), value(log, "decided_tenth") > 0.5
+
+
 def full_search_step(run_folder, spiceinit, deck, folder, shift):
     level = TRIAL_LEVEL + shift
     deck = replace_once(r"trial_level = 0\.298828125\b", deck, f"trial_level = {level:.12g}")
     prepare(run_folder, spiceinit, folder, deck)
-    log = ngspice(folder)
-    return value(log, "x_tenth"), value(log, "decided_tenth") > 0.5
+    return tenth_trial(ngspice(folder))
+
+
+def bisect_flip(step, span=SEARCH_SPAN, resolution=SEARCH_RESOLUTION):
+    """Flip in x found by bisecting the input shift, with every step taken.
+
+    step(shift) runs one conversion and returns x and whether the held
+    decision is high. comp high (keep) means the input above the DAC, x
+    below the flip, so the lowest shift must hold low and the highest high.
+    Returns the middle and the width of the final bracket in x, and the
+    list of (shift, x, high) of every step.
+    """
+    steps = []
+
+    def taken(shift):
+        x, high = step(shift)
+        steps.append((shift, x, high))
+        return x, high
+
+    low_shift, high_shift = -span, span
+    x_low, held_low = taken(low_shift)
+    x_high, held_high = taken(high_shift)
+    if held_low or not held_high:
+        raise RunError(f"the flip lies outside +/- {span * 1e3} mV")
+    while abs(x_low - x_high) > resolution:
+        if len(steps) >= SEARCH_STEPS:
+            raise RunError(f"bracket of {abs(x_low - x_high) * 1e3:.3f} mV after {len(steps)} runs")
+        middle = (low_shift + high_shift) / 2
+        x, high = taken(middle)
+        if high:
+            high_shift, x_high = middle, x
+        else:
+            low_shift, x_low = middle, x
+    return (x_low + x_high) / 2, abs(x_low - x_high), steps
 
 
 def full_search_sample(run_folder, spiceinit, nominal_deck, sample):
@@ -129,27 +176,15 @@ def full_search_sample(run_folder, spiceinit, nominal_deck, sample):
     deck = replace_once(r"^\.option seed=\d+\s*$", deck, f".option seed={sample}")
     deck = control(deck, FULL_SEARCH_CONTROL)
     folder = BUILD / "offset_full_search" / f"sample_{sample}"
-    steps = []
+    count = itertools.count()
 
     def step(shift):
-        x, high = full_search_step(run_folder, spiceinit, deck, folder / f"step_{len(steps)}", shift)
-        steps.append((shift, x, high))
-        return x, high
+        return full_search_step(run_folder, spiceinit, deck, folder / f"step_{next(count)}", shift)
 
-    # comp high (keep) means the input above the DAC, x below the flip
-    low_shift, high_shift = -SEARCH_SPAN, SEARCH_SPAN
-    x_low, held_low = step(low_shift)
-    x_high, held_high = step(high_shift)
-    if held_low or not held_high:
-        raise RunError(f"sample {sample}: the flip lies outside +/- {SEARCH_SPAN * 1e3} mV")
-    while abs(x_low - x_high) > SEARCH_RESOLUTION:
-        middle = (low_shift + high_shift) / 2
-        x, high = step(middle)
-        if high:
-            high_shift, x_high = middle, x
-        else:
-            low_shift, x_low = middle, x
-    return (x_low + x_high) / 2, abs(x_low - x_high), steps
+    try:
+        return bisect_flip(step)
+    except RunError as error:
+        raise RunError(f"sample {sample}: {error}") from None
 
 
 def full_search(config, corner, samples, workers):

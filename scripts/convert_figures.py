@@ -116,6 +116,25 @@ def average_power(time, sources, start, stop):
     return float(np.trapezoid(total, grid) / (stop - start))
 
 
+def converter_power(time, columns, start, stop):
+    """Mean power from the supply and both references, in watts.
+
+    The bench's bias source hangs from the supply node through its meter, so
+    the supply current already carries the bias current, which is therefore
+    counted once, there. A meter that reads no current from the supply means
+    the bias would be left out, and fails.
+    """
+    inside = (time >= start) & (time <= stop)
+    bias = float(np.mean(columns["i_bias"][inside]))
+    if not bias > 0:
+        raise MeasurementError(f"bias meter reads {bias:.3g} A, not a current from the supply")
+    return average_power(time, [
+        (columns["vdd"],   columns["i_vdd"]),
+        (columns["vrefp"], columns["i_vrefp"]),
+        (columns["vrefn"], columns["i_vrefn"]),
+    ], start, stop)
+
+
 def power_window(time, columns):
     """The last whole conversion before the last result: valid to valid."""
     threshold = 0.5 * np.median(columns["vdd"])
@@ -139,12 +158,7 @@ def main():
     codes = [code for _, code in results]
     worst, gain_error = endpoint_errors(inputs, codes)
     start, stop = power_window(time, columns)
-    power = average_power(time, [
-        (columns["vdd"],   columns["i_vdd"]),
-        (columns["vrefp"], columns["i_vrefp"]),
-        (columns["vrefn"], columns["i_vrefn"]),
-        (columns["vdd"],   columns["i_bias"]),
-    ], start, stop)
+    power = converter_power(time, columns, start, stop)
     for index, (vin, code) in enumerate(results):
         print(f"input{index}_mv = {1e3 * vin:.3f}")
         print(f"code{index} = {code}")

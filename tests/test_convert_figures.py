@@ -78,6 +78,48 @@ def test_power_averages_over_the_window_only():
     assert power == pytest.approx(2e-3)
 
 
+def bias_record(core, bias, vdd=1.8):
+    """A steady record whose supply current holds the core and the bias current."""
+    time = np.linspace(0.0, 1e-6, 101)
+    ones = np.ones_like(time)
+    columns = {name: np.zeros_like(time) for name in figures.COLUMNS}
+    columns["vdd"]     = vdd * ones
+    columns["i_vdd"]   = -(core + bias) * ones
+    columns["vrefp"]   = 1.4 * ones
+    columns["i_vrefp"] = -20e-6 * ones
+    columns["vrefn"]   = 0.4 * ones
+    columns["i_vrefn"] = 20e-6 * ones
+    columns["i_bias"]  = bias * ones
+    return time, columns
+
+
+# The bias current reaches the converter from the supply node, so it is in
+# the supply current and counts once: 1.8 V (300 + 10) uA + 28 uW - 8 uW.
+# Leaving it out, counting it twice or with the wrong sign misses by 18 uW.
+def test_power_counts_the_bias_current_once():
+    time, columns = bias_record(300e-6, 10e-6)
+    power = figures.converter_power(time, columns, 0.0, 1e-6)
+    assert power == pytest.approx(558e-6 + 20e-6, rel=1e-9)
+    assert abs(power - (540e-6 + 20e-6)) > 10e-6
+    assert abs(power - (576e-6 + 20e-6)) > 10e-6
+
+
+def test_power_follows_the_bias_current():
+    low = figures.converter_power(*bias_record(300e-6, 10e-6), 0.0, 1e-6)
+    high = figures.converter_power(*bias_record(300e-6, 30e-6), 0.0, 1e-6)
+    assert high - low == pytest.approx(1.8 * 20e-6, rel=1e-9)
+
+
+def test_bias_meter_with_no_current_from_the_supply_fails():
+    time, columns = bias_record(300e-6, 10e-6)
+    columns["i_bias"][:] = -10e-6
+    with pytest.raises(figures.MeasurementError):
+        figures.converter_power(time, columns, 0.0, 1e-6)
+    columns["i_bias"][:] = 0.0
+    with pytest.raises(figures.MeasurementError):
+        figures.converter_power(time, columns, 0.0, 1e-6)
+
+
 def test_power_window_outside_the_run_fails():
     time = np.linspace(0.0, 1e-6, 11)
     with pytest.raises(figures.MeasurementError):
