@@ -58,41 +58,67 @@ xsequencer  vdd 0 clk_in istrobe reset_phase track_phase sample_phase
 * Offset search
 * -----------------------------------------------------------------------------
 * After the tenth trial the code stays at 665 and the strobe repeats seven
-* times. Before each repeat the bench moves the top-plate differential by a
-* known step through a 10 um kit capacitor on each top plate: up where the
-* held decision said the top plates sat below the flip (comp high), down
-* otherwise, halving the step each time from 3.2 mV to 0.05 mV. The search
-* spans +/- 6.35 mV around the tenth trial. The held decision is taken at
-* each rising edge, as the controller takes it, by flip-flops of the bench.
+* times. Each measured strobe is made the first after a 1 LSB step down, as
+* at the tenth trial of a conversion: the chain is still settling from that
+* step when the strobe comes, by about 0.1 mV at the input at tt, and a
+* strobe after a small step alone does not see it (design note on the full
+* offset search). Once each strobe has fallen, the bench raises the top-
+* plate differential x by one LSB and by the search step through a 10 um
+* kit capacitor on each top plate, and takes the LSB away again just after
+* the next rising edge, where the DAC's own step comes in a conversion. The
+* search step moves x up where the held decision said x lay below the flip
+* (comp high) and down otherwise, halving from 3.2 mV to 0.05 mV, so the
+* search spans +/- 6.35 mV around the tenth trial. Flip-flops of the bench
+* take the held decision 2 ns after each falling edge.
 * injection_gain is the top-plate differential a volt of injection moves,
-* as the first nominal run at tt read it; the figure needs only x as read.
-.param injection_gain = 0.0137
+* and lsb_step the tenth trial's own step, both as the nominal run at tt
+* on the extracted core read them; the figure needs only x as read.
+.param injection_gain = 0.01334
+.param lsb_step = {1.82m / injection_gain}
 .param step_1 = {3.2m / injection_gain}    step_2 = {1.6m / injection_gain}
 .param step_3 = {0.8m / injection_gain}    step_4 = {0.4m / injection_gain}
 .param step_5 = {0.2m / injection_gain}    step_6 = {0.1m / injection_gain}
 .param step_7 = {0.05m / injection_gain}
 .param search_start = {first_start + 16 * cycle}
+.param lead         = {search_start - cycle / 2 + 2n}
 
 xinjectp topp injectp sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
 xinjectn topn injectn sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
 rinjectp injectp_source injectp 1k
 rinjectn injectn_source injectn 1k
 
-* flip-flop clocks at the seven rising edges, and the step ramps after them
-vsearch_clock1 search_clock1 0 pwl(0 0 {search_start+0*cycle} 0 {search_start+0*cycle+edge} {vdd})
-vsearch_clock2 search_clock2 0 pwl(0 0 {search_start+1*cycle} 0 {search_start+1*cycle+edge} {vdd})
-vsearch_clock3 search_clock3 0 pwl(0 0 {search_start+2*cycle} 0 {search_start+2*cycle+edge} {vdd})
-vsearch_clock4 search_clock4 0 pwl(0 0 {search_start+3*cycle} 0 {search_start+3*cycle+edge} {vdd})
-vsearch_clock5 search_clock5 0 pwl(0 0 {search_start+4*cycle} 0 {search_start+4*cycle+edge} {vdd})
-vsearch_clock6 search_clock6 0 pwl(0 0 {search_start+5*cycle} 0 {search_start+5*cycle+edge} {vdd})
-vsearch_clock7 search_clock7 0 pwl(0 0 {search_start+6*cycle} 0 {search_start+6*cycle+edge} {vdd})
-vramp1 ramp1 0 pwl(0 0 {search_start+0*cycle+0.5n} 0 {search_start+0*cycle+0.5n+edge} 1)
-vramp2 ramp2 0 pwl(0 0 {search_start+1*cycle+0.5n} 0 {search_start+1*cycle+0.5n+edge} 1)
-vramp3 ramp3 0 pwl(0 0 {search_start+2*cycle+0.5n} 0 {search_start+2*cycle+0.5n+edge} 1)
-vramp4 ramp4 0 pwl(0 0 {search_start+3*cycle+0.5n} 0 {search_start+3*cycle+0.5n+edge} 1)
-vramp5 ramp5 0 pwl(0 0 {search_start+4*cycle+0.5n} 0 {search_start+4*cycle+0.5n+edge} 1)
-vramp6 ramp6 0 pwl(0 0 {search_start+5*cycle+0.5n} 0 {search_start+5*cycle+0.5n+edge} 1)
-vramp7 ramp7 0 pwl(0 0 {search_start+6*cycle+0.5n} 0 {search_start+6*cycle+0.5n+edge} 1)
+* flip-flop clocks 2 ns after the falling edges, the step ramps 0.5 ns later
+vsearch_clock1 search_clock1 0 pwl(0 0 {lead+0*cycle} 0 {lead+0*cycle+edge} {vdd})
+vsearch_clock2 search_clock2 0 pwl(0 0 {lead+1*cycle} 0 {lead+1*cycle+edge} {vdd})
+vsearch_clock3 search_clock3 0 pwl(0 0 {lead+2*cycle} 0 {lead+2*cycle+edge} {vdd})
+vsearch_clock4 search_clock4 0 pwl(0 0 {lead+3*cycle} 0 {lead+3*cycle+edge} {vdd})
+vsearch_clock5 search_clock5 0 pwl(0 0 {lead+4*cycle} 0 {lead+4*cycle+edge} {vdd})
+vsearch_clock6 search_clock6 0 pwl(0 0 {lead+5*cycle} 0 {lead+5*cycle+edge} {vdd})
+vsearch_clock7 search_clock7 0 pwl(0 0 {lead+6*cycle} 0 {lead+6*cycle+edge} {vdd})
+vramp1 ramp1 0 pwl(0 0 {lead+0*cycle+0.5n} 0 {lead+0*cycle+0.5n+edge} 1)
+vramp2 ramp2 0 pwl(0 0 {lead+1*cycle+0.5n} 0 {lead+1*cycle+0.5n+edge} 1)
+vramp3 ramp3 0 pwl(0 0 {lead+2*cycle+0.5n} 0 {lead+2*cycle+0.5n+edge} 1)
+vramp4 ramp4 0 pwl(0 0 {lead+3*cycle+0.5n} 0 {lead+3*cycle+0.5n+edge} 1)
+vramp5 ramp5 0 pwl(0 0 {lead+4*cycle+0.5n} 0 {lead+4*cycle+0.5n+edge} 1)
+vramp6 ramp6 0 pwl(0 0 {lead+5*cycle+0.5n} 0 {lead+5*cycle+0.5n+edge} 1)
+vramp7 ramp7 0 pwl(0 0 {lead+6*cycle+0.5n} 0 {lead+6*cycle+0.5n+edge} 1)
+
+* the LSB up with each step, and down 0.5 ns after the next rising edge
+vlsb lsb 0 pwl(0 0
++   {lead+0*cycle+0.5n} 0 {lead+0*cycle+0.5n+edge} 1
++   {search_start+0*cycle+0.5n} 1 {search_start+0*cycle+0.5n+edge} 0
++   {lead+1*cycle+0.5n} 0 {lead+1*cycle+0.5n+edge} 1
++   {search_start+1*cycle+0.5n} 1 {search_start+1*cycle+0.5n+edge} 0
++   {lead+2*cycle+0.5n} 0 {lead+2*cycle+0.5n+edge} 1
++   {search_start+2*cycle+0.5n} 1 {search_start+2*cycle+0.5n+edge} 0
++   {lead+3*cycle+0.5n} 0 {lead+3*cycle+0.5n+edge} 1
++   {search_start+3*cycle+0.5n} 1 {search_start+3*cycle+0.5n+edge} 0
++   {lead+4*cycle+0.5n} 0 {lead+4*cycle+0.5n+edge} 1
++   {search_start+4*cycle+0.5n} 1 {search_start+4*cycle+0.5n+edge} 0
++   {lead+5*cycle+0.5n} 0 {lead+5*cycle+0.5n+edge} 1
++   {search_start+5*cycle+0.5n} 1 {search_start+5*cycle+0.5n+edge} 0
++   {lead+6*cycle+0.5n} 0 {lead+6*cycle+0.5n+edge} 1
++   {search_start+6*cycle+0.5n} 1 {search_start+6*cycle+0.5n+edge} 0)
 
 abridge_search [comp search_clock1 search_clock2 search_clock3 search_clock4
 +               search_clock5 search_clock6 search_clock7]
@@ -118,7 +144,7 @@ abridge_taken [taken1 taken2 taken3 taken4 taken5 taken6 taken7]
 binject inject 0 v = {step_1} * v(sign1) * v(ramp1) + {step_2} * v(sign2) * v(ramp2)
 +                  + {step_3} * v(sign3) * v(ramp3) + {step_4} * v(sign4) * v(ramp4)
 +                  + {step_5} * v(sign5) * v(ramp5) + {step_6} * v(sign6) * v(ramp6)
-+                  + {step_7} * v(sign7) * v(ramp7)
++                  + {step_7} * v(sign7) * v(ramp7) + {lsb_step} * v(lsb)
 binjectp injectp_source 0 v = {vdd / 2} + v(inject) / 2
 binjectn injectn_source 0 v = {vdd / 2} - v(inject) / 2
 
@@ -137,10 +163,12 @@ tran 10n 1448n 0 1n
 * -----------------------------------------------------------------------------
 * Each strobe is read 0.5 ns before it crosses half supply: the top-plate
 * differential x and the stage outputs. Its held decision is read 0.5 ns
-* before the next rising edge. A measure keeps only the digits it prints,
-* so differences are measured as vectors of their own. A measure that fails
-* leaves its old value, so each is preset to a mark that the checks below
-* catch.
+* before the next rising edge. x is also read 0.2 ns after the rising edge,
+* before the DAC or the bench steps it, so the LSB step in front of every
+* measured strobe is printed beside it. A measure keeps only the digits it
+* prints, so differences are measured as vectors of their own. A measure
+* that fails leaves its old value, so each is preset to a mark that the
+* checks below catch.
 let half    = v(vdd)[1] / 2
 let xdiff   = v(topp) - v(topn)
 let s1diff  = v(xcomparator.o1p) - v(xcomparator.o1n)
@@ -159,15 +187,21 @@ repeat 8
     let missing = missing + 1
   end
   let read_at = strobe_at - 0.5e-9
+  let lead_read = start_at + 0.2e-9
   let held_read = start_at + 62e-9
   let x_at = -9
+  let x_lead = -9
   let held_at = -1
   meas tran x_at find xdiff at=$&read_at
+  meas tran x_lead find xdiff at=$&lead_read
   meas tran held_at find v(comp) at=$&held_read
   if held_at < -0.5
     let missing = missing + 1
   end
   if x_at < -1
+    let missing = missing + 1
+  end
+  if x_lead < -1
     let missing = missing + 1
   end
   let xs[k] = x_at
@@ -176,8 +210,9 @@ repeat 8
     let helds[k] = 1
   end
   let step_mv = 1e3 * xs[k]
+  let lead_mv = 1e3 * (x_lead - x_at)
   let step_held = helds[k]
-  echo "search step $&k x_mv $&step_mv held $&step_held"
+  echo "search step $&k x_mv $&step_mv held $&step_held lsb_step_mv $&lead_mv"
   let k = k + 1
 end
 

@@ -14,10 +14,13 @@ no part in it. They worked concrete cases by hand against the kit's model
 files and ran no simulation. A second reading of the plan added cases S1 and
 S2. The first cut was then read as netlists, waveforms and sign-off logs
 (cases V1 to V6), and the revised plan was read once more by hand (cases V7
-to V11). The table below keeps each finding with its failing case, severity,
-fix and the bench or run that covers it. A finding whose bench comes with
-later work says so and stands in the pending list of the sign-off
-configuration.
+to V11). The drawn and modelled design was then read as netlists, waveforms
+and sign-off logs, with reruns of the comparator decks over two conversions
+in a row (cases W1 to W8), and the plan as revised for them was read once
+more by hand (cases W9 to W13). The table below keeps each finding with its
+failing case, severity, fix and the bench or run that covers it. A finding
+whose bench comes with later work says so and stands in the pending list of
+the sign-off configuration.
 
 2 Findings
 ==========
@@ -229,6 +232,159 @@ The findings are listed in the order of the review.
      - The comparator rows run on decks without the DAC gating, and the CPU
        table is measured on the revised decks.
      - CPU table in the README
+   * - W1
+     - The controller moved the DAC to the mid code about 1 ns before rst1
+       closed, so the top plates jumped by up to 0.78 V and stage 1 still
+       carried 17.7 mV of the jump when rst2 opened at ss_cold. With nominal
+       devices the residual offset of one conversion moved by up to 1.5 mV
+       with the conversion before it at ss_cold and ss_hot, while every
+       comparator bench measured the first conversion after power-up.
+     - misses the residual-offset row at ss_cold and ss_hot
+     - rst1, rst2 and rst3 close while the DAC keeps the last code, a change
+       of 1 LSB at most, and the bits go to the mid code only after the
+       drivers have turned off (architecture, section 3, as revised).
+     - offset_history, a project row: the residual offset after a conversion
+       at +0.95 V less that after one at -0.95 V, nominal devices, every
+       corner, at most 0.1 mV; and the offset row measured on a conversion
+       that follows a full-scale one. Both are being built with the revised
+       sequence and have no figure yet.
+   * - W2
+     - The converter's controller reached the DAC 10 ps after the clock and
+       the decision bench played each code 0.3 ns after it, against the
+       routed controller's 2.68 ns. With 2.7 ns of code delay the mirror case
+       decided wrong at its first strobe at ss_cold and was right only 84.0 ns
+       after the DAC step, against 30 ns, and 83.2 ns at ss_hot.
+     - misses the decision row at ss_cold and ss_hot
+     - Every transistor bench puts the routed controller's clock-to-output at
+       the flow's slow end, about 2.7 ns, between the clock and the DAC's
+       gating, and the strobe delay starts from a trigger that passes a
+       replica of one bit's gating (W11).
+     - decision and latch rows at every corner with the controller's delay
+       in the path, and the fast end's delay once at ff_hot as a crossing;
+       being built, no figure yet
+   * - W3
+     - The references reached the DAC from ideal sources in every transient
+       bench, while the DAC switches up to about 7 pF a side at each trial,
+       so reference settling and code-dependent droop were never exercised.
+     - degrades every converter row's standing
+     - The references reach the converter through a stated package and
+       source model, the IP decouples and damps them on chip (W10), and the
+       benches print the reference error at each strobe.
+     - open: the convert, decision and offset rows at every corner with the
+       references through the package model, the on-chip decoupling and
+       damping in place and the reference error printed at the strobes, which
+       come with a later change
+   * - W4
+     - The convert bench's bias source hangs from the supply node, so the
+       supply current already held the 10 uA, and the power figure took the
+       supply voltage times the bias current off again: 0.563 mW printed
+       against 0.581 mW.
+     - understates the power row
+     - The bias current is counted once, in the supply current, and a bias
+       meter that reads no current from the supply fails the figure.
+     - power row, 0.581 mW at tt in a run of the convert bench alone at tt,
+       and the project test of the power sum, in which a bias current left
+       out, counted twice or of the wrong sign misses the known answer
+   * - W5
+     - The one pending row, the noise row of the drawn core's configuration,
+       blamed the command for a rule its help states: a row holds on
+       extracted netlists, and its deck's bias cell and DAC array have no
+       layout.
+     - misstates an open item
+     - The row stands as an ordinary open item, bias cell and DAC array not
+       drawn.
+     - open: the drawn core's noise row, which closes when the bias cell and
+       the DAC array are drawn and extracted
+   * - W6
+     - The datasheet marked every transistor row "extracted", while only the
+       comparator core is and signoff reports the rows as met on the
+       schematic of the other cells.
+     - misstates the figures' source
+     - Each figure labelled by what it ran on: the extracted core with
+       schematic bias, DAC and sequencer.
+     - the datasheet's table of characteristics, read against the sign-off
+       log
+   * - W7
+     - The offset bench's in-run search read the flip on strobes repeated
+       with the code held, and gave 0.28 mV at tt against 0.44 mV from a
+       full binary search by whole conversions, every sample about 0.1 mV
+       less negative. The preamplifier chain is still settling from the
+       tenth trial's 1 LSB step when its strobe comes, and the repeated
+       strobes, after small steps, do not see it.
+     - degrades the offset figure's standing
+     - Every measured strobe of the in-run search is the first after a
+       1 LSB step down, as at the tenth trial of a conversion: the bench
+       raises the top plates by one LSB with each search step once the
+       previous strobe has fallen, and takes the LSB away just after the
+       next rising edge, where the DAC steps in a conversion.
+     - offset row, and the in-run and full searches of samples 1 and 2 at
+       tt, which agree within 0.01 mV against the 0.05 mV asked (design note
+       on the full offset search); the sign-off run on the revised deck is
+       not made yet
+   * - W8
+     - The full search behind the 0.44 mV and the linearity bench behind the
+       model's DNL, INL and 61.37 dB on 8192 points had no tests.
+     - degrades the figures' standing
+     - Known-answer tests: a stand-in comparator with its flip at known
+       points reached from both sides, the codes of known records read back,
+       and missing or garbled figures and records that fail.
+     - the project's tests of the full search and of the linearity bench
+   * - W9
+     - With the DAC's jump at cycle 14 falling and rst2 opening at 15 rising,
+       stage 1 had 31.25 ns, 1.3 to 1.7 of its time constants at ss_cold,
+       to settle from saturation, and a switch across its outputs would
+       drive them to zero rather than to its offset output, so 18 to 43 % of
+       a 3 sigma offset, 1.1 to 2.8 mV, would go unstored.
+     - misses the residual-offset row at ss_cold
+     - The DAC keeps the last code through the reset, rst2 opens at cycle 0
+       rising, 125 ns after the resets close, and the input gates track from
+       0 falling for 187.5 ns.
+     - offset row over 20 samples at every corner on the revised sequence,
+       offset_history, and the offset deck's print of stage 1's residue at
+       rst2's opening against its settled offset output; being built, no
+       figure yet
+   * - W10
+     - A trial moves about 8 pC a side between the references, and behind
+       2 nH of bond wire an undamped on-chip capacitor rings for 8 to 20 ns
+       whatever its size, so capacitance alone needs 2 to 7 nF to meet the
+       0.25 LSB reference budget.
+     - misses the reference budget
+     - About 0.5 nF of nfet_01v8 capacitance in inversion between vrefp and
+       vrefn, with a kit poly resistor in each reference line of at least
+       2 sqrt(L/C), and the reference error at the strobe printed.
+     - open: the reference error at the strobes in the convert, decision and
+       offset decks at every corner, which comes with the package model and
+       the on-chip decoupling and damping in a later change
+   * - W11
+     - The decision budget counted 10 ns of recovery where the design takes
+       about 21 ns, and the comparator decks left out the DAC's gating, about
+       0.6 ns at tt, so the DAC's real edge lands later than in the benches.
+     - misses the decision row at ss_cold
+     - The comparator decks drive the DAC through the real gating cell, the
+       strobe delay starts from a trigger launched beside the bits through a
+       replica of one bit's gating, and the recovery keeps 3 ns of margin at
+       ss_cold.
+     - decision and latch rows at every corner with the controller's delay
+       in the path; being built, no figure yet
+   * - W12
+     - A whole conversion of history before every offset sample would cost
+       73 to 90 s a sample and about 150 to 180 CPU minutes for the whole
+       run, against 150.
+     - blocks landing
+     - A whole conversion of history only in offset_history, decision and
+       latch; each offset sample starts at the previous conversion's last
+       trial with its full-scale code held.
+     - CPU table in the README, measured again on the revised benches; no
+       figure yet
+   * - W13
+     - The sequencer has channels of 0.6 to 4 um, a starved mirror and a MIM
+       ramp capacitor, and the gating has widths scaled to each bit, which no
+       kit standard cell holds.
+     - blocks LVS of both blocks
+     - Both drawn as the kit's transistors placed by their scripts, with the
+       clock buffer the one standard cell.
+     - open: LVS of the sequencer and the gating, which comes when both are
+       drawn in a later change
 
 3 Status
 ========
@@ -239,3 +395,9 @@ offset and linearity at ff_hot and the decision row at three corners. The
 repairs of V1 to V11 are in the circuits and benches, the comparator core is
 drawn, and the converter's benches simulate its extracted netlist. The
 results of the sign-off run on the repaired design are given in the README.
+
+The repairs of W4, W7 and W8 are in the measurements and their tests. W1,
+W2, W9, W11 and W12 are being built into the revised sequence and the
+benches, and their rows give no figure until a run has made one. W3, W5,
+W10 and W13 stand open in the pending list of the sign-off configuration
+with the work that closes them.

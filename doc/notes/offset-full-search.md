@@ -41,8 +41,53 @@ The statistics of the two searches are given below.
 
 Both meet the specification's limit of 1.5 mV. The two searches rank the samples alike (correlation 0.88), but the in-run search reads 0.104 mV less negative on average, with a spread of 0.04 mV between samples. That is wider than either bracket, so the two methods do not agree within their resolution.
 
-## 3 Cause, and what stands
+## 3 Cause
 
-The full search reads the first strobe of the tenth trial, as a conversion does. The in-run search reads the same strobe and then seven more with the code held, each after a step of the injection capacitors and after the latch's previous decision, and the flip it reports comes from those later strobes. A memory of about 0.1 mV carried from one strobe to the next, for example kickback from the latch that the AC-coupled stages do not fully reset between repeated strobes, would move the later flips alike in every sample. That cause was not isolated here; a run that repeats the in-run search with the injection held at zero would separate it.
+The full search reads the first strobe of the tenth trial, as a conversion does. The in-run search read the same strobe and then seven more with the code held, each after a small step of the injection capacitors, and the flip it reported came from those later strobes. The runs below, on copies of the offset deck at tt with sample 1's mismatch, separate the candidates. Each stops the search's injection at zero where the table says so, and reads the top-plate differential x and the three stage outputs 19.5 ns after each rising edge, just before the strobe.
 
-The residual offset row stays on the in-run search, which is the figure the sign-off run judges. The full search's figure of 0.44 mV is the better estimate of the offset at the last trial of a conversion, and it stays well inside the limit.
+| Run | Change to the deck | Result |
+|---|---|---|
+| in-run search | none | vos_mv -0.262 |
+| injection at zero | the seven search steps at zero, x held at +0.054 mV | stage 3 output 112.1 mV at the tenth strobe, 103.6 mV at the eleventh and 102.7 to 104.5 mV at the later ones, with x moving by under 1 uV |
+| injection at zero, no strobe after the tenth | strobe_enable low from 1000 ns | stage 3 output 102.5 mV where the eleventh strobe would come |
+| injection at zero, input 0.38 mV higher | x held at -0.300 mV, between the two searches' flips | the tenth strobe decides low (x above the flip), all seven repeats high; stage 3 output -44.9 mV at the tenth strobe and -73.9 mV at the eleventh |
+| as above, eleventh strobe left out | strobe_enable low from 1000 to 1065 ns | the twelfth strobe, the first after 125 ns without one, decides high |
+| as above, time step capped at 0.2 ns | tran step cap 0.2 ns in place of 1 ns | tenth strobe low, eleventh high; stage 3 output -44.8 and -74.0 mV |
+
+At the same x, the first strobe after the tenth trial's DAC step and the strobes after it decide opposite ways. Leaving a strobe out does not change the next one's decision or its input, so neither latch kickback nor a memory carried from strobe to strobe is the cause. A time step five times shorter gives the same decisions and stage outputs within 0.2 mV, which rules out the integration. The injection was held at zero in every run of the table after the first, so the capacitors' own coupling plays no part in the opposite decisions, and the capacitors sit on the top plates in the full search as well.
+
+The cause is the preamplifier chain's settling after the tenth trial's step of one LSB (1.82 mV at the top plates). With x held at +0.054 mV, the stage outputs at the tenth strobe, 19.5 ns after the step, still lag their settled values as the next table gives, and a slower tail of under 1 % of the step lasts some 100 ns. A strobe after a search step of 0.05 to 0.2 mV sees a lag about a tenth as large or less, so the in-run search read a nearly settled chain and the full search a chain still moving, about 0.1 mV of x apart. The lag would change sign on a path whose tenth trial steps up, which the offset row does not measure.
+
+| Stage output | Step from the ninth to the tenth trial (mV) | Lag at the tenth strobe (mV) | Share |
+|---|---|---|---|
+| stage 1 | -22.3 | 0.15 | 0.7 % |
+| stage 2 | -133 | 1.5 | 1.1 % |
+| stage 3 | -264 | 8.5 to 9.5 | 3.2 to 3.6 % |
+
+## 4 Fix
+
+The in-run search now measures only strobes that are each the first after a step of one LSB down, as the tenth trial of a conversion is. After each measured strobe has fallen, 2 ns after the falling edge, flip-flops of the bench take the held decision, and the injection capacitors raise x by one LSB (1.82 mV) together with the search step. 0.5 ns after the next rising edge, where the DAC's own step comes in a conversion, they take the LSB away again, and that cycle's strobe is the one measured. The chain thus settles toward x plus one LSB for about 29 ns and then steps down one LSB about 20 ns before the strobe. The deck prints, beside each search step, the LSB step read at the top plates between 0.2 ns after the rising edge and the strobe: 1.823 mV at the tenth trial and 1.820 to 1.821 mV at every search step of sample 1. The rest of the search, its steps, its span of ±6.35 mV, its checks and its printed figures, is unchanged, and so is the simulated time of 1448 ns. The injection gain in the deck is 0.01334, the value that the nominal run on the extracted core reads, in place of 0.0137 from the schematic. The figure reads x as measured, so the gain only sets the step sizes.
+
+A variant that played the ninth trial again in a cycle of its own before every measured strobe, at the cost of seven more cycles, read -0.359 mV on sample 1 and took 60.9 s of analysis against 41.9 s for the former deck, each beside one other simulation. The deck keeps the version with no added cycle.
+
+## 5 Comparison on one sample
+
+The in-run search of the revised deck was run by `signoff sim signoff/adc.toml offset --corner tt --samples 2`, and the full search of sample 1 by `make offset_full_search SAMPLES=1 WORKERS=2`, both with the extracted core. The full search replaces the deck's control section and stops at 1010 ns, before the first strobe of the in-run search, so the revision does not change it. It gave the same flip and bracket as the run of section 1, 11 conversions in 6 min 40 s of CPU time, the nominal run that supplies its deck included. The results are given below, with the full search of sample 2 from section 2.
+
+| Sample | Full search (mV) | Former in-run search (mV) | Revised in-run search (mV) | Revised less full (mV) |
+|---|---|---|---|---|
+| 1 | -0.368, bracket 0.029 | -0.262 | -0.370, bracket 0.050 | -0.002 |
+| 2 | -0.183, bracket 0.029 | -0.075 | -0.176, bracket 0.050 | +0.007 |
+
+The two searches agree within 0.01 mV, inside the 0.05 mV asked and inside either bracket. Each sample of the offset row should therefore read about 0.1 mV more negative at tt than in the sign-off run of section 2, as the full search does. The sign-off run has not been repeated on the revised deck.
+
+## 6 CPU time
+
+The revised deck simulates the same 1448 ns with the same step cap, and adds one pulse source and an LSB term to the injection. The former and the revised deck were run on sample 1 side by side, twice, each pair started together on a machine shared with other runs, and ngspice's analysis times are given below.
+
+| Pair | Former deck (s) | Revised deck (s) | Added (s) |
+|---|---|---|---|
+| 1 | 39.6 | 39.9 | +0.3 |
+| 2 | 40.3 | 42.0 | +1.7 |
+
+The revision adds about 1 s a sample, about 1.3 CPU minutes over the offset row's 80 samples, within the spread between repeats of the same deck.
