@@ -282,9 +282,10 @@ The findings are listed in the order of the review.
      - understates the power row
      - The bias current is counted once, in the supply current, and a bias
        meter that reads no current from the supply fails the figure.
-     - power row, 0.581 mW at tt in a run of the convert bench alone at tt,
-       and the project test of the power sum, in which a bias current left
-       out, counted twice or of the wrong sign misses the known answer
+     - power row, 0.581 mW at tt in a run of the convert bench alone at tt
+       on commit f3d67ab, and the project test of the power sum, in which a
+       bias current left out, counted twice or of the wrong sign misses the
+       known answer
    * - W5
      - The one pending row, the noise row of the drawn core's configuration,
        blamed the command for a rule its help states: a row holds on
