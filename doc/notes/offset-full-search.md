@@ -68,7 +68,7 @@ The cause is the preamplifier chain's settling after the tenth trial's step of o
 
 The in-run search now measures only strobes that are each the first after a step of one LSB down, as the tenth trial of a conversion is. After each measured strobe has fallen, 2 ns after the falling edge, flip-flops of the bench take the held decision, and the injection capacitors raise x by one LSB (1.82 mV) together with the search step. 0.5 ns after the next rising edge, where the DAC's own step comes in a conversion, they take the LSB away again, and that cycle's strobe is the one measured. The chain thus settles toward x plus one LSB for about 29 ns and then steps down one LSB about 20 ns before the strobe. The deck prints, beside each search step, the LSB step read at the top plates between 0.2 ns after the rising edge and the strobe: 1.823 mV at the tenth trial and 1.820 to 1.821 mV at every search step of sample 1. The rest of the search, its steps, its span of ±6.35 mV, its checks and its printed figures, is unchanged, and so is the simulated time of 1448 ns. The injection gain in the deck is 0.01334, the value that the nominal run on the extracted core reads, in place of 0.0137 from the schematic. The figure reads x as measured, so the gain only sets the step sizes.
 
-The revised deck was run with nominal devices at every corner by `signoff sim signoff/adc.toml offset --corner ss_cold,ff_hot,ss_hot,tt --samples 0`, and every search bracketed its flip, as the table below gives. At tt the nominal figure moved from -0.077 mV with the former deck to -0.179 mV. The bench's LSB step follows the injection capacitor, whose ratio to the array differs a little by corner, so at the slow and hot corners it is 5 to 6 % off the tenth trial's own step, and the lag it recreates is off by as much, some 6 uV.
+The revised deck was run with nominal devices at every corner by `signoff sim signoff/adc.toml offset --corner ss_cold,ff_hot,ss_hot,tt --samples 0`, and every search bracketed its flip, as the table below gives. At tt the nominal figure moved from -0.077 mV with the former deck to -0.179 mV. The bench's LSB step follows the injection capacitor, whose ratio to the array differs a little by corner, so at ss_cold, ss_hot and ff_hot it is 5 to 6 % off the tenth trial's own step, and the lag it recreates is off by as much, some 6 uV.
 
 | Corner | vos_mv | bracket_mv | Tenth trial's step (mV) | Bench's LSB step (mV) |
 |---|---|---|---|---|
