@@ -28,7 +28,7 @@ fi
 reports="$work/reports/sky130hd/sar_ctrl/base"
 results="$work/results/sky130hd/sar_ctrl/base"
 metrics="$work/logs/sky130hd/sar_ctrl/base/6_report.json"
-for file in "$reports/5_route_drc.rpt" "$reports/6_figures.rpt" "$metrics" \
+for file in "$reports/5_route_drc.rpt" "$reports/6_figures.rpt" "$reports/6_clock_to_output.rpt" "$metrics" \
         "$results/6_final.odb" "$results/6_final.gds"; do
     [ -f "$file" ] || { echo "flow: ${file#"$work"/} is missing"; exit 1; }
 done

@@ -40,15 +40,15 @@ set_input_delay -clock clk -max [expr {0.2 * $period}] [get_ports rst_n]
 set_input_delay -clock clk -min 0.0                    [get_ports rst_n]
 
 # -----------------------------------------------------------------------------
-# Phases and DAC code to the analog blocks
+# Phases, strobe trigger and DAC code to the analog blocks
 # -----------------------------------------------------------------------------
 # Each must settle within 3 ns of the edge that launches it: the DAC settles
 # in 3 ns and the preamplifiers recover in 10 ns, inside the shortest Td of
 # 16 ns. An output delay on each edge makes the next edge of either kind the
 # capture, so a rising-edge output is held to 3 ns by the falling edge and a
-# falling-edge one by the rising edge.
+# falling-edge one by the rising edge. The trigger has both kinds of edge.
 set analog_budget  3.0
-set analog_outputs [get_ports {reset_phase track_phase sample_phase strobe_enable bits[*]}]
+set analog_outputs [get_ports {reset_phase track_phase sample_phase strobe_enable trigger bits[*]}]
 
 set_load 0.025 $analog_outputs
 set_output_delay -clock clk -max [expr {$half - $analog_budget}] $analog_outputs

@@ -16,6 +16,7 @@ module sar_adc_model (
     output logic       rst3,
     output logic       pass,
     output logic       drive,
+    output logic       trigger,
     output logic       strobe,
     output logic       comp,
     output logic [9:0] bits
@@ -25,7 +26,9 @@ module sar_adc_model (
     // Sequencer and gating delays (ns)
     // -------------------------------------------------------------------------
     // Typical delays of the architecture's timing. The codes do not depend on
-    // them, since the model's DAC and comparator settle at once.
+    // them, since the model's DAC and comparator settle at once. The strobe
+    // delay counts from the trigger, whose replica of the gating cancels the
+    // gating's own delay, so it stands alone.
     localparam real RELEASE_DELAY   = 6.0;
     localparam real STROBE_DELAY    = 19.0;
     localparam real DRIVE_OFF_DELAY = 0.7;
@@ -79,6 +82,7 @@ module sar_adc_model (
         .track_phase   (track_phase),
         .sample_phase  (sample_phase),
         .strobe_enable (strobe_enable),
+        .trigger       (trigger),
         .bits          (bits),
         .dout          (dout),
         .valid         (valid)
@@ -205,13 +209,14 @@ module sar_adc_model (
     assign #(PASS_ON_DELAY, PASS_OFF_DELAY)   pass  = sample_phase;
     assign #(DRIVE_ON_DELAY, DRIVE_OFF_DELAY) drive = ~sample_phase;
 
+    // The strobe rises Td after the trigger and falls with it.
     initial strobe = 1'b0;
 
-    always @(posedge clk) begin
+    always @(posedge trigger) begin
         if (strobe_enable) strobe <= #(STROBE_DELAY) 1'b1;
     end
 
-    always @(negedge clk) strobe <= 1'b0;
+    always @(negedge trigger) strobe <= 1'b0;
 
     // -------------------------------------------------------------------------
     // Sampling gates
@@ -298,11 +303,29 @@ module sar_adc_model (
         last_update = $realtime;
     endtask
 
-    // The plates leave the references at mid level and track while pass is
-    // high; an input change at any other time does not reach them.
+    // The plates leave the references of the last code and track while pass
+    // is high; an input change at any other time does not reach them. With
+    // one time constant a side, the weighted mean of the plates is exact.
+    function automatic real driven_mean(input bit p_side);
+        real charge;
+        real total;
+        charge = p_side ? weight_dummy_p * vrefn : weight_dummy_n * vrefp;
+        total  = p_side ? weight_dummy_p : weight_dummy_n;
+        for (int k = 0; k < 10; k++) begin
+            if (p_side) begin
+                charge += weight_p[k] * (bits[k] ? vrefp : vrefn);
+                total  += weight_p[k];
+            end else begin
+                charge += weight_n[k] * (bits[k] ? vrefn : vrefp);
+                total  += weight_n[k];
+            end
+        end
+        return charge / total;
+    endfunction
+
     always @(posedge pass) begin
-        plate_p = 0.5 * (vrefp + vrefn);
-        plate_n = 0.5 * (vrefp + vrefn);
+        plate_p = driven_mean(1'b1);
+        plate_n = driven_mean(1'b0);
         held_p = vinp;
         held_n = vinn;
         last_update = $realtime;

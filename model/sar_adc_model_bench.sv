@@ -36,24 +36,25 @@ module sar_adc_model_bench;
     logic       rst_n = 1'b0;
     logic [9:0] dout;
     logic       valid;
-    logic       rst1, rst2, rst3, pass, drive, strobe, comp;
+    logic       rst1, rst2, rst3, pass, drive, trigger, strobe, comp;
     logic [9:0] bits;
 
     sar_adc_model converter (
-        .vinp   (vinp),
-        .vinn   (vinn),
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .dout   (dout),
-        .valid  (valid),
-        .rst1   (rst1),
-        .rst2   (rst2),
-        .rst3   (rst3),
-        .pass   (pass),
-        .drive  (drive),
-        .strobe (strobe),
-        .comp   (comp),
-        .bits   (bits)
+        .vinp    (vinp),
+        .vinn    (vinn),
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .dout    (dout),
+        .valid   (valid),
+        .rst1    (rst1),
+        .rst2    (rst2),
+        .rst3    (rst3),
+        .pass    (pass),
+        .drive   (drive),
+        .trigger (trigger),
+        .strobe  (strobe),
+        .comp    (comp),
+        .bits    (bits)
     );
 
     // -------------------------------------------------------------------------

@@ -10,6 +10,7 @@ module sar_ctrl (
     output logic       track_phase,
     output logic       sample_phase,
     output logic       strobe_enable,
+    output logic       trigger,
     output logic [9:0] bits,
     output logic [9:0] dout,
     output logic       valid
@@ -18,10 +19,12 @@ module sar_ctrl (
     // -------------------------------------------------------------------------
     // Cycle numbers
     // -------------------------------------------------------------------------
+    localparam logic [3:0] CYCLE_RELEASE     = 4'd0;
+    localparam logic [3:0] CYCLE_MID_CODE    = 4'd1;
+    localparam logic [3:0] CYCLE_SAMPLE      = 4'd3;
     localparam logic [3:0] CYCLE_FIRST_TRIAL = 4'd4;
     localparam logic [3:0] CYCLE_LAST_TRIAL  = 4'd13;
     localparam logic [3:0] CYCLE_CAPTURE     = 4'd14;
-    localparam logic [3:0] CYCLE_RELEASE     = 4'd15;
     localparam logic [9:0] MID_CODE          = 10'b10_0000_0000;
 
     logic [3:0] cycle;
@@ -29,6 +32,8 @@ module sar_ctrl (
     logic [3:0] bit_index;
     logic       converting;
     logic       tracking;
+    logic       trigger_rise;
+    logic       trigger_fall;
 
     assign next_cycle = cycle + 4'd1;
 
@@ -49,23 +54,23 @@ module sar_ctrl (
             reset_phase   <= 1'b1;
             strobe_enable <= 1'b0;
             converting    <= 1'b0;
+            trigger_rise  <= 1'b0;
         end else begin
             cycle         <= next_cycle;
             strobe_enable <= 1'b1;
             valid         <= 1'b0;
 
             // take a decision and try the next bit
-            if (cycle >= CYCLE_FIRST_TRIAL && cycle <= CYCLE_LAST_TRIAL) begin
+            if (converting && cycle >= CYCLE_FIRST_TRIAL && cycle <= CYCLE_LAST_TRIAL) begin
                 bits[bit_index] <= comp;
                 if (bit_index != 4'd0) begin
                     bits[bit_index - 4'd1] <= 1'b1;
                 end
             end
 
-            // result out, offsets stored on the mid code
+            // result out and resets closed, the DAC on the last code
             if (next_cycle == CYCLE_CAPTURE) begin
                 reset_phase <= 1'b1;
-                bits        <= MID_CODE;
                 valid       <= converting;
                 if (converting) begin
                     dout <= {bits[9:1], comp};
@@ -77,31 +82,47 @@ module sar_ctrl (
                 reset_phase <= 1'b0;
             end
 
+            // drivers are off since the falling edge before
+            if (next_cycle == CYCLE_MID_CODE) begin
+                bits <= MID_CODE;
+            end
+
             if (next_cycle == CYCLE_FIRST_TRIAL) begin
                 converting <= 1'b1;
+            end
+
+            // strobe trigger of each trial
+            if (next_cycle >= CYCLE_FIRST_TRIAL && next_cycle <= CYCLE_LAST_TRIAL) begin
+                trigger_rise <= !trigger_rise;
             end
         end
     end
 
     // -------------------------------------------------------------------------
-    // Falling edge: top-plate release and input tracking
+    // Falling edge: input tracking, top-plate release, trigger end
     // -------------------------------------------------------------------------
-    // rst1 opens at the falling edge of cycle 3, which is the sampling
-    // instant. The input gates turn on at the falling edge of cycle 15, after
-    // the stage offsets are stored with the bottom plates on the references.
+    // The input gates turn on at the falling edge of cycle 0, after rst2 and
+    // rst3 have opened with the bottom plates on the references. rst1 opens
+    // at the falling edge of cycle 3, which is the sampling instant.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tracking     <= 1'b1;
             sample_phase <= 1'b1;
+            trigger_fall <= 1'b0;
         end else begin
-            tracking     <= (cycle >= CYCLE_CAPTURE) || (cycle <= 4'd2);
-            sample_phase <= (cycle == CYCLE_RELEASE) || (cycle <= 4'd2);
+            tracking     <= (cycle >= CYCLE_CAPTURE) || (cycle < CYCLE_SAMPLE);
+            sample_phase <= (cycle < CYCLE_SAMPLE);
+            trigger_fall <= trigger_rise;
         end
     end
 
-    // rst1 closes with rst2 and rst3 at the rising edge of cycle 14, as the
-    // DAC jumps to the mid code: left open for that half cycle, the jump
-    // saturated stage 1, which had not recovered when rst2 opened.
+    // rst1 closes with rst2 and rst3 at the rising edge of cycle 14, while
+    // the DAC keeps the last code, so the top plates move by 1 LSB at most.
     assign track_phase = tracking || reset_phase;
+
+    // The trigger rises at the rising edge that begins a trial and falls at
+    // the next falling edge. Each edge comes from a register clocked beside
+    // the bits, so it leaves with the bits' clock-to-output.
+    assign trigger = trigger_rise ^ trigger_fall;
 
 endmodule

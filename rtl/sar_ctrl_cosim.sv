@@ -4,7 +4,7 @@
 
 module sar_ctrl_cosim (
     input  logic [2:0]  in,
-    output logic [24:0] out
+    output logic [25:0] out
 );
 
 // The d_cosim shim of ngspice never sets a random reset, so the wrapper's
@@ -21,10 +21,11 @@ module sar_ctrl_cosim (
         .clk           (in[0]),
         .comp          (in[1]),
         .rst_n         (in[2]),
-        .reset_phase   (out[24]),
-        .track_phase   (out[23]),
-        .sample_phase  (out[22]),
-        .strobe_enable (out[21]),
+        .reset_phase   (out[25]),
+        .track_phase   (out[24]),
+        .sample_phase  (out[23]),
+        .strobe_enable (out[22]),
+        .trigger       (out[21]),
         .bits          (out[20:11]),
         .dout          (out[10:1]),
         .valid         (out[0])

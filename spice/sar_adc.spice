@@ -3,7 +3,7 @@
 * =============================================================================
 
 .subckt sar_core vdd vss vinp vinn vrefp vrefn ibias clk_in
-+ reset_phase track_phase sample_phase strobe_enable
++ reset_phase track_phase sample_phase strobe_enable trigger
 + bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 comp clk
 
 * -----------------------------------------------------------------------------
@@ -36,8 +36,8 @@ xcomparator vdd vss topp topn vcm nbias pbias rst1 rst1b rst2 rst2b rst3 rst3b
 +           iso isob strobe outp outn comparator
 
 xsequencer  vdd vss clk_in istrobe reset_phase track_phase sample_phase
-+           strobe_enable rst1 rst1b rst2 rst2b rst3 rst3b iso isob strobe
-+           sample sampleb outp outn comp clk sequencer
++           strobe_enable trigger rst1 rst1b rst2 rst2b rst3 rst3b iso isob
++           strobe sample sampleb outp outn comp clk sequencer
 
 * -----------------------------------------------------------------------------
 * Wire loads between blocks
@@ -62,44 +62,46 @@ cwire_clk     clk     vss 10f
 * Analog core
 * -----------------------------------------------------------------------------
 xcore vdd vss vinp vinn vrefp vrefn ibias clk_in
-+     reset_phase track_phase sample_phase strobe_enable
++     reset_phase track_phase sample_phase strobe_enable trigger
 +     bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 comp clk sar_core
 
 * -----------------------------------------------------------------------------
 * Controller through d_cosim
 * -----------------------------------------------------------------------------
-* Port lists are most significant bit first: in[2] is rst_n, out[24] is
+* Port lists are most significant bit first: in[2] is rst_n, out[25] is
 * reset_phase and out[0] is valid.
 abridge_in  [rst_n comp clk] [digital_rst_n digital_comp digital_clk] sar_to_digital
 acontroller [digital_rst_n digital_comp digital_clk]
 +           [digital_reset_phase digital_track_phase digital_sample_phase
-+            digital_strobe_enable
++            digital_strobe_enable digital_trigger
 +            digital_bit9 digital_bit8 digital_bit7 digital_bit6 digital_bit5
 +            digital_bit4 digital_bit3 digital_bit2 digital_bit1 digital_bit0
 +            digital_dout9 digital_dout8 digital_dout7 digital_dout6 digital_dout5
 +            digital_dout4 digital_dout3 digital_dout2 digital_dout1 digital_dout0
 +            digital_valid] sar_controller
 abridge_out [digital_reset_phase digital_track_phase digital_sample_phase
-+            digital_strobe_enable
++            digital_strobe_enable digital_trigger
 +            digital_bit9 digital_bit8 digital_bit7 digital_bit6 digital_bit5
 +            digital_bit4 digital_bit3 digital_bit2 digital_bit1 digital_bit0
 +            digital_dout9 digital_dout8 digital_dout7 digital_dout6 digital_dout5
 +            digital_dout4 digital_dout3 digital_dout2 digital_dout1 digital_dout0
 +            digital_valid]
-+           [reset_phase track_phase sample_phase strobe_enable
++           [reset_phase track_phase sample_phase strobe_enable trigger
 +            bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0
 +            dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 +            valid] sar_to_analog
 
-* Bridge delays are set to 10 ps on purpose: the XSPICE default of 1 ns
-* would shift every phase against the clock buffer's own delay. A single
-* threshold at half supply made d_cosim fall behind the analog time at each
-* clock edge, so the input bridge has hysteresis.
+* The routed controller's clock-to-output at the flow's slow end is the
+* d_cosim delay, so it reaches every output alike, trigger included, and
+* comp is still taken at the clock edge as the registers take it. The
+* bridges keep 10 ps, since the XSPICE default of 1 ns would add to it. A
+* single threshold at half supply made d_cosim fall behind the analog time
+* at each clock edge, so the input bridge has hysteresis.
 .model sar_to_digital adc_bridge (in_low = {0.3*vdd} in_high = {0.7*vdd}
 +                                 rise_delay = 10p fall_delay = 10p)
 .model sar_to_analog  dac_bridge (out_low = 0 out_high = {vdd}
 +                                 t_rise = 0.2n t_fall = 0.2n)
 .model sar_controller d_cosim (simulation = "$ROOT/build/cosim/sar_ctrl.so"
-+                              delay = 10p)
++                              delay = 2.7n)
 
 .ends sar_adc

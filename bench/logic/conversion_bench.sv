@@ -11,13 +11,14 @@ module conversion_bench;
     // The clock rises at 10 ns and every 62.5 ns after. rst_n is held low over
     // the rising edges at 10 and 72.5 ns, so the edge at 135 ns is the first
     // the controller counts: cycle 14, whose result is suppressed. Conversion
-    // n then starts at cycle 15 rising, START + 16 n periods.
+    // n then starts at cycle 0 rising, START + 16 n periods, and ends with
+    // its result in cycle 14 and the resets of cycle 15.
     localparam real PERIOD     = 62.5;
     localparam real HALF       = PERIOD / 2.0;
     localparam real FIRST_EDGE = 10.0;
     localparam real RELEASE    = 100.0;
     localparam real EDGE_14    = FIRST_EDGE + 2.0 * PERIOD;
-    localparam real START      = EDGE_14 + PERIOD;
+    localparam real START      = EDGE_14 + 2.0 * PERIOD;
     localparam int  CYCLES     = 16;
 
     // Converter scale: code = floor(512 + 512 (vinp - vinn) / 1 V), clipped.
@@ -36,8 +37,10 @@ module conversion_bench;
 
     // Input timing: the next input is applied at cycle 8 of the conversion
     // before (MIDDLE), 10 ns after the sampling instant before (AFTER_SAMPLE),
-    // or at cycle 0 of its own conversion while the gates track (TRACKING).
-    typedef enum int {MIDDLE, AFTER_SAMPLE, TRACKING} timing_t;
+    // 1 ns after rst2 of its own conversion opens, while the offsets are
+    // stored with the input gates off (STORAGE), or at cycle 1 of its own
+    // conversion while the gates track (TRACKING).
+    typedef enum int {MIDDLE, AFTER_SAMPLE, STORAGE, TRACKING} timing_t;
 
     // -------------------------------------------------------------------------
     // Converter
@@ -53,25 +56,27 @@ module conversion_bench;
     logic       rst3;
     logic       pass;
     logic       drive;
+    logic       trigger;
     logic       strobe;
     logic       comp;
     logic [9:0] bits;
 
     sar_adc_model converter (
-        .vinp   (vinp),
-        .vinn   (vinn),
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .dout   (dout),
-        .valid  (valid),
-        .rst1   (rst1),
-        .rst2   (rst2),
-        .rst3   (rst3),
-        .pass   (pass),
-        .drive  (drive),
-        .strobe (strobe),
-        .comp   (comp),
-        .bits   (bits)
+        .vinp    (vinp),
+        .vinn    (vinn),
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .dout    (dout),
+        .valid   (valid),
+        .rst1    (rst1),
+        .rst2    (rst2),
+        .rst3    (rst3),
+        .pass    (pass),
+        .drive   (drive),
+        .trigger (trigger),
+        .strobe  (strobe),
+        .comp    (comp),
+        .bits    (bits)
     );
 
     // -------------------------------------------------------------------------
@@ -107,8 +112,8 @@ module conversion_bench;
         return time_ns - EDGE_14 - count * PERIOD;
     endfunction
 
-    // Conversion whose offsets, sampling and trials hold at this time
-    // (cycle 15 to cycle 14 after it); -1 before the first.
+    // Conversion whose offsets, sampling, trials and result hold at this time
+    // (cycle 0 to cycle 15 after it); -1 before the first.
     function automatic int conversion_at(input real time_ns);
         if (time_ns < START) return -1;
         return $rtoi($floor((time_ns - START) / (CYCLES * PERIOD)));
@@ -157,6 +162,7 @@ module conversion_bench;
         expected.push_back(ideal_code(value));
         case (differential.size() % 5)
             2:       timing.push_back(AFTER_SAMPLE);
+            3:       timing.push_back(STORAGE);
             4:       timing.push_back(TRACKING);
             default: timing.push_back(MIDDLE);
         endcase
@@ -221,8 +227,9 @@ module conversion_bench;
             begin : input_changes
                 for (int conversion = 1; conversion < differential.size(); conversion++) begin
                     case (timing[conversion])
-                        MIDDLE:       #(edge_of(conversion - 1, 9) - $realtime);
-                        AFTER_SAMPLE: #(edge_of(conversion - 1, 4) + HALF + 10.0 - $realtime);
+                        MIDDLE:       #(edge_of(conversion - 1, 8) - $realtime);
+                        AFTER_SAMPLE: #(edge_of(conversion - 1, 3) + HALF + 10.0 - $realtime);
+                        STORAGE:      #(edge_of(conversion, 0) + 1.0 - $realtime);
                         TRACKING:     #(edge_of(conversion, 1) - $realtime);
                     endcase
                     apply_input(conversion);
@@ -266,9 +273,10 @@ module conversion_bench;
     // -------------------------------------------------------------------------
     // Levels in each half cycle
     // -------------------------------------------------------------------------
-    // Checked 15 ns into each half cycle, clear of every phase edge. Before
-    // the first conversion no result may be offered: valid stays low and
-    // dout at its reset value.
+    // Checked 15 ns into each half cycle, clear of every phase edge, from
+    // the falling edge of the first cycle 14 on, where the reset state has
+    // given way to the sequence. Before the first conversion no result may
+    // be offered: valid stays low and dout at its reset value.
     always @(clk) begin : levels
         int         cycle;
         int         conversion;
@@ -276,22 +284,25 @@ module conversion_bench;
         logic       closed_1;
         logic       closed_23;
         logic       tracking;
+        logic       triggered;
         logic [9:0] code;
         #15.0;
-        if ($realtime < edge_of(0, 15)) begin
+        if ($realtime < edge_of(0, 14)) begin
             if (valid !== 1'b0 || dout !== 10'd0) begin
                 fail($sformatf("before the first result: valid %b and dout %0d", valid, dout));
             end
         end
-        if ($realtime > START) begin
+        if ($realtime > EDGE_14 + HALF) begin
             cycle      = cycle_at($realtime);
             conversion = conversion_at($realtime);
             high       = phase_at($realtime) < HALF;
 
             // expected switch states
-            closed_23 = (cycle == 14);
+            closed_23 = (cycle >= 14);
             closed_1  = (cycle >= 14) || (cycle <= 2) || (cycle == 3 && high);
-            tracking  = (cycle == 15 && !high) || (cycle <= 2) || (cycle == 3 && high);
+            tracking  = (cycle == 0 && !high) || (cycle == 1) || (cycle == 2)
+                        || (cycle == 3 && high);
+            triggered = (cycle >= 4 && cycle <= 13 && high);
 
             if (rst1 !== closed_1 || rst2 !== closed_23 || rst3 !== closed_23) begin
                 fail($sformatf("cycle %0d %s: rst1 rst2 rst3 read %b%b%b, expected %b%b%b",
@@ -303,6 +314,10 @@ module conversion_bench;
                                cycle, half_name(high), pass, drive,
                                tracking, !tracking));
             end
+            if (trigger !== triggered) begin
+                fail($sformatf("cycle %0d %s: trigger reads %b, expected %b",
+                               cycle, half_name(high), trigger, triggered));
+            end
 
             // valid only in cycle 14, after the first conversion
             if (valid !== (cycle == 14 && conversion >= 0)) begin
@@ -310,12 +325,20 @@ module conversion_bench;
                                half_name(high), valid));
             end
 
-            // DAC code: mid code from cycle 14 to 3, then the SAR trials
-            if (conversion >= 0 && conversion < differential.size()) begin
-                if (cycle >= 4 && cycle <= 13) begin
+            // DAC code: the SAR trials in cycles 4 to 13, the result kept
+            // through cycles 14 to 0, the mid code from cycle 1 to 3. The
+            // first conversion starts from the reset's mid code.
+            if (conversion < differential.size()) begin
+                if (conversion < 0 || (conversion == 0 && cycle == 0)) begin
+                    code = 10'b10_0000_0000;
+                end else if (cycle == 0) begin
+                    code = 10'(expected[conversion - 1]);
+                end else if (cycle <= 3) begin
+                    code = 10'b10_0000_0000;
+                end else if (cycle <= 13) begin
                     code = trial_code(expected[conversion], cycle);
                 end else begin
-                    code = 10'b10_0000_0000;
+                    code = 10'(expected[conversion]);
                 end
                 if (bits !== code) begin
                     fail($sformatf("conversion %0d cycle %0d: DAC code %b, expected %b",
@@ -326,7 +349,7 @@ module conversion_bench;
         end
     end
 
-    // every trial strobed by 1 ns before its falling edge
+    // every trial strobed by 1 ns before its falling edge, no other cycle
     always @(posedge clk) begin : trials
         int cycle;
         #(HALF - 1.0);
@@ -334,6 +357,9 @@ module conversion_bench;
         if (checked_now() && cycle >= 4 && cycle <= 13 && strobe !== 1'b1) begin
             fail($sformatf("conversion %0d cycle %0d: no strobe by 1 ns before the falling edge",
                            conversion_at($realtime), cycle));
+        end
+        if ($realtime > EDGE_14 && (cycle < 4 || cycle > 13) && strobe !== 1'b0) begin
+            fail($sformatf("cycle %0d: strobe reads %b outside the trials", cycle, strobe));
         end
     end
 
@@ -360,6 +386,7 @@ module conversion_bench;
     // its clock edge and after the phase it waits for.
     real rst1_opened  = -1.0;
     real rst2_opened  = -1.0;
+    real rst3_opened  = -1.0;
     real pass_fell    = -1.0;
     real drive_fell   = -1.0;
 
@@ -393,8 +420,8 @@ module conversion_bench;
             fail("rst2 closes away from cycle 14 rising");
         if (rst2 === 1'b0) begin
             rst2_opened = $realtime;
-            if (!after_clock_edge(15, 1'b1, EDGE_WINDOW))
-                fail("rst2 opens away from cycle 15 rising");
+            if (!after_clock_edge(0, 1'b1, EDGE_WINDOW))
+                fail("rst2 opens away from cycle 0 rising");
         end
         if (rst2 !== 1'b0 && rst2 !== 1'b1) fail($sformatf("rst2 reads %b", rst2));
     end
@@ -403,6 +430,7 @@ module conversion_bench;
         if (rst3 === 1'b1 && !after_clock_edge(14, 1'b1, EDGE_WINDOW))
             fail("rst3 closes away from cycle 14 rising");
         if (rst3 === 1'b0) begin
+            rst3_opened = $realtime;
             if (rst2_opened < 0.0 || $realtime - rst2_opened < RELEASE_MIN
                     || $realtime - rst2_opened > RELEASE_MAX)
                 fail($sformatf("rst3 opens %0.3f ns after rst2, outside %0.0f to %0.0f ns",
@@ -431,8 +459,10 @@ module conversion_bench;
     always @(drive) if (checked_now()) begin
         if (drive === 1'b0) begin
             drive_fell = $realtime;
-            if (!after_clock_edge(15, 1'b0, EDGE_WINDOW))
-                fail("drivers turn off away from cycle 15 falling");
+            if (!after_clock_edge(0, 1'b0, EDGE_WINDOW))
+                fail("drivers turn off away from cycle 0 falling");
+            if (rst2 !== 1'b0 || rst3 !== 1'b0 || rst3_opened < 0.0 || $realtime <= rst3_opened)
+                fail("drivers turn off before rst2 and rst3 open");
         end
         if (drive === 1'b1) begin
             if (pass_fell < 0.0 || $realtime <= pass_fell
@@ -463,6 +493,52 @@ module conversion_bench;
     end
 
     // -------------------------------------------------------------------------
+    // DAC code changes
+    // -------------------------------------------------------------------------
+    // With the drivers on, the code changes only at the rising edges of the
+    // trials and of cycle 14, where bit 0 alone takes its decision, so the
+    // top plates move by 1 LSB at most when the resets close. The mid code
+    // comes at cycle 1 rising, with the drivers off.
+    logic [9:0] code_before = 10'b10_0000_0000;
+
+    always @(bits) if ($realtime > EDGE_14) begin : code_changes
+        int   cycle;
+        logic on_trial;
+        cycle    = cycle_at($realtime);
+        on_trial = phase_at($realtime) <= 1.0 && cycle >= 5 && cycle <= 14;
+        if (drive !== 1'b0 && !on_trial) begin
+            fail($sformatf("DAC code changes from %b to %b in cycle %0d with the drivers on",
+                           code_before, bits, cycle));
+        end
+        if (cycle == 14 && (bits ^ code_before) & 10'b11_1111_1110) begin
+            fail($sformatf("DAC code changes from %b to %b as the resets close",
+                           code_before, bits));
+        end
+        if (drive === 1'b0 && !(cycle == 1 && phase_at($realtime) <= 1.0)) begin
+            fail($sformatf("DAC code changes to %b in cycle %0d away from cycle 1 rising",
+                           bits, cycle));
+        end
+        code_before = bits;
+    end
+
+    // -------------------------------------------------------------------------
+    // Trigger timing
+    // -------------------------------------------------------------------------
+    // The trigger rises within 1 ns of the rising edge that begins each trial
+    // and falls within 1 ns of the falling edge of the same cycle.
+    always @(trigger) if ($realtime > RELEASE) begin : trigger_edges
+        int cycle;
+        cycle = cycle_at($realtime);
+        if (trigger === 1'b1 && !(cycle >= 4 && cycle <= 13 && after_clock_edge(cycle, 1'b1, 1.0)))
+            fail($sformatf("trigger rises in cycle %0d, %0.3f ns after its rising edge",
+                           cycle, phase_at($realtime)));
+        if (trigger === 1'b0 && !(cycle >= 4 && cycle <= 13 && after_clock_edge(cycle, 1'b0, 1.0)))
+            fail($sformatf("trigger falls in cycle %0d, %0.3f ns after its rising edge",
+                           cycle, phase_at($realtime)));
+        if (trigger !== 1'b0 && trigger !== 1'b1) fail($sformatf("trigger reads %b", trigger));
+    end
+
+    // -------------------------------------------------------------------------
     // Strobe timing
     // -------------------------------------------------------------------------
     // The strobe rises inside the high half cycle and falls within a window
@@ -470,6 +546,8 @@ module conversion_bench;
     always @(strobe) if (checked_now()) begin
         if (strobe === 1'b1 && !(phase_at($realtime) > 0.0 && phase_at($realtime) < HALF))
             fail("strobe rises outside the high half cycle");
+        if (strobe === 1'b1 && !(cycle_at($realtime) >= 4 && cycle_at($realtime) <= 13))
+            fail($sformatf("strobe rises in cycle %0d, outside the trials", cycle_at($realtime)));
         if (strobe === 1'b0 && !(phase_at($realtime) >= HALF && phase_at($realtime) <= HALF + EDGE_WINDOW))
             fail("strobe falls away from the falling edge");
         if (strobe !== 1'b0 && strobe !== 1'b1) fail($sformatf("strobe reads %b", strobe));

@@ -31,6 +31,7 @@ module reset_bench;
     logic       track_phase;
     logic       sample_phase;
     logic       strobe_enable;
+    logic       trigger;
     logic [9:0] bits;
     logic [9:0] dout;
     logic       valid;
@@ -43,6 +44,7 @@ module reset_bench;
         .track_phase   (track_phase),
         .sample_phase  (sample_phase),
         .strobe_enable (strobe_enable),
+        .trigger       (trigger),
         .bits          (bits),
         .dout          (dout),
         .valid         (valid)
@@ -60,25 +62,27 @@ module reset_bench;
     logic       rst3;
     logic       pass;
     logic       drive;
+    logic       model_trigger;
     logic       strobe;
     logic       model_comp;
     logic [9:0] model_bits;
 
     sar_adc_model converter (
-        .vinp   (vinp),
-        .vinn   (vinn),
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .dout   (model_dout),
-        .valid  (model_valid),
-        .rst1   (rst1),
-        .rst2   (rst2),
-        .rst3   (rst3),
-        .pass   (pass),
-        .drive  (drive),
-        .strobe (strobe),
-        .comp   (model_comp),
-        .bits   (model_bits)
+        .vinp    (vinp),
+        .vinn    (vinn),
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .dout    (model_dout),
+        .valid   (model_valid),
+        .rst1    (rst1),
+        .rst2    (rst2),
+        .rst3    (rst3),
+        .pass    (pass),
+        .drive   (drive),
+        .trigger (model_trigger),
+        .strobe  (strobe),
+        .comp    (model_comp),
+        .bits    (model_bits)
     );
 
     // -------------------------------------------------------------------------
@@ -123,13 +127,14 @@ module reset_bench;
     // next, from the first rising edge on. An output counts once however often
     // it is unknown. The circuit's hold latch takes no reset, so the model's
     // comp is read from the first strobe on.
-    localparam int OUTPUTS = 17;
+    localparam int OUTPUTS = 19;
 
     string names[OUTPUTS] = '{
         "sar_ctrl reset_phase", "sar_ctrl track_phase", "sar_ctrl sample_phase",
-        "sar_ctrl strobe_enable", "sar_ctrl bits", "sar_ctrl dout", "sar_ctrl valid",
-        "model dout", "model valid", "model rst1", "model rst2", "model rst3",
-        "model pass", "model drive", "model strobe", "model comp", "model bits"};
+        "sar_ctrl strobe_enable", "sar_ctrl trigger", "sar_ctrl bits", "sar_ctrl dout",
+        "sar_ctrl valid", "model dout", "model valid", "model rst1", "model rst2",
+        "model rst3", "model pass", "model drive", "model trigger", "model strobe",
+        "model comp", "model bits"};
     bit  unknown[OUTPUTS];
     int  checks = 0;
     bit  strobed = 1'b0;
@@ -146,19 +151,21 @@ module reset_bench;
         state[1]  = known(track_phase);
         state[2]  = known(sample_phase);
         state[3]  = known(strobe_enable);
-        state[4]  = known(bits);
-        state[5]  = known(dout);
-        state[6]  = known(valid);
-        state[7]  = known(model_dout);
-        state[8]  = known(model_valid);
-        state[9]  = known(rst1);
-        state[10] = known(rst2);
-        state[11] = known(rst3);
-        state[12] = known(pass);
-        state[13] = known(drive);
-        state[14] = known(strobe);
-        state[15] = known(model_comp) || !strobed;
-        state[16] = known(model_bits);
+        state[4]  = known(trigger);
+        state[5]  = known(bits);
+        state[6]  = known(dout);
+        state[7]  = known(valid);
+        state[8]  = known(model_dout);
+        state[9]  = known(model_valid);
+        state[10] = known(rst1);
+        state[11] = known(rst2);
+        state[12] = known(rst3);
+        state[13] = known(pass);
+        state[14] = known(drive);
+        state[15] = known(model_trigger);
+        state[16] = known(strobe);
+        state[17] = known(model_comp) || !strobed;
+        state[18] = known(model_bits);
         checks = checks + 1;
         for (int index = 0; index < OUTPUTS; index++) begin
             if (!state[index] && !unknown[index]) begin
