@@ -52,7 +52,7 @@ xcomparator vdd 0 topp topn vcm nbias pbias rst1 rst1b rst2 rst2b rst3 rst3b
 +           iso isob strobe outp outn comparator
 
 xsequencer  vdd 0 clk_in istrobe reset_phase track_phase sample_phase
-+           strobe_enable rst1 rst1b rst2 rst2b rst3 rst3b iso isob strobe
++           strobe_enable trigger rst1 rst1b rst2 rst2b rst3 rst3b iso isob strobe
 +           sample sampleb outp outn comp clk sequencer
 
 .control

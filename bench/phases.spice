@@ -67,6 +67,10 @@ rtrack_phase  track_source  track_phase   100
 rsample_phase sample_source sample_phase  100
 rstrobe_en    enable_source strobe_enable 100
 
+* trigger rises code_delay after each rising edge and falls with the clock
+vtrigger      trigger_source 0 pulse(0 {vdd} {10n+code_delay} {edge} {edge} 31.05n 62.5n)
+rtrigger      trigger_source trigger 100
+
 * -----------------------------------------------------------------------------
 * Input gates and driver enable
 * -----------------------------------------------------------------------------

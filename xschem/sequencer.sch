@@ -16,6 +16,7 @@ C {ipin.sym} -20 -380 0 0 {name=p5 lab=reset_phase}
 C {ipin.sym} -20 -350 0 0 {name=p6 lab=track_phase}
 C {ipin.sym} -20 -320 0 0 {name=p7 lab=sample_phase}
 C {ipin.sym} -20 -290 0 0 {name=p8 lab=strobe_enable}
+C {ipin.sym} -20 -260 0 0 {name=p24 lab=trigger}
 C {opin.sym} 160 -500 0 0 {name=p9 lab=rst1}
 C {opin.sym} 160 -470 0 0 {name=p10 lab=rst1b}
 C {opin.sym} 160 -440 0 0 {name=p11 lab=rst2}
@@ -38,8 +39,8 @@ Clock buffer and istrobe diode
 C {sky130_stdcells/clkbuf_4.sym} 100 -80 0 0 {name=x_clock_buffer VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 60 -80 0 0 {name=l201 lab=clk_in}
 C {lab_pin.sym} 140 -80 0 1 {name=l202 lab=clk}
-T {drives the controller's bridge, the
-precharge and switch gates and wire} 40 -50 0 0 0.2 0.2 {}
+T {clocks the controller, drives the
+20 fF of wire to it} 40 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -80 0 0 {name=M_diode L=2 W=2 nf=1 ad="0.58" pd="4.58" as="0.58" ps="4.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -110 0 1 {name=l203 lab=istrobe}
 C {lab_pin.sym} 380 -80 0 0 {name=l204 lab=istrobe}
@@ -124,6 +125,146 @@ C {lab_pin.sym} 2480 1040 0 1 {name=l257 lab=rst3}
 C {lab_pin.sym} 2480 1080 0 1 {name=l258 lab=rst3b}
 
 T {=====================================================================
+Strobe trigger replica
+=====================================================================} 960 1200 0 0 0.25 0.25 {}
+T {trigger leaves the controller with the bits' clock-to-output and
+passes a copy of bit 9's gating: the nand2, nor2 and output
+inverters of cdac_gating_bit at 512 units, always enabled, each
+gate line loaded with its driver's gate and wire. Bit 9 is chosen
+because its lines are the heaviest, so its edge is the last plate
+edge of any trial and Td never starts before the DAC has moved.
+The strobe delay starts when the replica's pgate_p has fallen.} 960 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1450 0 0 {name=M_replica_nand_pa L=0.15 W=0.84 nf=1 ad="0.2436" pd="2.26" as="0.2436" ps="2.26" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1420 0 1 {name=l501 lab=vdd}
+C {lab_pin.sym} 980 1450 0 0 {name=l502 lab=trigger}
+C {lab_pin.sym} 1020 1450 0 1 {name=l503 lab=vdd}
+C {lab_pin.sym} 1020 1480 0 1 {name=l504 lab=replica_nand}
+T {nand2 and nor2 of cdac_gating_bit} 1040 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1450 0 0 {name=M_replica_nand_pb L=0.15 W=0.84 nf=1 ad="0.2436" pd="2.26" as="0.2436" ps="2.26" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1420 0 1 {name=l505 lab=vdd}
+C {lab_pin.sym} 1380 1450 0 0 {name=l506 lab=vdd}
+C {lab_pin.sym} 1420 1450 0 1 {name=l507 lab=vdd}
+C {lab_pin.sym} 1420 1480 0 1 {name=l508 lab=replica_nand}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1550 0 0 {name=M_replica_nand_na L=0.15 W=0.65 nf=1 ad="0.1885" pd="1.88" as="0.1885" ps="1.88" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1520 0 1 {name=l509 lab=replica_nand}
+C {lab_pin.sym} 980 1550 0 0 {name=l510 lab=trigger}
+C {lab_pin.sym} 1020 1550 0 1 {name=l511 lab=vss}
+C {lab_pin.sym} 1020 1580 0 1 {name=l512 lab=replica_nand_stack}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1550 0 0 {name=M_replica_nand_nb L=0.15 W=0.65 nf=1 ad="0.1885" pd="1.88" as="0.1885" ps="1.88" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1520 0 1 {name=l513 lab=replica_nand_stack}
+C {lab_pin.sym} 1380 1550 0 0 {name=l514 lab=vdd}
+C {lab_pin.sym} 1420 1550 0 1 {name=l515 lab=vss}
+C {lab_pin.sym} 1420 1580 0 1 {name=l516 lab=vss}
+T {enable held high} 1440 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1700 0 0 {name=M_replica_nor_pa L=0.15 W=1.0 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1670 0 1 {name=l517 lab=vdd}
+C {lab_pin.sym} 980 1700 0 0 {name=l518 lab=vss}
+C {lab_pin.sym} 1020 1700 0 1 {name=l519 lab=vdd}
+C {lab_pin.sym} 1020 1730 0 1 {name=l520 lab=replica_nor_stack}
+T {enable_b held low} 1040 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1700 0 0 {name=M_replica_nor_pb L=0.15 W=1.0 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1670 0 1 {name=l521 lab=replica_nor_stack}
+C {lab_pin.sym} 1380 1700 0 0 {name=l522 lab=trigger}
+C {lab_pin.sym} 1420 1700 0 1 {name=l523 lab=vdd}
+C {lab_pin.sym} 1420 1730 0 1 {name=l524 lab=replica_nor}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=M_replica_nor_na L=0.15 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1770 0 1 {name=l525 lab=replica_nor}
+C {lab_pin.sym} 980 1800 0 0 {name=l526 lab=trigger}
+C {lab_pin.sym} 1020 1800 0 1 {name=l527 lab=vss}
+C {lab_pin.sym} 1020 1830 0 1 {name=l528 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1800 0 0 {name=M_replica_nor_nb L=0.15 W=0.42 nf=1 ad="0.1218" pd="1.42" as="0.1218" ps="1.42" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1770 0 1 {name=l529 lab=replica_nor}
+C {lab_pin.sym} 1380 1800 0 0 {name=l530 lab=vss}
+C {lab_pin.sym} 1420 1800 0 1 {name=l531 lab=vss}
+C {lab_pin.sym} 1420 1830 0 1 {name=l532 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1950 0 0 {name=M_replica_ngate_n_p L=0.15 W=1.28 nf=1 ad="0.3712" pd="3.14" as="0.3712" ps="3.14" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1920 0 1 {name=l533 lab=vdd}
+C {lab_pin.sym} 980 1950 0 0 {name=l534 lab=replica_nand}
+C {lab_pin.sym} 1020 1950 0 1 {name=l535 lab=vdd}
+C {lab_pin.sym} 1020 1980 0 1 {name=l536 lab=replica_ngate_n}
+T {output inverters at bit 9's widths} 1040 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2050 0 0 {name=M_replica_ngate_n_n L=0.15 W=0.512 nf=1 ad="0.1485" pd="1.604" as="0.1485" ps="1.604" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 2020 0 1 {name=l537 lab=replica_ngate_n}
+C {lab_pin.sym} 980 2050 0 0 {name=l538 lab=replica_nand}
+C {lab_pin.sym} 1020 2050 0 1 {name=l539 lab=vss}
+C {lab_pin.sym} 1020 2080 0 1 {name=l540 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1950 0 0 {name=M_replica_pgate_p_p L=0.15 W=6.144 nf=1 ad="1.7818" pd="12.868" as="1.7818" ps="12.868" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1920 0 1 {name=l541 lab=vdd}
+C {lab_pin.sym} 1380 1950 0 0 {name=l542 lab=replica_ngate_n}
+C {lab_pin.sym} 1420 1950 0 1 {name=l543 lab=vdd}
+C {lab_pin.sym} 1420 1980 0 1 {name=l544 lab=replica_pgate_p}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2050 0 0 {name=M_replica_pgate_p_n L=0.15 W=1.6896 nf=1 ad="0.49" pd="3.9592" as="0.49" ps="3.9592" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 2020 0 1 {name=l545 lab=replica_pgate_p}
+C {lab_pin.sym} 1380 2050 0 0 {name=l546 lab=replica_ngate_n}
+C {lab_pin.sym} 1420 2050 0 1 {name=l547 lab=vss}
+C {lab_pin.sym} 1420 2080 0 1 {name=l548 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2200 0 0 {name=M_replica_pgate_n_p L=0.15 W=6.144 nf=1 ad="1.7818" pd="12.868" as="1.7818" ps="12.868" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 2170 0 1 {name=l549 lab=vdd}
+C {lab_pin.sym} 980 2200 0 0 {name=l550 lab=replica_nor}
+C {lab_pin.sym} 1020 2200 0 1 {name=l551 lab=vdd}
+C {lab_pin.sym} 1020 2230 0 1 {name=l552 lab=replica_pgate_n}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2300 0 0 {name=M_replica_pgate_n_n L=0.15 W=1.6896 nf=1 ad="0.49" pd="3.9592" as="0.49" ps="3.9592" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 2270 0 1 {name=l553 lab=replica_pgate_n}
+C {lab_pin.sym} 980 2300 0 0 {name=l554 lab=replica_nor}
+C {lab_pin.sym} 1020 2300 0 1 {name=l555 lab=vss}
+C {lab_pin.sym} 1020 2330 0 1 {name=l556 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 2200 0 0 {name=M_replica_ngate_p_p L=0.15 W=1.28 nf=1 ad="0.3712" pd="3.14" as="0.3712" ps="3.14" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 2170 0 1 {name=l557 lab=vdd}
+C {lab_pin.sym} 1380 2200 0 0 {name=l558 lab=replica_pgate_n}
+C {lab_pin.sym} 1420 2200 0 1 {name=l559 lab=vdd}
+C {lab_pin.sym} 1420 2230 0 1 {name=l560 lab=replica_ngate_p}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2300 0 0 {name=M_replica_ngate_p_n L=0.15 W=0.512 nf=1 ad="0.1485" pd="1.604" as="0.1485" ps="1.604" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 2270 0 1 {name=l561 lab=replica_ngate_p}
+C {lab_pin.sym} 1380 2300 0 0 {name=l562 lab=replica_pgate_n}
+C {lab_pin.sym} 1420 2300 0 1 {name=l563 lab=vss}
+C {lab_pin.sym} 1420 2330 0 1 {name=l564 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2450 0 0 {name=M_replica_load_pgate_p L=0.15 W=128 nf=1 ad="37.12" pd="256.58" as="37.12" ps="256.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 2420 0 1 {name=l565 lab=vdd}
+C {lab_pin.sym} 980 2450 0 0 {name=l566 lab=replica_pgate_p}
+C {lab_pin.sym} 1020 2450 0 1 {name=l567 lab=vdd}
+C {lab_pin.sym} 1020 2480 0 1 {name=l568 lab=vdd}
+T {bit 9's drivers as gate loads, source and drain on the supply} 1040 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2550 0 0 {name=M_replica_load_ngate_n L=0.15 W=25.6 nf=1 ad="7.424" pd="51.78" as="7.424" ps="51.78" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 2520 0 1 {name=l569 lab=vss}
+C {lab_pin.sym} 980 2550 0 0 {name=l570 lab=replica_ngate_n}
+C {lab_pin.sym} 1020 2550 0 1 {name=l571 lab=vss}
+C {lab_pin.sym} 1020 2580 0 1 {name=l572 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 2450 0 0 {name=M_replica_load_pgate_n L=0.15 W=128 nf=1 ad="37.12" pd="256.58" as="37.12" ps="256.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 2420 0 1 {name=l573 lab=vdd}
+C {lab_pin.sym} 1380 2450 0 0 {name=l574 lab=replica_pgate_n}
+C {lab_pin.sym} 1420 2450 0 1 {name=l575 lab=vdd}
+C {lab_pin.sym} 1420 2480 0 1 {name=l576 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2550 0 0 {name=M_replica_load_ngate_p L=0.15 W=25.6 nf=1 ad="7.424" pd="51.78" as="7.424" ps="51.78" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 2520 0 1 {name=l577 lab=vss}
+C {lab_pin.sym} 1380 2550 0 0 {name=l578 lab=replica_ngate_p}
+C {lab_pin.sym} 1420 2550 0 1 {name=l579 lab=vss}
+C {lab_pin.sym} 1420 2580 0 1 {name=l580 lab=vss}
+C {capa.sym} 1000 2700 0 0 {name=cwire_replica_pgate_p m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1000 2670 0 1 {name=l581 lab=replica_pgate_p}
+C {lab_pin.sym} 1000 2730 0 1 {name=l582 lab=vss}
+C {capa.sym} 1100 2700 0 0 {name=cwire_replica_ngate_n m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1100 2670 0 1 {name=l583 lab=replica_ngate_n}
+C {lab_pin.sym} 1100 2730 0 1 {name=l584 lab=vss}
+C {capa.sym} 1200 2700 0 0 {name=cwire_replica_pgate_n m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1200 2670 0 1 {name=l585 lab=replica_pgate_n}
+C {lab_pin.sym} 1200 2730 0 1 {name=l586 lab=vss}
+C {capa.sym} 1300 2700 0 0 {name=cwire_replica_ngate_p m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1300 2670 0 1 {name=l587 lab=replica_ngate_p}
+C {lab_pin.sym} 1300 2730 0 1 {name=l588 lab=vss}
+T {each gate line's 100 um to its plate, as in cdac_slice} 1340 2690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 2850 0 0 {name=M_replica_sense_p L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1020 2820 0 1 {name=l589 lab=vdd}
+C {lab_pin.sym} 980 2850 0 0 {name=l590 lab=replica_pgate_p}
+C {lab_pin.sym} 1020 2850 0 1 {name=l591 lab=vdd}
+C {lab_pin.sym} 1020 2880 0 1 {name=l592 lab=replica}
+T {sizes of an inv_1, starts the strobe delay} 1040 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2950 0 0 {name=M_replica_sense_n L=0.15 W=0.65 nf=1 ad="0.1885" pd="1.88" as="0.1885" ps="1.88" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 2920 0 1 {name=l593 lab=replica}
+C {lab_pin.sym} 980 2950 0 0 {name=l594 lab=replica_pgate_p}
+C {lab_pin.sym} 1020 2950 0 1 {name=l595 lab=vss}
+C {lab_pin.sym} 1020 2980 0 1 {name=l596 lab=vss}
+
+T {=====================================================================
 Strobe and isolation
 =====================================================================} -40 1200 0 0 0.25 0.25 {}
 T {The strobe and iso form a break-before-make pair. iso falls first
@@ -134,10 +275,11 @@ request after the delay, so it has Td to settle.} -40 1260 0 0 0.2 0.2 {}
 C {strobe_delay.sym} 2400 1500 0 0 {name=x_strobe_delay}
 C {lab_pin.sym} 2400 1440 0 1 {name=l259 lab=vdd}
 C {lab_pin.sym} 2400 1560 0 1 {name=l260 lab=vss}
-C {lab_pin.sym} 2320 1480 0 0 {name=l261 lab=clk}
+C {lab_pin.sym} 2320 1480 0 0 {name=l261 lab=replica}
 C {lab_pin.sym} 2320 1520 0 0 {name=l262 lab=istrobe}
 C {lab_pin.sym} 2480 1500 0 1 {name=l263 lab=strobe_delayed}
-T {rises Td after clk rises, falls with clk} 2340 1570 0 0 0.2 0.2 {}
+T {rises Td after the replica's output rises,
+falls with it} 2340 1570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1500 0 0 {name=M_request_pa L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l264 lab=vdd}
 C {lab_pin.sym} -20 1500 0 0 {name=l265 lab=strobe_delayed}

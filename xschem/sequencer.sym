@@ -18,6 +18,7 @@ L 4 -100 -80 -80 -80 {}
 L 4 -100 -60 -80 -60 {}
 L 4 -100 -40 -80 -40 {}
 L 4 -100 -20 -80 -20 {}
+L 4 -100 0 -80 0 {}
 L 4 100 -120 80 -120 {}
 L 4 100 -100 80 -100 {}
 L 4 100 -80 80 -80 {}
@@ -41,6 +42,7 @@ B 5 -102.5 -82.5 -97.5 -77.5 {name=reset_phase dir=in}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=track_phase dir=in}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=sample_phase dir=in}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=strobe_enable dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=trigger dir=in}
 B 5 97.5 -122.5 102.5 -117.5 {name=rst1 dir=out}
 B 5 97.5 -102.5 102.5 -97.5 {name=rst1b dir=out}
 B 5 97.5 -82.5 102.5 -77.5 {name=rst2 dir=out}
@@ -64,6 +66,7 @@ T {reset_phase} -75 -85 0 0 0.15 0.15 {}
 T {track_phase} -75 -65 0 0 0.15 0.15 {}
 T {sample_phase} -75 -45 0 0 0.15 0.15 {}
 T {strobe_enable} -75 -25 0 0 0.15 0.15 {}
+T {trigger} -75 -5 0 0 0.15 0.15 {}
 T {rst1} 75 -125 0 1 0.15 0.15 {}
 T {rst1b} 75 -105 0 1 0.15 0.15 {}
 T {rst2} 75 -85 0 1 0.15 0.15 {}
