@@ -16,7 +16,7 @@ CORNER    ?= tt
 SAMPLES   ?= 1-20
 WORKERS   ?= 2
 
-.PHONY: all netlists cosim layout extracted convert test signoff clean offset_full_search tracking_ramp crossings linearity
+.PHONY: all netlists cosim layout extracted convert test signoff clean offset_full_search tracking_ramp crossings linearity overrange
 
 all: netlists cosim extracted
 
@@ -120,6 +120,12 @@ CROSSINGS := slow_cold_low,fast_hot_low,slow_passives_low,fast_passives_high
 crossings: all
 	signoff sim bench/crossings.toml noise latch decision convert \
 	    --corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings
+
+# The convert bench and its over-range record (+1.3 V and -1.3 V between the
+# six inputs) at tt and ss_cold, outside CI. Results go to build/overrange.
+overrange: all
+	signoff sim bench/overrange.toml convert overrange --corner tt,ss_cold -j 2 \
+	    --out $(BUILD)/overrange
 
 # -----------------------------------------------------------------------------
 # Model

@@ -102,6 +102,6 @@ abridge_out [digital_reset_phase digital_track_phase digital_sample_phase
 .model sar_to_analog  dac_bridge (out_low = 0 out_high = {vdd}
 +                                 t_rise = 0.2n t_fall = 0.2n)
 .model sar_controller d_cosim (simulation = "$ROOT/build/cosim/sar_ctrl.so"
-+                              delay = 2.7n)
++                              delay = 2.58n)
 
 .ends sar_adc

@@ -48,6 +48,30 @@ def test_offset_moves_the_codes_by_its_sign(program, tmp_path):
     assert codes[0] - 220 in (2, 3) and codes[1] - 609 in (2, 3)
 
 
+def test_plates_start_from_the_last_code(tmp_path, program):
+    # The bottom plates leave the references of the previous result when the
+    # gates turn on at cycle 0 falling (1.6 ns later) and are sampled at
+    # cycle 3 falling, so with slow gates each code keeps part of the last.
+    tracking_s, tau_s = 185.9e-9, 100e-9
+    left = math.exp(-tracking_s / tau_s)
+
+    def sampled_code(vin, previous):
+        start = -1.0 + 2.0 * previous / 1024.0
+        return math.floor(512 + 512 * (vin + (start - vin) * left))
+
+    inputs = [0.9, 0.0, -0.9, 0.0]
+    expected, previous = [], sampled_code(inputs[0], 512)
+    for vin in inputs:
+        previous = sampled_code(vin, previous)
+        expected.append(previous)
+    done, codes = convert(program, tmp_path, inputs,
+                          f"+parameters={os.path.join(CASES, 'model_slow_gates.txt')}")
+    assert done.returncode == 0
+    assert len(codes) == len(expected)
+    assert all(abs(code - want) <= 1 for code, want in zip(codes, expected)), (codes, expected)
+    assert codes[1] > 560 and codes[3] < 460
+
+
 @pytest.mark.parametrize("case", ["model_unknown.txt", "model_garbled.txt", "no_such_file.txt"])
 def test_bad_parameter_file_stops_the_model(program, tmp_path, case):
     done, _ = convert(program, tmp_path, [0.0], f"+parameters={os.path.join(CASES, case)}")
