@@ -364,6 +364,22 @@ module conversion_bench;
     end
 
     // -------------------------------------------------------------------------
+    // Reset state
+    // -------------------------------------------------------------------------
+    // While rst_n is low the converter rests in the sampling state: all three
+    // resets closed, input gates on, drivers off, no trigger, no strobe and no
+    // result. Read every 10 ns from 5 ns to the release.
+    initial begin : reset_state
+        for (real at = 5.0; at < RELEASE; at = at + 10.0) begin
+            #(at - $realtime);
+            if ({rst1, rst2, rst3, pass, drive, trigger, strobe, valid} !== 8'b1111_0000) begin
+                fail($sformatf("in reset: rst1 rst2 rst3 pass drive trigger strobe valid read %b, expected 11110000",
+                               {rst1, rst2, rst3, pass, drive, trigger, strobe, valid}));
+            end
+        end
+    end
+
+    // -------------------------------------------------------------------------
     // Break-before-make of input gates against drivers
     // -------------------------------------------------------------------------
     always @(pass or drive) begin

@@ -38,6 +38,7 @@ The controller's Icarus benches follow the new sequence. The conversion bench co
 | trigger timing | rises within 1 ns of the rising edge of a trial cycle and falls within 1 ns of its falling edge, never unknown |
 | strobe | every trial strobed 1 ns before its falling edge, no strobe in cycles 14 to 3 |
 | back-to-back inputs | a fourth timing, 1 ns after rst2 of the input's own conversion opens, while the offsets are stored with the input gates off |
+| reset state | every 10 ns while rst_n is low, all three resets closed, input gates on, drivers off, and trigger, strobe and valid low |
 
 The reset test reads the trigger of the controller alone and that of the model, 19 outputs in all. The real-number model takes its strobe from the trigger (it rises Td after the trigger and falls with it), and its bottom plates start tracking from the references of the last code, so that each side's plates start from the mean level that the last code drives. With one time constant a side, that mean is exact. A test in `tests/test_model.py` holds this with slow input gates, whose codes keep a known part of the previous result.
 
@@ -49,16 +50,18 @@ The figures below come from the runs named in each row, on this branch.
 
 | Run | Figure | Before | Now |
 |---|---|---|---|
-| `make logic` | failures, unknown_outputs | 0, 0 | RESULT_LOGIC |
+| `make logic` | failures, unknown_outputs | 0, 0 | 0, 0 |
 | copy with the planted fault, `bash bench/logic.sh` | failures | 1110 | 1360 |
-| `signoff sim signoff/adc.toml convert --corner tt` | codes of the six inputs | 25, 220, 414, 609, 803, 998 | RESULT_CODES |
-| same run | err_lsb, gain_error_lsb, power_mw | 0.4, 0.21, 0.563 | RESULT_CONVERT |
-| same run | analysis time | 158 s | RESULT_CPU |
-| `signoff sim signoff/adc.toml droop --corner tt` | code_drooped, code_steady, shift_lsb | | RESULT_DROOP |
-| `signoff sim signoff/adc.toml model --corner tt` | sndr_db, agree_lsb | 61.25, 0 | RESULT_MODEL |
+| `signoff sim signoff/adc.toml convert --corner tt` | codes of the six inputs | 25, 220, 414, 609, 803, 998 | 25, 220, 414, 609, 803, 998 |
+| same run | err_lsb, gain_error_lsb, power_mw | 0.4, 0.21, 0.563 | 0.4, 0.2105, 0.55651 |
+| same run | analysis time | 158 s | 149 s |
+| `signoff sim signoff/adc.toml droop --corner tt` | code_drooped, code_steady, shift_lsb | shift_lsb 0 | 614, 614, 0 |
+| same run | analysis time | 66 s | 48.7 s |
+| `signoff sim signoff/adc.toml model --corner tt` | sndr_db, agree_lsb | 61.25, 0 | 61.269, 0 |
+| same run | cpu_s | 234 | 220.8 |
 | `signoff sim signoff/adc.toml flow --corner tt` | violations, setup_slack_ns, hold_slack_ns | 0, 0.2496, 0.2420 | 0, 0.2189, 0.2446 |
 
-The power falls since the latch is no longer strobed in the six cycles outside the trials.
+The power falls since the latch is no longer strobed in the six cycles outside the trials. The model run's block runs use the offset and noise decks of the comparator as they stood, whose figures vos_mv, vos_raw_mv, a1, a2 and a3 printed as before (vos_mv -0.077 mV with nominal devices).
 
 Each copy below holds one slip and was run by `bash bench/logic.sh` outside the project, to show that the new checks see it.
 
@@ -70,7 +73,9 @@ Each copy below holds one slip and was run by `bash bench/logic.sh` outside the 
 | the mid code at cycle 0 rising, with the drivers still on | 172 | 0 |
 | the trigger also in cycle 3 | 304 | 0 |
 | the trigger without its falling-edge copy | 2309 | 0 |
-| `trigger_fall` without its reset | 1 | 2 |
+| `trigger_fall` without its reset | 11 | 2 |
+| `trigger_rise` reset to 1, so the trigger is high in reset | 11 | 0 |
+| sample_phase reset to 0, so the reset state is not the sampling state | 10 | 0 |
 | the model's rst3 opening 40 ns after rst2, after the drivers turn off | 181 | 0 |
 
 ## 5 Droop bench
