@@ -80,4 +80,4 @@ Each copy below holds one slip and was run by `bash bench/logic.sh` outside the 
 
 ## 5 Droop bench
 
-The droop bench's input falls by 100 mV differential across the offset-storage edges of the first conversion. Those edges now follow cycle 0 rising at 260 ns, late by the clock buffer, the controller's clock-to-output and the sequencer, so the droop runs from 260.5 ns to 273.5 ns. At tt rst2 opened at 263.82 ns and rst3 at 269.56 ns, inside it. The deck measures both edges and prints no shift_lsb, which fails the row, unless the droop spans them.
+The droop bench's input falls by 100 mV differential across the offset-storage edges of the first conversion. Those edges now follow cycle 0 rising at 260 ns, late by the clock buffer, the controller's clock-to-output and the sequencer, so the droop runs from 260.5 ns to 273.5 ns. At tt rst2 opened at 263.82 ns and rst3 at 269.56 ns, inside it. A run at ss_cold outside the row (`signoff sim signoff/adc.toml droop --corner ss_cold`) gave 264.05 ns and 270.86 ns, 2.6 ns inside the droop's end, and the same codes, 614 and 614. The deck measures both edges and prints no shift_lsb, which fails the row, unless the droop spans them.
