@@ -9,13 +9,13 @@ The conversion bench `bench/logic/conversion_bench.sv` drives vinp and vinn as r
 | Check | How |
 |---|---|
 | codes | 60 conversions against floor(512 + 512 (vinp − vinn) / 1 V), clipped: both ends (±1.0 V), clipping (±1.25 V, ±1.6 V), 0.2 LSB either side of 19 code edges (1, 2, 3, 64, 255 to 257, 341, 511 to 513 and their mirrors), and 16 code centres across the range |
-| DAC code | the ideal partial code of each trial in cycles 4 to 13, the result kept in cycles 14, 15 and 0, the mid code in cycles 1 to 3; with the drivers on it changes only at the trials' rising edges and at cycle 14 in bit 0 alone, and with them off only at cycle 1 rising |
+| DAC code | the ideal partial code of each trial in cycles 4 to 13, the result kept in cycles 14, 15 and 0, the mid code in cycles 1 to 3, changing with the drivers on only at the trials' rising edges and at cycle 14 in bit 0 alone, and with them off only at cycle 1 rising |
 | release order | rst2 opens within 2 ns of cycle 0 rising, rst3 3 to 9 ns after it, rst1 within 2 ns of cycle 3 falling with rst2 and rst3 open, and pass falls after rst1 and within 5 ns; all three close within 2 ns of cycle 14 rising |
 | break-before-make | pass and drive never both 1 at any change of either or at any clock edge; drive falls within 2 ns of cycle 0 falling, after rst2 and rst3 have opened, and pass rises after it, drive rises after pass falls, each within 5 ns |
 | levels | rst1, rst2, rst3, pass, drive and valid read 15 ns into every half cycle against the timing of architecture section 3 |
 | reset state | every 10 ns while rst_n is low, all three resets closed, input gates on, drivers off, and trigger, strobe and valid low |
 | result timing | valid high in cycle 14 alone, rising within 1 ns of its rising edge and falling within 1 ns of cycle 15 rising; dout changes only within 1 ns of cycle 14 rising; no valid and dout 0 before the first result |
-| strobe and trigger | every trial strobed by 1 ns before its falling edge, each strobe rising inside the high half cycle of a trial and falling within 2 ns of the falling edge, no strobe in cycles 14 to 3; the trigger rising within 1 ns of each trial's rising edge and falling within 1 ns of its falling edge, low in every other half cycle |
+| strobe and trigger | every trial strobed by 1 ns before its falling edge, each strobe rising inside the high half cycle of a trial and falling within 2 ns of the falling edge, no strobe in cycles 14 to 3, and the trigger rising within 1 ns of each trial's rising edge and falling within 1 ns of its falling edge, low in every other half cycle |
 | back-to-back | every conversion has a new input, far from the one before, applied in one of four places: at cycle 8 of the conversion before, 10 ns after the sampling instant before, 1 ns after rst2 of its own conversion opens, or at cycle 1 of its own conversion while the gates track; each result is compared with the input of its own sampling instant |
 
 The reset test `bench/logic/reset_bench.sv` holds rst_n low over the rising edges at 10 and 72.5 ns and releases it at 100 ns. It runs a controller alone, whose comp is a known pseudo-random bit 19 ns after each rising edge, and the model with its own controller. Every output of both (the controller's eight, the model's eleven) is read 0.5 ns after every clock edge and 0.5 ns before the next, from the first rising edge over five conversions. An output counts once, and `unknown_outputs = N` gives the number ever unknown. The model's comp is read from its first strobe on, since the circuit's hold latch has no reset either.

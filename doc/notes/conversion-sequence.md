@@ -34,7 +34,7 @@ The controller's Icarus benches follow the new sequence. The conversion bench co
 | levels | rst2 and rst3 closed in cycles 14 and 15, rst1 from cycle 14 to cycle 3 falling, input gates on from cycle 0 falling to cycle 3 falling, trigger high in the first half of cycles 4 to 13 alone, from the first falling edge after reset on |
 | release order | rst2 opens within 2 ns of cycle 0 rising and rst3 3 to 9 ns after it, the drivers turn off within 2 ns of cycle 0 falling and only after rst2 and rst3 have opened |
 | DAC code | the trials in cycles 4 to 13, the result kept in cycles 14, 15 and 0, the mid code in cycles 1 to 3 |
-| DAC code changes | with the drivers on, only within 1 ns of the rising edges of cycles 5 to 14, and at cycle 14 in bit 0 alone; with the drivers off, only at cycle 1 rising |
+| DAC code changes | with the drivers on only within 1 ns of the rising edges of cycles 5 to 14 (at cycle 14 in bit 0 alone), and with the drivers off only at cycle 1 rising |
 | trigger timing | rises within 1 ns of the rising edge of a trial cycle and falls within 1 ns of its falling edge, never unknown |
 | strobe | every trial strobed 1 ns before its falling edge, no strobe in cycles 14 to 3 |
 | back-to-back inputs | a fourth timing, 1 ns after rst2 of the input's own conversion opens, while the offsets are stored with the input gates off |
@@ -46,12 +46,12 @@ The planted fault `tests/faults/trial_bit_off_by_one.patch` was made again on th
 
 ## 4 Results
 
-The figures below come from the runs named in each row, on this branch.
+The figures below come from the runs named in each row, on the controller and decks that this note describes. The column before gives the figures of the whole run on commit 0baf890 for the previous sequence, and the planted fault's count from the design note on the controller's benches.
 
 | Run | Figure | Before | Now |
 |---|---|---|---|
 | `make logic` | failures, unknown_outputs | 0, 0 | 0, 0 |
-| copy with the planted fault, `bash bench/logic.sh` | failures | 1110 | 1360 |
+| copy with the planted fault, `signoff sim signoff/adc.toml logic --corner tt` | failures (logic_bench missed, logic_reset met) | 1110 | 1360 |
 | `signoff sim signoff/adc.toml convert --corner tt` | codes of the six inputs | 25, 220, 414, 609, 803, 998 | 25, 220, 414, 609, 803, 998 |
 | same run | err_lsb, gain_error_lsb, power_mw | 0.4, 0.21, 0.563 | 0.4, 0.2105, 0.55651 |
 | same run | analysis time | 158 s | 149 s |
