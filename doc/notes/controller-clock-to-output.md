@@ -23,6 +23,23 @@ The worst, track_phase at 2.58 ns, is the delay that the top level gives every o
 
 `spice/sar_adc.spice` sets the delay as the `delay` of the d_cosim model, 2.58 ns. d_cosim schedules each output change that long after the co-simulation time of the clock edge that caused it, so every output, the trigger included, leaves with the same delay. The input bridge stays at 10 ps, so the controller still takes comp at the clock edge, as its registers do. The output bridges have no delay parameter, only their 0.2 ns ramps, which put the 50 % point 0.1 ns later still. Putting the delay into the input bridge instead would also have moved the instant at which comp is taken, which the routed controller does not do.
 
-## 3 Open points
+## 3 Check in the converter
+
+A copy of the convert deck that saves the sequencer's nodes was run once at tt through signoff (outside the project, under build/). It gave the edges below for the second conversion, each against the buffered clock crossing half supply.
+
+| Edge | Delay after the clock edge (ns) |
+|---|---|
+| trigger rising, cycles 4 to 13 | 2.74 to 2.76 |
+| bit 8 changing, cycles 5 and 6 | 2.76 |
+| strobe rising, cycles 4 to 13 | 22.30 to 23.37 |
+| strobe falling, after the falling edge | 3.98 |
+| rst1 closing, cycle 14 rising | 3.50 |
+| rst2 opening, cycle 0 rising | 3.05 |
+| rst3 opening, cycle 0 rising | 9.30 |
+| sample rising, after cycle 0 falling | 4.20 |
+
+The controller's outputs therefore reach the analog blocks 2.58 ns after the clock plus about 0.17 ns in the bridges' thresholds and ramps. The trigger and the bits leave together, as in the routed controller, and the latch was strobed in the ten trial cycles alone.
+
+## 4 Open points
 
 One delay serves every output. The bits other than bit 9 leave 0.65 to 0.76 ns earlier in the routed controller than in the benches, and the trigger 0.29 ns earlier than track_phase. The rising trigger leaves 0.17 ns before bits[9], whose register has a set and is the slowest of the bits, so the strobe of a trial whose bit 9 changes comes 0.17 ns less after that bit's DAC edge than the replica's cancellation assumes. The delay of the wires from the controller to the sequencer and the DAC gating is not in the figure, since the analog blocks are not placed with the controller.
