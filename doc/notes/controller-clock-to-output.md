@@ -38,7 +38,7 @@ A copy of the convert deck that saves the sequencer's nodes was run once at tt t
 | rst3 opening, cycle 0 rising | 9.30 |
 | sample rising, after cycle 0 falling | 4.20 |
 
-The controller's outputs therefore reach the analog blocks 2.58 ns after the clock plus about 0.17 ns in the bridges' thresholds and ramps. The trigger and the bits leave together, as in the routed controller, and the latch was strobed in the ten trial cycles alone.
+The controller's outputs therefore reach the analog blocks 2.58 ns after the clock plus about 0.17 ns in the bridges' thresholds and ramps. In the converter the trigger and the bits leave together, which the routed controller does only to within 0.5 ns (section 1), and the latch was strobed in the ten trial cycles alone.
 
 ## 4 Open points
 
