@@ -8,28 +8,43 @@ latch bench: a small trial right after a full-scale opposite one
 .options reltol=1e-4
 
 * -----------------------------------------------------------------------------
-* Conversion
+* Conversions
 * -----------------------------------------------------------------------------
-* An input of half an LSB (0.977 mV) and four trials after the sampling
-* instant: code 768 (+0.5 V on the top plates), 512 (-0.98 mV), 256
-* (-0.5 V) and 513 (+0.98 mV). The bench plays these codes, which no
-* controller path gives, so that both directions fit in one conversion.
-.param first_start  = 10n  second_start = 1
-.param first_1  = 768  first_2  = 512  first_3  = 256  first_4  = 513
-.param first_5  = 513  first_6  = 513  first_7  = 513  first_8  = 513
-.param first_9  = 513  first_10 = 513
-.param second_1 = 513  second_2 = 513  second_3 = 513  second_4 = 513
-.param second_5 = 513  second_6 = 513  second_7 = 513  second_8 = 513
-.param second_9 = 513  second_10 = 513
+* A whole conversion of +0.95 V with the codes that the controller takes
+* for it, then the measured conversion: an input of half an LSB (0.977 mV)
+* and four trials after the sampling instant, code 768 (+0.5 V on the top
+* plates), 512 (-0.98 mV), 256 (-0.5 V) and 513 (+0.98 mV). The bench plays
+* these codes, which no controller path gives, so that both directions fit
+* in one conversion.
+.param first_start  = 10n     second_start = 1010n
+.param third_start  = 1       fourth_start = 1
+.param code_before  = 512     extra_trials = 0
+.param first_hold   = 0       second_hold  = 0     third_hold = 0     fourth_hold = 0
+.param first_1  = 512  first_2  = 768  first_3  = 896  first_4  = 960  first_5  = 992
+.param first_6  = 1008 first_7  = 1000 first_8  = 996  first_9  = 998  first_10 = 999
+.param first_result = 998
+.param second_1 = 768  second_2 = 512  second_3 = 256  second_4 = 513  second_5 = 513
+.param second_6 = 513  second_7 = 513  second_8 = 513  second_9 = 513  second_10 = 513
+.param second_result = 513
+.param third_1  = 0    third_2  = 0    third_3  = 0    third_4  = 0    third_5  = 0
+.param third_6  = 0    third_7  = 0    third_8  = 0    third_9  = 0    third_10 = 0
+.param third_result = 0
+.param fourth_1 = 0    fourth_2 = 0    fourth_3 = 0    fourth_4 = 0    fourth_5 = 0
+.param fourth_6 = 0    fourth_7 = 0    fourth_8 = 0    fourth_9 = 0    fourth_10 = 0
+.param fourth_result = 0
 
 .include bench/phases.spice
 
 * -----------------------------------------------------------------------------
 * Input through the real input gates
 * -----------------------------------------------------------------------------
-.param vcm_in = 0.9  trial_level = 0.9765625m
-vinp_src inp_source 0 {vcm_in + trial_level / 2}
-vinn_src inn_source 0 {vcm_in - trial_level / 2}
+* The input moves while the measured conversion's resets hold the top
+* plates, before its input gates turn on.
+.param vcm_in = 0.9  history_level = 0.95  trial_level = 0.9765625m
+vinp_src inp_source 0 pwl(0 {vcm_in+history_level/2} 1030n {vcm_in+history_level/2}
++                         1040n {vcm_in+trial_level/2})
+vinn_src inn_source 0 pwl(0 {vcm_in-history_level/2} 1030n {vcm_in-history_level/2}
++                         1040n {vcm_in-trial_level/2})
 rinp inp_source vinp 50
 rinn inn_source vinn 50
 
@@ -61,7 +76,7 @@ save v(vdd) v(comp) v(strobe) v(topp) v(topn) v(xcomparator.lp) v(xcomparator.ln
 * The time step is capped at 1 ns on purpose, apart from the print step:
 * with steps up to 5 ns the integration lost a quarter of the latch input
 * after a saturating trial (design note on the comparator benches).
-tran 10n 636n 0 1n
+tran 10n 1636n 0 1n
 
 * -----------------------------------------------------------------------------
 * Held decisions
@@ -76,7 +91,7 @@ let half    = v(vdd)[1] / 2
 let xdiff   = v(topp) - v(topn)
 let ldiff   = v(xcomparator.lp) - v(xcomparator.ln)
 let lcm     = (v(xcomparator.lp) + v(xcomparator.ln)) / 2
-let edges   = 385e-9 + 62.5e-9 * vector(4)
+let edges   = 1385e-9 + 62.5e-9 * vector(4)
 let missing = 0
 let wrong   = 0
 let k = 0

@@ -9,17 +9,29 @@ offset bench: residual offset at the last trial and the raw offset
 * -----------------------------------------------------------------------------
 * Conversion
 * -----------------------------------------------------------------------------
-* One conversion from cycle 14 at 10 ns, trials 9 to 0 from 385 to 947.5 ns.
-* The codes are the path of an input at code 665 (0.298828 V): the ninth
-* trial compares it against 666, one LSB above, and the tenth against 665
-* itself, which the DAC then holds for the offset search.
-.param first_start  = 10n  second_start = 1
-.param first_1  = 512  first_2  = 768  first_3  = 640  first_4  = 704
-.param first_5  = 672  first_6  = 656  first_7  = 664  first_8  = 668
-.param first_9  = 666  first_10 = 665
-.param second_1 = 665  second_2 = 665  second_3 = 665  second_4 = 665
-.param second_5 = 665  second_6 = 665  second_7 = 665  second_8 = 665
-.param second_9 = 665  second_10 = 665
+* The run starts at the last trial of a conversion of +0.95 V, with its
+* full-scale code 998 held, which the offset_history bench shows to be the
+* history that matters. The measured conversion starts from cycle 14 at
+* 72.5 ns, trials 9 to 0 from 447.5 to 1010 ns. The codes are the path of
+* an input at code 665 (0.298828 V): the ninth trial compares it against
+* 666, one LSB above, and the tenth against 665 itself, which the DAC then
+* holds for the offset search's seven further strobes.
+.param first_start  = 72.5n   second_start = 1
+.param third_start  = 1       fourth_start = 1
+.param code_before  = 998     extra_trials = 7
+.param first_hold   = 0       second_hold  = 0     third_hold = 0     fourth_hold = 0
+.param first_1  = 512  first_2  = 768  first_3  = 640  first_4  = 704  first_5  = 672
+.param first_6  = 656  first_7  = 664  first_8  = 668  first_9  = 666  first_10 = 665
+.param first_result = 665
+.param second_1 = 0    second_2 = 0    second_3 = 0    second_4 = 0    second_5 = 0
+.param second_6 = 0    second_7 = 0    second_8 = 0    second_9 = 0    second_10 = 0
+.param second_result = 0
+.param third_1  = 0    third_2  = 0    third_3  = 0    third_4  = 0    third_5  = 0
+.param third_6  = 0    third_7  = 0    third_8  = 0    third_9  = 0    third_10 = 0
+.param third_result = 0
+.param fourth_1 = 0    fourth_2 = 0    fourth_3 = 0    fourth_4 = 0    fourth_5 = 0
+.param fourth_6 = 0    fourth_7 = 0    fourth_8 = 0    fourth_9 = 0    fourth_10 = 0
+.param fourth_result = 0
 
 .include bench/phases.spice
 
@@ -124,13 +136,13 @@ binjectn injectn_source 0 v = {vdd / 2} - v(inject) / 2
 
 .control
 set num_threads=1
-save v(vdd) v(strobe) v(comp) v(topp) v(topn) v(inject)
+save v(vdd) v(rst2) v(strobe) v(comp) v(topp) v(topn) v(inject)
 +    v(xcomparator.o1p) v(xcomparator.o1n) v(xcomparator.o2p) v(xcomparator.o2n)
 +    v(xcomparator.o3p) v(xcomparator.o3n)
 * The time step is capped at 1 ns on purpose, apart from the print step:
 * with steps up to 5 ns the integration lost a quarter of the latch input
 * after a saturating trial (design note on the comparator benches).
-tran 10n 1448n 0 1n
+tran 10n 1512n 0 1n
 
 * -----------------------------------------------------------------------------
 * Trials and search steps
@@ -146,7 +158,7 @@ let xdiff   = v(topp) - v(topn)
 let s1diff  = v(xcomparator.o1p) - v(xcomparator.o1n)
 let s2diff  = v(xcomparator.o2p) - v(xcomparator.o2n)
 let s3diff  = v(xcomparator.o3p) - v(xcomparator.o3n)
-let edges   = 947.5e-9 + 62.5e-9 * vector(8)
+let edges   = 1010e-9 + 62.5e-9 * vector(8)
 let xs      = vector(8)
 let helds   = vector(8)
 let missing = 0
@@ -182,7 +194,7 @@ repeat 8
 end
 
 * stage outputs at the ninth and tenth trials, for the gains
-let ninth = 885e-9
+let ninth = 947.5e-9
 meas tran strobe_ninth when v(strobe)=$&half rise=1 td=$&ninth
 let read_ninth = strobe_ninth - 0.5e-9
 let tenth = edges[0]
@@ -196,10 +208,18 @@ meas tran s1_tenth find s1diff at=$&read_tenth
 meas tran s2_tenth find s2diff at=$&read_tenth
 meas tran s3_tenth find s3diff at=$&read_tenth
 
-* stored stage output offsets, every stage input still on vcm
-meas tran z1 find s1diff at=72n
-meas tran z2 find s2diff at=72n
-meas tran z3 find s3diff at=72n
+* stored stage output offsets, every stage input still on vcm, at the
+* clock edge on which reset_phase falls
+meas tran z1 find s1diff at=197.5n
+meas tran z2 find s2diff at=197.5n
+meas tran z3 find s3diff at=197.5n
+
+* stage 1's output as rst2 opens, and 219 ns later, just before rst1 opens,
+* with its input still held on vcm
+let release_at = 197.5e-9
+meas tran rst2_open when v(rst2)=$&half fall=1 td=$&release_at
+meas tran s1_release find s1diff at=$&rst2_open
+meas tran s1_settled find s1diff at=416.25n
 
 * -----------------------------------------------------------------------------
 * Figures
@@ -232,6 +252,11 @@ let a3 = (s3_ninth - s3_tenth) / (a1 * a2 * (x_ninth - x_tenth))
 let raw = -(z1 / a1 + z2 / (a1 * a2) + z3 / (a1 * a2 * a3))
 let vos_raw_mv = 1e3 * raw
 echo "vos_raw_mv = $&vos_raw_mv"
+
+* Stage 1's residue at rst2's opening referred to the input: its output
+* then against its output 219 ns later, still in reset, over A1.
+let stage1_residue_mv = 1e3 * (s1_release - s1_settled) / a1
+echo "stage1_residue_mv = $&stage1_residue_mv"
 echo "a1 = $&a1"
 echo "a2 = $&a2"
 echo "a3 = $&a3"

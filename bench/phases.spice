@@ -1,8 +1,10 @@
 * =============================================================================
-* phases.spice  controller phases and DAC driver gates of the comparator benches
+* phases.spice  controller outputs and DAC gating of the comparator benches
 * =============================================================================
-* The decks that include this hold the array but not its gating, so these
-* sources play both the controller's outputs and the gating cell's.
+* The decks that include this hold the array, its gating cell, the bias cell,
+* the comparator and the sequencer. These sources stand for the controller
+* alone: its outputs leave flip-flops clocked by the sequencer's buffered
+* clock and reach the analog blocks controller_delay after its edges.
 
 * -----------------------------------------------------------------------------
 * Supplies, references, bias and clock
@@ -15,193 +17,219 @@ vclock      clock_source 0      pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
 rclock      clock_source clk_in 100
 
 * -----------------------------------------------------------------------------
-* Timing of one conversion
+* Timing
 * -----------------------------------------------------------------------------
-* A deck sets, before this include, the start of each of two conversions
-* (first_start, second_start; cycle 14 rising) and the code of each of their
-* ten trials (first_1 to first_10, second_1 to second_10, MSB trial first).
-* A conversion a deck does not use starts at 1 s.
+* controller_delay is the routed controller's clock-to-output at the flow's
+* slow end, from the buffered clock's edge to each output at half supply.
+.param cycle            = 62.5n
+.param edge             = 0.2n
+.param controller_delay = 2.7n
+
+* A deck sets, before this include, the start of up to four conversions
+* (first_start to fourth_start, each at cycle 14 rising on a rising edge of
+* clk_in, 10 ns plus a whole number of cycles; 1 s where unused), the codes
+* of their ten trials (first_1 to first_10 and so on, MSB trial first) and
+* the code each leaves after its trial 0 decision (first_result and so on).
+* A conversion ends where the next one starts. The deck also sets:
+*   code_before    the code held before the first conversion, whose last
+*                  trial runs in the cycle before first_start where that
+*                  cycle lies inside the run
+*   extra_trials   strobes after the last trial of a conversion that no
+*                  other follows, with its result code held and no reset
+*   first_hold ... cycles added to a conversion's reset before rst2 opens
 *
-* Times from cycle 14 rising: rst2 opens at cycle 15 rising, sampling starts
-* at cycle 15 falling, rst1 opens at cycle 3 falling (the sampling instant),
-* and trial j (9 to 0) starts at cycle 13 - j rising. The delays through the
-* sequencer and the gating were taken from the first cut at tt, a little
-* longer than the gating cell's own: drivers off 0.7 ns and input gates on
-* 1.6 ns after sample_phase rises; input gates off 1.5 ns and drivers on 3 ns
-* after track_phase falls, which leaves rst1 about 1 ns to open first. The
-* redrawn sequencer turns the input gates off 0.7 to 1.4 ns later than this,
-* so the benches give rst1 less time than the converter does.
-.param cycle        = 62.5n
-.param edge         = 0.2n
-.param release      = 62.5n
-.param sample_start = 93.75n
-.param sample_end   = 343.75n
-.param drive_off    = 0.7n
-.param pass_on      = 1.6n
-.param pass_off     = 1.5n
-.param drive_on     = 3n
-.param code_delay   = 0.3n
+* Cycle positions from cycle 14 rising, as the architecture's section 3
+* gives them: 14 and 15 with every reset closed and the previous code held,
+* rst2 open from cycle 0 rising, input gates on from cycle 0 falling, mid
+* code from cycle 1 rising, rst1 open and input gates off from cycle 3
+* falling, trials 9 to 0 in cycles 4 to 13, trigger high in their first
+* halves.
 
 * -----------------------------------------------------------------------------
-* Controller phases
+* Conversion state
 * -----------------------------------------------------------------------------
-* The controller's outputs reach the sequencer through 100 Ohm, the output
-* resistance of a small kit cell. reset_phase and track_phase start high, as
-* the previous conversion's cycle 14 leaves them.
-.param f0 = {first_start}
-.param s0 = {second_start}
-vreset_phase  reset_source  0 pwl(0 {vdd}
-+   {f0+release} {vdd} {f0+release+edge} 0
-+   {s0} 0 {s0+edge} {vdd} {s0+release} {vdd} {s0+release+edge} 0)
-vtrack_phase  track_source  0 pwl(0 {vdd}
-+   {f0+sample_end} {vdd} {f0+sample_end+edge} 0
-+   {s0} 0 {s0+edge} {vdd} {s0+sample_end} {vdd} {s0+sample_end+edge} 0)
-vsample_phase sample_source 0 pwl(0 0
-+   {f0+sample_start} 0 {f0+sample_start+edge} {vdd}
-+   {f0+sample_end} {vdd} {f0+sample_end+edge} 0
-+   {s0+sample_start} 0 {s0+sample_start+edge} {vdd}
-+   {s0+sample_end} {vdd} {s0+sample_end+edge} 0)
-vstrobe_en    enable_source 0 pwl(0 0 {f0} 0 {f0+edge} {vdd})
-rreset_phase  reset_source  reset_phase   100
-rtrack_phase  track_source  track_phase   100
-rsample_phase sample_source sample_phase  100
-rstrobe_en    enable_source strobe_enable 100
+* The level that each output takes at an edge is set a quarter cycle
+* before it, so every source below is evaluated at time + quarter. Each
+* quantity is a node of its own: functions nested in one expression are
+* expanded in full by the simulator and cost more than the circuit.
+* conversion_start is the start of the conversion under way, half_index the
+* half cycle since it, position the cycle (0 for cycle 14), with the
+* conversion's added reset cycles folded onto cycle 15.
+.param quarter = {cycle / 4}
+.func after(t, s) {t + quarter >= s}
 
-* trigger rises code_delay after each rising edge and falls with the clock
-vtrigger      trigger_source 0 pulse(0 {vdd} {10n+code_delay} {edge} {edge} 31.05n 62.5n)
-rtrigger      trigger_source trigger 100
+bconversion_start conversion_start 0 v = first_start
++   + (second_start - first_start) * after(time, second_start)
++   + (third_start - second_start) * after(time, third_start)
++   + (fourth_start - third_start) * after(time, fourth_start)
+bconversion_hold  conversion_hold  0 v = first_hold
++   + (second_hold - first_hold) * after(time, second_start)
++   + (third_hold - second_hold) * after(time, third_start)
++   + (fourth_hold - third_hold) * after(time, fourth_start)
+bbefore           before           0 v = 1 - after(time, first_start)
+braw_half         raw_half         0 v = floor(2 * (time + quarter - v(conversion_start)) / cycle)
+braw_position     raw_position     0 v = floor(v(raw_half) / 2)
+blow_half         low_half         0 v = v(raw_half) - 2 * v(raw_position)
+bposition         position         0 v = v(raw_position)
++   - min(v(conversion_hold), max(v(raw_position) - 1, 0))
+bhalf_index       half_index       0 v = 2 * v(position) + v(low_half)
 
-* -----------------------------------------------------------------------------
-* Input gates and driver enable
-* -----------------------------------------------------------------------------
-* drive is high while the drivers may follow the code; pass and passb turn
-* the input gates on while drive is low, break-before-make at both ends.
-vdrive drive 0 pwl(0 {vdd}
-+   {f0+sample_start+drive_off} {vdd} {f0+sample_start+drive_off+edge} 0
-+   {f0+sample_end+drive_on} 0 {f0+sample_end+drive_on+edge} {vdd}
-+   {s0+sample_start+drive_off} {vdd} {s0+sample_start+drive_off+edge} 0
-+   {s0+sample_end+drive_on} 0 {s0+sample_end+drive_on+edge} {vdd})
-vpass  pass_source  0 pwl(0 0
-+   {f0+sample_start+pass_on} 0 {f0+sample_start+pass_on+edge} {vdd}
-+   {f0+sample_end+pass_off} {vdd} {f0+sample_end+pass_off+edge} 0
-+   {s0+sample_start+pass_on} 0 {s0+sample_start+pass_on+edge} {vdd}
-+   {s0+sample_end+pass_off} {vdd} {s0+sample_end+pass_off+edge} 0)
-vpassb passb_source 0 pwl(0 {vdd}
-+   {f0+sample_start+pass_on} {vdd} {f0+sample_start+pass_on+edge} 0
-+   {f0+sample_end+pass_off} 0 {f0+sample_end+pass_off+edge} {vdd}
-+   {s0+sample_start+pass_on} {vdd} {s0+sample_start+pass_on+edge} 0
-+   {s0+sample_end+pass_off} 0 {s0+sample_end+pass_off+edge} {vdd})
+* Codes by position. The simulator's expressions chained conditions wrongly
+* and read an integer at a bound on the wrong side, so each choice is a sum
+* of products against bounds half way between integers.
+.func trial_code(p, c1, c2, c3, c4, c5, c6, c7, c8, c9, c10, result)
++     {512 * (p < 5.5) + c1 * (p > 5.5) * (p < 6.5) + c2 * (p > 6.5) * (p < 7.5)
++     + c3 * (p > 7.5) * (p < 8.5) + c4 * (p > 8.5) * (p < 9.5) + c5 * (p > 9.5) * (p < 10.5)
++     + c6 * (p > 10.5) * (p < 11.5) + c7 * (p > 11.5) * (p < 12.5) + c8 * (p > 12.5) * (p < 13.5)
++     + c9 * (p > 13.5) * (p < 14.5) + c10 * (p > 14.5) * (p < 15.5) + result * (p > 15.5)}
+.func conversion_code(p, entering, c1, c2, c3, c4, c5, c6, c7, c8, c9, c10, result)
++     {entering * (p < 2.5) + (p > 2.5) * trial_code(p, c1, c2, c3, c4, c5, c6, c7, c8, c9, c10, result)}
 
-* The gating cell's last inverters drive pass (pfet 10 um) and passb
-* (pfet 24 um), some 250 and 100 Ohm.
-rpass  pass_source  pass  250
-rpassb passb_source passb 100
-
-* -----------------------------------------------------------------------------
-* Code of each trial
-* -----------------------------------------------------------------------------
-* The code of trial j (1 for the MSB trial) reaches the drivers code_delay
-* after its rising edge. Where the second conversion starts before the first
-* has played all its trials, the first's remaining trials collapse into 1 ns
-* steps just before it, so a deck that stops a conversion early gives its
-* remaining trials the code it holds.
-.param first_time_1  = {min(f0 +  6*cycle + code_delay, s0 - 10*1n)}
-.param first_time_2  = {min(f0 +  7*cycle + code_delay, s0 -  9*1n)}
-.param first_time_3  = {min(f0 +  8*cycle + code_delay, s0 -  8*1n)}
-.param first_time_4  = {min(f0 +  9*cycle + code_delay, s0 -  7*1n)}
-.param first_time_5  = {min(f0 + 10*cycle + code_delay, s0 -  6*1n)}
-.param first_time_6  = {min(f0 + 11*cycle + code_delay, s0 -  5*1n)}
-.param first_time_7  = {min(f0 + 12*cycle + code_delay, s0 -  4*1n)}
-.param first_time_8  = {min(f0 + 13*cycle + code_delay, s0 -  3*1n)}
-.param first_time_9  = {min(f0 + 14*cycle + code_delay, s0 -  2*1n)}
-.param first_time_10 = {min(f0 + 15*cycle + code_delay, s0 -  1*1n)}
-.param second_time_1  = {s0 +  6*cycle + code_delay}
-.param second_time_2  = {s0 +  7*cycle + code_delay}
-.param second_time_3  = {s0 +  8*cycle + code_delay}
-.param second_time_4  = {s0 +  9*cycle + code_delay}
-.param second_time_5  = {s0 + 10*cycle + code_delay}
-.param second_time_6  = {s0 + 11*cycle + code_delay}
-.param second_time_7  = {s0 + 12*cycle + code_delay}
-.param second_time_8  = {s0 + 13*cycle + code_delay}
-.param second_time_9  = {s0 + 14*cycle + code_delay}
-.param second_time_10 = {s0 + 15*cycle + code_delay}
+bfirst_code  first_code  0 v = conversion_code(v(position), code_before, first_1, first_2,
++   first_3, first_4, first_5, first_6, first_7, first_8, first_9, first_10, first_result)
+bsecond_code second_code 0 v = conversion_code(v(position), first_result, second_1, second_2,
++   second_3, second_4, second_5, second_6, second_7, second_8, second_9, second_10, second_result)
+bthird_code  third_code  0 v = conversion_code(v(position), second_result, third_1, third_2,
++   third_3, third_4, third_5, third_6, third_7, third_8, third_9, third_10, third_result)
+bfourth_code fourth_code 0 v = conversion_code(v(position), third_result, fourth_1, fourth_2,
++   fourth_3, fourth_4, fourth_5, fourth_6, fourth_7, fourth_8, fourth_9, fourth_10, fourth_result)
+bcode        code        0 v = code_before * v(before)
++   + v(first_code)  * after(time, first_start)  * (1 - after(time, second_start))
++   + v(second_code) * after(time, second_start) * (1 - after(time, third_start))
++   + v(third_code)  * after(time, third_start)  * (1 - after(time, fourth_start))
++   + v(fourth_code) * after(time, fourth_start)
 
 * -----------------------------------------------------------------------------
-* Driver gates
+* Controller outputs
 * -----------------------------------------------------------------------------
-* One bench_bit a bit: the bit's level in the code of each trial, then its
-* four driver gates. With drive high, bit high puts the p side on vrefp
-* (pgate_p and ngate_p low) and the n side on vrefn (pgate_n and ngate_n
-* high); with drive low every driver is off. Both gates of a side move on
-* the same edge, so a bit that changes crosses its drivers for 0.2 ns.
-.subckt bench_bit vdd drive pgate_p ngate_p pgate_n ngate_n params: index=0
-.func level(code) {vdd * (floor(code / 2**index) - 2 * floor(code / 2**(index + 1)))}
-.param mid    = {level(512)}
-.param source = {min(3k, 500 * 2**(9 - index))}
-vbit bit 0 pwl(0 {mid}
-+   {first_time_1} {mid} {first_time_1+edge} {level(first_1)}
-+   {first_time_2} {level(first_1)} {first_time_2+edge} {level(first_2)}
-+   {first_time_3} {level(first_2)} {first_time_3+edge} {level(first_3)}
-+   {first_time_4} {level(first_3)} {first_time_4+edge} {level(first_4)}
-+   {first_time_5} {level(first_4)} {first_time_5+edge} {level(first_5)}
-+   {first_time_6} {level(first_5)} {first_time_6+edge} {level(first_6)}
-+   {first_time_7} {level(first_6)} {first_time_7+edge} {level(first_7)}
-+   {first_time_8} {level(first_7)} {first_time_8+edge} {level(first_8)}
-+   {first_time_9} {level(first_8)} {first_time_9+edge} {level(first_9)}
-+   {first_time_10} {level(first_9)} {first_time_10+edge} {level(first_10)}
-+   {s0+code_delay} {level(first_10)} {s0+code_delay+edge} {mid}
-+   {second_time_1} {mid} {second_time_1+edge} {level(second_1)}
-+   {second_time_2} {level(second_1)} {second_time_2+edge} {level(second_2)}
-+   {second_time_3} {level(second_2)} {second_time_3+edge} {level(second_3)}
-+   {second_time_4} {level(second_3)} {second_time_4+edge} {level(second_4)}
-+   {second_time_5} {level(second_4)} {second_time_5+edge} {level(second_5)}
-+   {second_time_6} {level(second_5)} {second_time_6+edge} {level(second_6)}
-+   {second_time_7} {level(second_6)} {second_time_7+edge} {level(second_7)}
-+   {second_time_8} {level(second_7)} {second_time_8+edge} {level(second_8)}
-+   {second_time_9} {level(second_8)} {second_time_9+edge} {level(second_9)}
-+   {second_time_10} {level(second_9)} {second_time_10+edge} {level(second_10)})
+* Each output's level in the half cycle after an edge. The extra trials
+* run only where no conversion follows; a trial before the first
+* conversion runs only in the cycle before it. Flip-flops clocked on both
+* edges of the buffered clock take the levels. Each output leaves through
+* a buf_2 port buffer of the routed controller, about 1 kOhm, into 20 fF of
+* route. At t = 0 the resets are closed, so that the operating point holds
+* every floating node.
+.func bit_of(code, index) {floor(code / 2**index + 1e-6) - 2 * floor(code / 2**(index + 1) + 1e-6)}
+bnext_reset   next_reset   0 v = (1 - v(before)) * (v(half_index) < 3.5)
+bnext_track   next_track   0 v = (1 - v(before)) * (v(half_index) < 10.5)
+bnext_sample  next_sample  0 v = (1 - v(before)) * (v(half_index) > 4.5) * (v(half_index) < 10.5)
+bnext_trigger next_trigger 0 v = v(before) * after(time, first_start - cycle)
++   * (1 - after(time, first_start - cycle / 2))
++   + (1 - v(before)) * (v(low_half) < 0.5) * (v(position) > 5.5) * (v(position) < 15.5 + extra_trials)
+bnext_bit9    next_bit9    0 v = bit_of(v(code), 9)
+bnext_bit8    next_bit8    0 v = bit_of(v(code), 8)
+bnext_bit7    next_bit7    0 v = bit_of(v(code), 7)
+bnext_bit6    next_bit6    0 v = bit_of(v(code), 6)
+bnext_bit5    next_bit5    0 v = bit_of(v(code), 5)
+bnext_bit4    next_bit4    0 v = bit_of(v(code), 4)
+bnext_bit3    next_bit3    0 v = bit_of(v(code), 3)
+bnext_bit2    next_bit2    0 v = bit_of(v(code), 2)
+bnext_bit1    next_bit1    0 v = bit_of(v(code), 1)
+bnext_bit0    next_bit0    0 v = bit_of(v(code), 0)
 
-bpgate_p pgate_p_source 0 v = {vdd} - v(drive) * v(bit) / {vdd}
-bngate_p ngate_p_source 0 v = v(drive) * ({vdd} - v(bit)) / {vdd}
-bpgate_n pgate_n_source 0 v = {vdd} - v(drive) * ({vdd} - v(bit)) / {vdd}
-bngate_n ngate_n_source 0 v = v(drive) * v(bit) / {vdd}
+* both edges of the buffered clock, as a 1 ns pulse from each
+abridge_clock [clk] [clock_digital] controller_clock_sense
+aclock_late   clock_digital clock_digital_late controller_edge_delay
+aclock_edges  [clock_digital clock_digital_late] clock_edges controller_edge_xor
 
-* The gating cell's last inverters are sized with the bit, so their output
-* resistance runs from about 500 Ohm (bit 9) to 3 kOhm (bits 6 to 0, at
-* the least width).
-rpgate_p pgate_p_source pgate_p {source}
-rngate_p ngate_p_source ngate_p {source}
-rpgate_n pgate_n_source pgate_n {source}
-rngate_n ngate_n_source ngate_n {source}
-.ends bench_bit
+abridge_next  [next_reset next_track next_sample next_trigger
++              next_bit9 next_bit8 next_bit7 next_bit6 next_bit5
++              next_bit4 next_bit3 next_bit2 next_bit1 next_bit0]
++             [d_reset d_track d_sample d_trigger
++              d_bit9 d_bit8 d_bit7 d_bit6 d_bit5
++              d_bit4 d_bit3 d_bit2 d_bit1 d_bit0] controller_level_sense
 
-xbit9 vdd drive pgate_p9 ngate_p9 pgate_n9 ngate_n9 bench_bit index=9
-xbit8 vdd drive pgate_p8 ngate_p8 pgate_n8 ngate_n8 bench_bit index=8
-xbit7 vdd drive pgate_p7 ngate_p7 pgate_n7 ngate_n7 bench_bit index=7
-xbit6 vdd drive pgate_p6 ngate_p6 pgate_n6 ngate_n6 bench_bit index=6
-xbit5 vdd drive pgate_p5 ngate_p5 pgate_n5 ngate_n5 bench_bit index=5
-xbit4 vdd drive pgate_p4 ngate_p4 pgate_n4 ngate_n4 bench_bit index=4
-xbit3 vdd drive pgate_p3 ngate_p3 pgate_n3 ngate_n3 bench_bit index=3
-xbit2 vdd drive pgate_p2 ngate_p2 pgate_n2 ngate_n2 bench_bit index=2
-xbit1 vdd drive pgate_p1 ngate_p1 pgate_n1 ngate_n1 bench_bit index=1
-xbit0 vdd drive pgate_p0 ngate_p0 pgate_n0 ngate_n0 bench_bit index=0
+aflop_reset   d_reset   clock_edges null null q_reset   null controller_flop_high
+aflop_track   d_track   clock_edges null null q_track   null controller_flop_high
+aflop_sample  d_sample  clock_edges null null q_sample  null controller_flop_low
+aflop_trigger d_trigger clock_edges null null q_trigger null controller_flop_low
+aflop_bit9    d_bit9    clock_edges null null q_bit9    null controller_flop_low
+aflop_bit8    d_bit8    clock_edges null null q_bit8    null controller_flop_low
+aflop_bit7    d_bit7    clock_edges null null q_bit7    null controller_flop_low
+aflop_bit6    d_bit6    clock_edges null null q_bit6    null controller_flop_low
+aflop_bit5    d_bit5    clock_edges null null q_bit5    null controller_flop_low
+aflop_bit4    d_bit4    clock_edges null null q_bit4    null controller_flop_low
+aflop_bit3    d_bit3    clock_edges null null q_bit3    null controller_flop_low
+aflop_bit2    d_bit2    clock_edges null null q_bit2    null controller_flop_low
+aflop_bit1    d_bit1    clock_edges null null q_bit1    null controller_flop_low
+aflop_bit0    d_bit0    clock_edges null null q_bit0    null controller_flop_low
+
+abridge_out   [q_reset q_track q_sample q_trigger
++              q_bit9 q_bit8 q_bit7 q_bit6 q_bit5
++              q_bit4 q_bit3 q_bit2 q_bit1 q_bit0]
++             [reset_source track_source sample_source trigger_source
++              bit9_source bit8_source bit7_source bit6_source bit5_source
++              bit4_source bit3_source bit2_source bit1_source bit0_source] controller_output
+
+* The flip-flops take the clock's edge delay off controller_delay: the
+* sense and xor (10 ps each) and half the output edge.
+.model controller_clock_sense adc_bridge (in_low = {0.5*vdd} in_high = {0.5*vdd}
++                                         rise_delay = 10p fall_delay = 10p)
+.model controller_level_sense adc_bridge (in_low = 0.5 in_high = 0.5
++                                         rise_delay = 10p fall_delay = 10p)
+.model controller_edge_delay  d_buffer (rise_delay = 1n fall_delay = 1n)
+.model controller_edge_xor    d_xor (rise_delay = 10p fall_delay = 10p)
+.model controller_flop_high   d_dff (clk_delay = {controller_delay - 0.13n}
++                                    rise_delay = 1p fall_delay = 1p ic = 1)
+.model controller_flop_low    d_dff (clk_delay = {controller_delay - 0.13n}
++                                    rise_delay = 1p fall_delay = 1p ic = 0)
+.model controller_output      dac_bridge (out_low = 0 out_high = {vdd} out_undef = {0.5*vdd}
++                                         t_rise = {edge} t_fall = {edge})
+
+* strobe_enable rises at the first rising edge and stays high
+venable_source enable_source 0 pwl(0 0 {10.5n + controller_delay - 0.1n} 0
++                                  {10.5n + controller_delay + 0.1n} {vdd})
+
+rreset_phase  reset_source   reset_phase   1k
+rtrack_phase  track_source   track_phase   1k
+rsample_phase sample_source  sample_phase  1k
+rstrobe_en    enable_source  strobe_enable 1k
+rtrigger      trigger_source trigger       1k
+rbit9         bit9_source    bit9          1k
+rbit8         bit8_source    bit8          1k
+rbit7         bit7_source    bit7          1k
+rbit6         bit6_source    bit6          1k
+rbit5         bit5_source    bit5          1k
+rbit4         bit4_source    bit4          1k
+rbit3         bit3_source    bit3          1k
+rbit2         bit2_source    bit2          1k
+rbit1         bit1_source    bit1          1k
+rbit0         bit0_source    bit0          1k
+cwire_reset_phase  reset_phase   0 20f
+cwire_track_phase  track_phase   0 20f
+cwire_sample_phase sample_phase  0 20f
+cwire_strobe_en    strobe_enable 0 20f
+cwire_trigger      trigger       0 20f
+cwire_bit9         bit9          0 20f
+cwire_bit8         bit8          0 20f
+cwire_bit7         bit7          0 20f
+cwire_bit6         bit6          0 20f
+cwire_bit5         bit5          0 20f
+cwire_bit4         bit4          0 20f
+cwire_bit3         bit3          0 20f
+cwire_bit2         bit2          0 20f
+cwire_bit1         bit1          0 20f
+cwire_bit0         bit0          0 20f
 
 * -----------------------------------------------------------------------------
-* Loads of the gating cell's inputs and wires between blocks
+* DAC gating
 * -----------------------------------------------------------------------------
-* sample and sampleb each drive an inverter of the gating cell (pfet 2 um,
-* nfet 1 um); the same inverters stand here with their outputs open. Bias
-* lines run about 200 um from the bias cell to the comparator and the
-* sequencer.
-xsample_load_p  sample_load  sample  vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
-+               ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsample_load_n  sample_load  sample  0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
-+               ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsampleb_load_p sampleb_load sampleb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
-+               ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsampleb_load_n sampleb_load sampleb 0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
-+               ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgating     vdd 0 sample sampleb bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2
++           bit1 bit0 pass passb
++           pgate_p9 pgate_p8 pgate_p7 pgate_p6 pgate_p5
++           pgate_p4 pgate_p3 pgate_p2 pgate_p1 pgate_p0
++           ngate_p9 ngate_p8 ngate_p7 ngate_p6 ngate_p5
++           ngate_p4 ngate_p3 ngate_p2 ngate_p1 ngate_p0
++           pgate_n9 pgate_n8 pgate_n7 pgate_n6 pgate_n5
++           pgate_n4 pgate_n3 pgate_n2 pgate_n1 pgate_n0
++           ngate_n9 ngate_n8 ngate_n7 ngate_n6 ngate_n5
++           ngate_n4 ngate_n3 ngate_n2 ngate_n1 ngate_n0 cdac_gating
 
+* -----------------------------------------------------------------------------
+* Wires between blocks
+* -----------------------------------------------------------------------------
+* Bias lines run about 200 um from the bias cell to the comparator and the
+* sequencer, as in the top level.
 cwire_vcm     vcm     0 20f
 cwire_nbias   nbias   0 20f
 cwire_pbias   pbias   0 20f
