@@ -57,11 +57,11 @@ The figures below come from the runs named in each row, on the controller and de
 | same run | analysis time | 158 s | 149 s |
 | `signoff sim signoff/adc.toml droop --corner tt` | code_drooped, code_steady, shift_lsb | shift_lsb 0 | 614, 614, 0 |
 | same run | analysis time | 66 s | 48.7 s |
-| `signoff sim signoff/adc.toml model --corner tt` | sndr_db, agree_lsb | 61.25, 0 | 61.269, 0 |
-| same run | cpu_s | 234 | 220.8 |
+| `signoff sim signoff/adc.toml model --corner tt` | sndr_db, agree_lsb | 61.25, 0 | 61.277, 0 |
+| same run | cpu_s | 234 | 231.9 |
 | `signoff sim signoff/adc.toml flow --corner tt` | violations, setup_slack_ns, hold_slack_ns | 0, 0.2496, 0.2420 | 0, 0.2189, 0.2446 |
 
-The power falls since the latch is no longer strobed in the six cycles outside the trials. The model run's block runs use the offset and noise decks of the comparator as they stood, whose figures vos_mv, vos_raw_mv, a1, a2 and a3 printed as before (vos_mv -0.077 mV with nominal devices).
+The power falls since the latch is no longer strobed in the six cycles outside the trials. The model run's block runs use the comparator's offset and noise decks of the new sequence, with a whole full-scale conversion before the measured one, and their figures vos_mv, vos_raw_mv, a1, a2 and a3 printed as before (vos_mv -0.081 mV with nominal devices). An earlier run on the comparator decks of the previous sequence gave 61.269 dB and agreement 0.
 
 Each copy below holds one slip and was run by `bash bench/logic.sh` outside the project, to show that the new checks see it.
 
