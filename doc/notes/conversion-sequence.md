@@ -60,6 +60,7 @@ The figures below come from the runs named in each row, on the controller and de
 | `signoff sim signoff/adc.toml model --corner tt` | sndr_db, agree_lsb | 61.25, 0 | 61.277, 0 |
 | same run | cpu_s | 234 | 231.9 |
 | `signoff sim signoff/adc.toml flow --corner tt` | violations, setup_slack_ns, hold_slack_ns | 0, 0.2496, 0.2420 | 0, 0.2189, 0.2446 |
+| `make flow` under `/usr/bin/time` | the same figures, cells and taps, cell area, CPU time | 187 and 46, 1823 um², 166 s | 201 and 48, 1932 um², 115 s |
 
 The power falls since the latch is no longer strobed in the six cycles outside the trials. The model run's block runs use the comparator's offset and noise decks of the new sequence, with a whole full-scale conversion before the measured one, and their figures vos_mv, vos_raw_mv, a1, a2 and a3 printed as before (vos_mv -0.081 mV with nominal devices). An earlier run on the comparator decks of the previous sequence gave 61.269 dB and agreement 0.
 
