@@ -110,6 +110,8 @@ end
 
 * top plates and latch input just before each trial 8 strobe, differences
 * as vectors of their own, since a measure keeps only the digits it prints
+let strobe_first  = -1
+let strobe_second = -1
 meas tran strobe_first  when v(strobe)=$&half rise=1 td=$&first_edge
 meas tran strobe_second when v(strobe)=$&half rise=1 td=$&second_edge
 let read_first  = strobe_first - 0.5e-9
@@ -135,7 +137,7 @@ let latch_second_mv  = 1e3 * l_second
 * the latch input had the wrong sign: positive in the first case, negative
 * in the mirror. Where it is still wrong at the strobe, the margin is
 * negative, read from stage 3's output, the latch input's source, up to
-* 40 ns after the strobe.
+* 40 ns after the strobe. A strobe not found leaves no margin.
 let o3diff = v(xcomparator.o3p) - v(xcomparator.o3n)
 let wrong_first  = time * (ldiff gt 0) * (time ge step_first) * (time le strobe_first)
 let wrong_second = time * (ldiff lt 0) * (time ge step_second) * (time le strobe_second)
@@ -184,9 +186,13 @@ let stage1_cm = (s1_p_v + s1_n_v) / 2
 let stage2_cm = (s2_p_v + s2_n_v) / 2
 let stage3_cm = (s3_p_v + s3_n_v) / 2
 
-echo "recovery_margin_first_ns = $&margin_first_ns"
-echo "recovery_margin_second_ns = $&margin_second_ns"
-echo "recovery_margin_ns = $&margin_ns"
+if strobe_first < 0 or strobe_second < 0
+  echo "decision bench: a trial 8 strobe not found, no recovery margin"
+else
+  echo "recovery_margin_first_ns = $&margin_first_ns"
+  echo "recovery_margin_second_ns = $&margin_second_ns"
+  echo "recovery_margin_ns = $&margin_ns"
+end
 echo "controller_delay_ns = $&controller_ns"
 echo "gating_delay_ns = $&gating_ns"
 echo "replica_delay_ns = $&replica_ns"

@@ -114,7 +114,7 @@ def shifted_deck(deck, shift_mv):
     if len(pattern.findall(deck)) != 1:
         raise FigureError("the comparator instance was not found once in the deck")
     deck = pattern.sub(r"\1topn_shifted\2", deck)
-    source = f"vknown_shift topn_shifted topn pwl(0 0 370n 0 370.2n {shift_mv}m)\n"
+    source = f"vknown_shift topn_shifted topn pwl(0 0 430n 0 430.2n {shift_mv}m)\n"
     return deck.replace("\n.control", "\n" + source + ".control", 1)
 
 
@@ -179,11 +179,11 @@ def test_wider_input_device_moves_the_raw_figure_by_its_hand_value(nominal, tmp_
     base = figure(log, "vos_raw_mv")
     cells, device = widened_cells((folder / "cells.spice").read_text(), WIDTH_CHANGE)
     deck = (folder / "run.sp").read_text()
-    stop = re.compile(r"^tran 10n 1448n 0 1n$", re.MULTILINE)
+    stop = re.compile(r"^tran 10n 1512n 0 1n$", re.MULTILINE)
     if len(stop.findall(deck)) != 1:
         raise FigureError("the deck's tran line was not found once")
     probe = f"@m.xcomparator.x1.{device.lower()}.msky130_fd_pr__nfet_01v8"
-    deck = stop.sub("tran 10n 975n 0 1n", deck)
+    deck = stop.sub("tran 10n 1040n 0 1n", deck)
     deck = deck.replace("\n.endc", f"\nop\nprint {probe}[gm]\nprint {probe}[id]\n.endc", 1)
     widened_log = run_ngspice([variant(folder, tmp_path / "wider", deck=deck, cells=cells)])[0]
     moved = figure(widened_log, "vos_raw_mv") - base
