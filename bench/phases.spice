@@ -143,16 +143,33 @@ aflop_reset   d_reset   clock_edges null null q_reset   null controller_flop_hig
 aflop_track   d_track   clock_edges null null q_track   null controller_flop_high
 aflop_sample  d_sample  clock_edges null null q_sample  null controller_flop_low
 aflop_trigger d_trigger clock_edges null null q_trigger null controller_flop_low
-aflop_bit9    d_bit9    clock_edges null null q_bit9    null controller_flop_low
-aflop_bit8    d_bit8    clock_edges null null q_bit8    null controller_flop_low
-aflop_bit7    d_bit7    clock_edges null null q_bit7    null controller_flop_low
-aflop_bit6    d_bit6    clock_edges null null q_bit6    null controller_flop_low
-aflop_bit5    d_bit5    clock_edges null null q_bit5    null controller_flop_low
-aflop_bit4    d_bit4    clock_edges null null q_bit4    null controller_flop_low
-aflop_bit3    d_bit3    clock_edges null null q_bit3    null controller_flop_low
-aflop_bit2    d_bit2    clock_edges null null q_bit2    null controller_flop_low
-aflop_bit1    d_bit1    clock_edges null null q_bit1    null controller_flop_low
-aflop_bit0    d_bit0    clock_edges null null q_bit0    null controller_flop_low
+* The bits start at code_before: a flip-flop whose bit is set there is set
+* for the first nanosecond, so the DAC does not jump at the first edge.
+binit_bit9    init_bit9    0 v = bit_of(code_before, 9) * (time < 1n)
+binit_bit8    init_bit8    0 v = bit_of(code_before, 8) * (time < 1n)
+binit_bit7    init_bit7    0 v = bit_of(code_before, 7) * (time < 1n)
+binit_bit6    init_bit6    0 v = bit_of(code_before, 6) * (time < 1n)
+binit_bit5    init_bit5    0 v = bit_of(code_before, 5) * (time < 1n)
+binit_bit4    init_bit4    0 v = bit_of(code_before, 4) * (time < 1n)
+binit_bit3    init_bit3    0 v = bit_of(code_before, 3) * (time < 1n)
+binit_bit2    init_bit2    0 v = bit_of(code_before, 2) * (time < 1n)
+binit_bit1    init_bit1    0 v = bit_of(code_before, 1) * (time < 1n)
+binit_bit0    init_bit0    0 v = bit_of(code_before, 0) * (time < 1n)
+abridge_init  [init_bit9 init_bit8 init_bit7 init_bit6 init_bit5
++              init_bit4 init_bit3 init_bit2 init_bit1 init_bit0]
++             [s_bit9 s_bit8 s_bit7 s_bit6 s_bit5
++              s_bit4 s_bit3 s_bit2 s_bit1 s_bit0] controller_level_sense
+
+aflop_bit9    d_bit9    clock_edges s_bit9 null q_bit9    null controller_flop_low
+aflop_bit8    d_bit8    clock_edges s_bit8 null q_bit8    null controller_flop_low
+aflop_bit7    d_bit7    clock_edges s_bit7 null q_bit7    null controller_flop_low
+aflop_bit6    d_bit6    clock_edges s_bit6 null q_bit6    null controller_flop_low
+aflop_bit5    d_bit5    clock_edges s_bit5 null q_bit5    null controller_flop_low
+aflop_bit4    d_bit4    clock_edges s_bit4 null q_bit4    null controller_flop_low
+aflop_bit3    d_bit3    clock_edges s_bit3 null q_bit3    null controller_flop_low
+aflop_bit2    d_bit2    clock_edges s_bit2 null q_bit2    null controller_flop_low
+aflop_bit1    d_bit1    clock_edges s_bit1 null q_bit1    null controller_flop_low
+aflop_bit0    d_bit0    clock_edges s_bit0 null q_bit0    null controller_flop_low
 
 abridge_out   [q_reset q_track q_sample q_trigger
 +              q_bit9 q_bit8 q_bit7 q_bit6 q_bit5
