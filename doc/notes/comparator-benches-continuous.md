@@ -33,37 +33,53 @@ The runs below are `signoff sim signoff/adc.toml BENCH --corner CORNER` with nom
 
 | Corner | decision t_ns | Recovery margin, first and mirror case (ns) | latch wrong_decisions | Latch input at the small trials (mV) |
 |---|---|---|---|---|
-| tt | 20.60 | 7.67, 8.01 | 0 | -237, +273 |
-| ss_cold | 23.03 | 14.08, 3.62 | 0 | -190, +462 |
-| ss_hot | 22.46 | 6.91, 4.66 | 0 | -135, +367 |
-| ff_hot | 19.66 | 7.06, 7.54 | 0 | -152, +149 |
+| tt | 20.60 | 7.62, 8.06 | 0 | -237, +273 |
+| ss_cold | 23.03 | 14.08, 3.62 | 0 | -195, +462 |
+| ss_hot | 22.46 | 6.79, 4.67 | 0 | -135, +366 |
+| ff_hot | 19.66 | 6.96, 7.55 | 0 | -152, +149 |
 
-The decision bench at ff_hot with the fast end's controller delay, 1.35 ns (half the slow end, since the flow gives no clock-to-output figure at its fast corner), was run once from the ff_hot deck with that one parameter changed. It printed a delay of 1.37 ns, t_ns of 19.661 ns against 19.662 ns at 2.7 ns, and the same margins within 0.01 ns, since the strobe's trigger passes the same delay as the bits.
+The decision bench at ff_hot with the fast end's controller delay, 1.35 ns (half the slow end, since the flow gives no clock-to-output figure at its fast corner), was run once from the ff_hot deck with that one parameter changed. It printed a delay of 1.37 ns, t_ns of 19.661 ns against 19.663 ns at 2.7 ns, and recovery margins of 7.06 and 7.52 ns against 6.96 and 7.55 ns, since the strobe's trigger passes the same delay as the bits.
 
 The offset and offset_history benches gave the figures below. The stage 1 residue is stage 1's output differential as rst2 opens against the rerun that holds the resets 500 ns longer, over A1. It lives in the offset_history bench, which runs on nominal devices. The offset bench prints, for every sample, an in-run estimate: stage 1's output as rst2 opens against its output 219 ns later, just before rst1 opens, over A1. The estimate also holds the drift of stage 1's output while the input gates turn on, so it reads larger than the rerun's figure.
 
-| Corner | offset vos_mv, short start | offset_history after +0.95 V, after -0.95 V (mV) | difference_mv | Stage 1 residue, rerun (mV) | Stage 1 residue, in-run estimate (mV) |
+| Corner | offset vos_mv, short start | offset_history after +0.95 V, after -0.95 V (mV) | difference_mv | Stage 1 residue, rerun (mV) | Stage 1 residue, in-run estimate, offset and offset_history (mV) |
 |---|---|---|---|---|---|
-| tt | -0.0809 | -0.0792, -0.0792 | 0.00002 | -0.0006 | -0.0130 |
-| ss_cold | OFF_SS_COLD | -0.0657, -0.0659 | 0.0002 | -0.0002 | -0.0107 |
-| ss_hot | OFF_SS_HOT | OH_SS_HOT | OH_SS_HOT_D | OH_SS_HOT_R | OH_SS_HOT_I |
-| ff_hot | OFF_FF_HOT | OH_FF_HOT | OH_FF_HOT_D | OH_FF_HOT_R | OH_FF_HOT_I |
+| tt | -0.0794 | -0.0793, -0.0792 | 0.00002 | 0.0011 | -0.0132, -0.0128 |
+| ss_cold | -0.0661 | -0.0657, -0.0659 | 0.0002 | 0.0003 | -0.0111, -0.0113 |
+| ss_hot | -0.0604 | -0.0598, -0.0599 | 0.0001 | 0.0003 | -0.0178, -0.0175 |
+| ff_hot | -0.1271 | -0.1271, -0.1270 | 0.00006 | -0.0004 | -0.0168, -0.0179 |
 
-Both histories took the same decisions at every step of the search at each corner, so their difference is below the search's resolution (a final bracket of about 0.05 mV), and the printed difference is that of the top-plate differentials read at the strobes. The offset bench's short start lies within 0.05 mV of a whole conversion of +0.95 V before the measured one at every corner, as the first two columns give (its figure against offset_history's first).
+Both histories took the same decisions at every step of the search at each corner, so their difference is below the search's resolution (a final bracket of about 0.05 mV), and the printed difference is that of the top-plate differentials read at the strobes. The offset bench's short start lies within 0.05 mV of a whole conversion of +0.95 V before the measured one at every corner, as the first two columns give (its figure against offset_history's first, 0.0006 mV apart at most). At ff_hot the nominal residual offset is now -0.127 mV, against -1.275 mV on the first conversion after power-up in the earlier benches, whose top plates lost charge above the supply after the jump to the mid code.
 
 ## 4 CPU time
 
-The analysis times that ngspice printed (`rusage time`) at tt, with other sessions' simulations on the machine, are given below. The old decks are those of commit 5462608, run in the same hour.
+The user CPU times of the runs of section 3 (`/usr/bin/time`, one ngspice thread a run, two runs at a time while other sessions ran their own simulations) are given below against the decks of commit 5462608, run on the same machine in the same hour. The revised decks' cost comes from the gating cell's 172 transistors in every step, which raise the cost of a time point by about 43 % (5.33 against 3.73 ms at tt), and from about 575 time points a cycle on average against about 510 (13899 against 11836 points in the runs of sample 1), since the controller's edges and the strobe's fall now follow the clock's edges by 2.7 ns instead of coinciding with them.
 
-| Deck | Old deck (s) | Revised deck (s) | Runs in CI | CPU in all, revised (min) |
+| Deck | Old deck (s) | Revised deck (s) | Simulated (us) | Runs in CI |
 |---|---|---|---|---|
-| offset, a mismatch sample | OLD_OFF | 74.1 and 75.0 | 80 | OFF_TOTAL |
-| decision | OLD_DEC | 118.6 to 137.8 (four corners) | 4, and 4 for the planted fault | 17 |
-| latch | OLD_LATCH | 59.7 to 65.6 (four corners) | 4 | 4.2 |
-| offset_history | | OH_TIME | 4 | OH_TOTAL |
+| offset, a mismatch sample at tt | 45 | 78 | 1.512 | 80 |
+| offset, nominal, four corners | | 70 to 76 | 1.512 | |
+| decision, four corners | 25 at tt | 126 to 134 | 3.26 | 4, and 4 for the planted fault |
+| latch, four corners | 16 at tt | 62 to 76 | 1.636 | 4 |
+| offset_history, four corners | | 252 to 281 | 6.55 in three runs | 4 |
 
-PROJECTION
+The whole of CI took 109 to 134 CPU minutes on commits 0baf890 and bc51bb4, with the offset samples at 43 to 53 s each. Scaled by the ratios above, the revised decks add the amounts below.
+
+| Item | Added (CPU minutes) |
+|---|---|
+| offset, 80 samples at 1.73 times | 42 to 52 |
+| decision, four corners | 7 to 9 |
+| decision again under the planted fault | 7 to 9 |
+| latch, four corners | 3 to 4 |
+| offset_history, four corners (new) | 18 to 22 |
+| the offset and latch tests of the project (four offset runs, two latch runs) | 4 to 5 |
+| the converter's benches, 22 more transistors in the sequencer | about 2 |
+| Total | 83 to 102 |
+
+The projection is therefore about 192 to 236 CPU minutes, against the limit of 150. The slow figure scales every item by the quarter that the second whole run lost to the machine's load.
 
 ## 5 Trades and open items
 
-TRADES
+The projection exceeds the limit, and the trades that do not touch a figure's standing do not close it. The offset bench's history before the measured conversion is already one cycle (62.5 ns, 4 % of the run). The print step of 10 ns does not bind the time step, which the 1 ns cap sets for the figures' accuracy (the design note on the comparator benches, section 4). The offset bench saves 13 vectors, which were not cut, and their cost was not measured. The eighty gated offset samples alone take about 100 to 123 CPU minutes. The remaining choices change a figure or a limit and are not made here: fewer offset samples in CI, a cheaper drawing of the gating cell, the offset search that the full search's comparison may replace, or a higher CPU limit. offset_history's third run could start from the offset bench's short history instead of a whole conversion, which would save about 2.5 CPU minutes in all.
+
+Both histories of offset_history take the same decisions at every corner, so its figure is the difference of the top-plate differentials read at the strobes, while the search resolves the flip only to its final bracket of about 0.05 mV. The stage 1 residue defined by the rerun is 10 to 60 times smaller than the in-run estimate on nominal devices, so there the estimate bounds it. Whether it does under mismatch was not checked. The scripts of the full offset search and the tracking ramp still read the old decks' times (the tenth trial at 947.5 ns, the sampling instant near 354 ns) and do not run on the revised decks.

@@ -14,10 +14,10 @@ The decision bench (`signoff sim signoff/adc.toml decision --corner CORNER --sam
 
 | Corner | Controller delay (ns) | Gating delay, bit 8 (ns) | Copy's delay, trigger to its output (ns) | Td from the DAC step (ns) | Recovery margin, first and mirror case (ns) | t_ns |
 |---|---|---|---|---|---|---|
-| tt | 2.72 | 0.47 | 0.73 | 19.17 | 7.67, 8.01 | 20.60 |
+| tt | 2.72 | 0.47 | 0.73 | 19.17 | 7.62, 8.06 | 20.60 |
 | ss_cold | 2.73 | 0.62 | 0.96 | 21.07 | 14.08, 3.62 | 23.03 |
-| ss_hot | 2.73 | 0.61 | 0.94 | 20.53 | 6.91, 4.66 | 22.46 |
-| ff_hot | 2.72 | 0.39 | 0.62 | 18.35 | 7.06, 7.54 | 19.66 |
+| ss_hot | 2.72 | 0.62 | 0.95 | 20.53 | 6.79, 4.67 | 22.46 |
+| ff_hot | 2.72 | 0.39 | 0.62 | 18.35 | 6.96, 7.55 | 19.66 |
 
 The copy is 0.23 to 0.34 ns slower than bit 8's gating, because bit 9's lines are heavier and the inverter reads the copy after them. That delay adds to the margin. The mirror case (-0.5 V, then +0.96 mV) is the one that binds, as in the design review, and it keeps 3.62 ns of margin at ss_cold, over the 3 ns asked. The ramp capacitor of the strobe delay is therefore unchanged, and the comparator's core is not touched.
 
