@@ -217,8 +217,11 @@ meas tran z3 find s3diff at=197.5n
 * stage 1's output as rst2 opens, and 219 ns later, just before rst1 opens,
 * with its input still held on vcm
 let release_at = 197.5e-9
+let rst2_open = -1
 meas tran rst2_open when v(rst2)=$&half fall=1 td=$&release_at
-meas tran s1_release find s1diff at=$&rst2_open
+if rst2_open > 0
+  meas tran s1_release find s1diff at=$&rst2_open
+end
 meas tran s1_settled find s1diff at=416.25n
 
 * -----------------------------------------------------------------------------
@@ -255,8 +258,12 @@ echo "vos_raw_mv = $&vos_raw_mv"
 
 * Stage 1's residue at rst2's opening referred to the input: its output
 * then against its output 219 ns later, still in reset, over A1.
-let stage1_residue_mv = 1e3 * (s1_release - s1_settled) / a1
-echo "stage1_residue_mv = $&stage1_residue_mv"
+if rst2_open > 0
+  let stage1_residue_mv = 1e3 * (s1_release - s1_settled) / a1
+  echo "stage1_residue_mv = $&stage1_residue_mv"
+else
+  echo "offset bench: rst2 did not open, no stage 1 residue"
+end
 echo "a1 = $&a1"
 echo "a2 = $&a2"
 echo "a3 = $&a3"

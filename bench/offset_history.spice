@@ -157,6 +157,7 @@ save v(vdd) v(rst2) v(strobe) v(comp) v(topp) v(topn) v(inject)
 * each is preset to a mark that the checks below catch.
 set vos_1 = 999
 set vos_2 = 999
+set opened = 0
 let run = 1
 repeat 2
   if run > 1.5
@@ -254,12 +255,16 @@ repeat 2
     meas tran s1_tenth find s1diff at=$&read_tenth
     let a1_value = (s1_ninth - s1_tenth) / (x_ninth - xs[0])
     let release_at = 1135e-9
+    let rst2_open = -1
     meas tran rst2_open when v(rst2)=$&half fall=1 td=$&release_at
-    meas tran s1_release find s1diff at=$&rst2_open
-    meas tran s1_later find s1diff at=1353.75n
     set gain_1 = "$&a1_value"
-    set release_1 = "$&s1_release"
-    set later_1 = "$&s1_later"
+    if rst2_open > 0
+      meas tran s1_release find s1diff at=$&rst2_open
+      meas tran s1_later find s1diff at=1353.75n
+      set release_1 = "$&s1_release"
+      set later_1 = "$&s1_later"
+      set opened = 1
+    end
   end
   let run = run + 1
 end
@@ -276,8 +281,11 @@ tran 10n 1645n 0 1n
 let half   = v(vdd)[1] / 2
 let s1diff = v(xcomparator.o1p) - v(xcomparator.o1n)
 let release_at = 1635e-9
+let rst2_open_held = -1
 meas tran rst2_open_held when v(rst2)=$&half fall=1 td=$&release_at
-meas tran s1_held find s1diff at=$&rst2_open_held
+if rst2_open_held > 0
+  meas tran s1_held find s1diff at=$&rst2_open_held
+end
 
 * -----------------------------------------------------------------------------
 * Figures
@@ -286,10 +294,14 @@ meas tran s1_held find s1diff at=$&rst2_open_held
 * did not bracket the flip within 0.1 mV leaves no figure.
 let a1 = $gain_1
 echo "a1 = $&a1"
-let stage1_residue_mv = 1e3 * ($release_1 - s1_held) / a1
-let stage1_residue_inrun_mv = 1e3 * ($release_1 - $later_1) / a1
-echo "stage1_residue_mv = $&stage1_residue_mv"
-echo "stage1_residue_inrun_mv = $&stage1_residue_inrun_mv"
+if $opened > 0.5 and rst2_open_held > 0
+  let stage1_residue_mv = 1e3 * ($release_1 - s1_held) / a1
+  let stage1_residue_inrun_mv = 1e3 * ($release_1 - $later_1) / a1
+  echo "stage1_residue_mv = $&stage1_residue_mv"
+  echo "stage1_residue_inrun_mv = $&stage1_residue_inrun_mv"
+else
+  echo "offset_history: rst2 did not open, no stage 1 residue"
+end
 let vos_plus = $vos_1
 let vos_minus = $vos_2
 if vos_plus > 900

@@ -77,10 +77,11 @@ def held():
     return points
 
 
-def stub(control, found_second=True):
+def stub(control, found_second=True, release=True):
     """A deck of sources standing in for the converter, with control.
 
-    Without found_second the last strobe after -0.95 V never comes.
+    Without found_second the last strobe after -0.95 V never comes, and
+    without release rst2 never opens.
     """
     strobe = ["0 0"]
     for at in [NINTH] + EDGES:
@@ -95,7 +96,8 @@ def stub(control, found_second=True):
         ".param history = 1  measured_hold = 0",
         ".param release_at = {(" + str(RELEASE) + " + 62.5 * measured_hold) * 1n}",
         "vvdd vdd 0 1.8",
-        "vrst2 rst2 0 pwl(0 1.8 {release_at - 0.1n} 1.8 {release_at + 0.1n} 0 2500n 0)",
+        ("vrst2 rst2 0 pwl(0 1.8 {release_at - 0.1n} 1.8 {release_at + 0.1n} 0 2500n 0)"
+         if release else "vrst2 rst2 0 1.8"),
         f"vstrobe strobe 0 pwl({' '.join(strobe)})",
         f"vcomp comp 0 pwl({' '.join(held())})",
         f"vtopp topp 0 pwl({' '.join(x)})",
@@ -137,3 +139,9 @@ def test_missing_strobe_leaves_no_difference(tmp_path):
     log = run(stub(control_section(DECK.read_text()), found_second=False), tmp_path)
     with pytest.raises(FigureError):
         figure(log, "difference_mv")
+
+
+def test_missing_release_leaves_no_residue(tmp_path):
+    log = run(stub(control_section(DECK.read_text()), release=False), tmp_path)
+    with pytest.raises(FigureError):
+        figure(log, "stage1_residue_mv")
