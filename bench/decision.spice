@@ -137,12 +137,19 @@ let latch_second_mv  = 1e3 * l_second
 * the latch input had the wrong sign: positive in the first case, negative
 * in the mirror. Where it is still wrong at the strobe, the margin is
 * negative, read from stage 3's output, the latch input's source, up to
-* 40 ns after the strobe. A strobe not found leaves no margin.
+* 40 ns after the strobe. A latch input never wrong after the step counts
+* from the step. A strobe not found leaves no margin.
 let o3diff = v(xcomparator.o3p) - v(xcomparator.o3n)
 let wrong_first  = time * (ldiff gt 0) * (time ge step_first) * (time le strobe_first)
 let wrong_second = time * (ldiff lt 0) * (time ge step_second) * (time le strobe_second)
 let last_wrong_first  = vecmax(wrong_first)
 let last_wrong_second = vecmax(wrong_second)
+if last_wrong_first < step_first
+  let last_wrong_first = step_first
+end
+if last_wrong_second < step_second
+  let last_wrong_second = step_second
+end
 let margin_first_ns  = (strobe_first - last_wrong_first) * 1e9
 let margin_second_ns = (strobe_second - last_wrong_second) * 1e9
 let late_first  = strobe_first + 40e-9

@@ -135,3 +135,12 @@ def test_missing_strobe_leaves_no_margin(tmp_path):
     log = run(stub(control_section(), strobes=(STROBE[0],)), tmp_path)
     with pytest.raises(FigureError):
         figure(log, "recovery_margin_ns")
+
+
+def test_margin_counts_from_the_step_when_never_wrong(tmp_path):
+    deck = stub(control_section()).replace(f"0 0.2 {STEP[0]}n 0.2", f"0 -0.2 {STEP[0]}n -0.2")
+    deck = deck.replace(f"{LAST_WRONG[0] - 0.1}n 0.01 {LAST_WRONG[0] + 0.1}n -0.01",
+                        f"{LAST_WRONG[0] - 0.1}n -0.01 {LAST_WRONG[0] + 0.1}n -0.01")
+    log = run(deck, tmp_path)
+    assert figure(log, "recovery_margin_first_ns") == pytest.approx(STROBE[0] - STEP[0],
+                                                                    abs=TOLERANCE_NS)
