@@ -3,6 +3,11 @@ convert bench: six DC inputs through the whole converter
 * convert.spice  six DC conversions of the whole converter
 * =============================================================================
 
+* Device bypass skips the models of devices whose terminals have not moved
+* since the last iteration, which saves about a third of the time of the
+* comparator decks (design note on the CPU time of the revised benches).
+.options bypass=1
+
 .include spice/sar_adc.spice
 
 * -----------------------------------------------------------------------------

@@ -3,6 +3,11 @@ droop bench: an input edge during auto-zero must not move the code
 * droop.spice  input droop across the offset-storage edges
 * =============================================================================
 
+* Device bypass skips the models of devices whose terminals have not moved
+* since the last iteration, which saves about a third of the time of the
+* comparator decks (design note on the CPU time of the revised benches).
+.options bypass=1
+
 .include spice/sar_adc.spice
 
 * -----------------------------------------------------------------------------

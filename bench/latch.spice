@@ -5,7 +5,10 @@ latch bench: a small trial right after a full-scale opposite one
 * The floating top plates and coupling nodes hold charge to reltol, and at
 * the default 1e-3 a millivolt trial can be decided by that error, so the
 * deck runs at 1e-4 (see the design note on the comparator benches).
-.options reltol=1e-4
+* Device bypass skips the models of devices whose terminals have not moved
+* since the last iteration, about a third less time a run (design note on
+* the CPU time of the revised benches).
+.options reltol=1e-4 bypass=1
 
 * -----------------------------------------------------------------------------
 * Conversions

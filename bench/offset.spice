@@ -4,7 +4,10 @@ offset bench: residual offset at the last trial and the raw offset
 * =============================================================================
 * A latch decision read to 0.1 mV needs reltol of 1e-4 or tighter: at 1e-3
 * a strobed latch decided alternately over about 0.6 mV around its flip.
-.options reltol=1e-4
+* Device bypass skips the models of devices whose terminals have not moved
+* since the last iteration, about a third less time a run (design note on
+* the CPU time of the revised benches).
+.options reltol=1e-4 bypass=1
 
 * -----------------------------------------------------------------------------
 * Conversion
@@ -76,12 +79,16 @@ xsequencer  vdd 0 clk_in istrobe reset_phase track_phase sample_phase
 * strobe after a small step alone does not see it (design note on the full
 * offset search). Once each strobe has fallen, the bench raises the top-
 * plate differential x by one LSB and by the search step through a 10 um
-* kit capacitor on each top plate, and takes the LSB away again just after
-* the next rising edge, where the DAC's own step comes in a conversion. The
+* kit capacitor on each top plate, and takes the LSB away again after the
+* next rising edge, where the DAC's own step comes in a conversion (the
+* controller's delay and about 1 ns of clock buffer, gating and drivers at
+* tt). The
 * search step moves x up where the held decision said x lay below the flip
 * (comp high) and down otherwise, halving from 3.2 mV to 0.05 mV, so the
 * search spans +/- 6.35 mV around the tenth trial. Flip-flops of the bench
-* take the held decision 2 ns after each falling edge.
+* take the held decision once the strobe has fallen, 4 ns after the
+* controller's delay past each falling edge, since the strobe now falls
+* with the trigger.
 * injection_gain is the top-plate differential a volt of injection moves,
 * and lsb_step the tenth trial's own step, both as the nominal run at tt
 * on the extracted core read them; the figure needs only x as read.
@@ -92,14 +99,15 @@ xsequencer  vdd 0 clk_in istrobe reset_phase track_phase sample_phase
 .param step_5 = {0.2m / injection_gain}    step_6 = {0.1m / injection_gain}
 .param step_7 = {0.05m / injection_gain}
 .param search_start = {first_start + 16 * cycle}
-.param lead         = {search_start - cycle / 2 + 2n}
+.param lead         = {search_start - cycle / 2 + controller_delay + 4n}
+.param dac_step     = {controller_delay + 1n}
 
 xinjectp topp injectp sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
 xinjectn topn injectn sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
 rinjectp injectp_source injectp 1k
 rinjectn injectn_source injectn 1k
 
-* flip-flop clocks 2 ns after the falling edges, the step ramps 0.5 ns later
+* flip-flop clocks after each strobe has fallen, the step ramps 0.5 ns later
 vsearch_clock1 search_clock1 0 pwl(0 0 {lead+0*cycle} 0 {lead+0*cycle+edge} {vdd})
 vsearch_clock2 search_clock2 0 pwl(0 0 {lead+1*cycle} 0 {lead+1*cycle+edge} {vdd})
 vsearch_clock3 search_clock3 0 pwl(0 0 {lead+2*cycle} 0 {lead+2*cycle+edge} {vdd})
@@ -115,22 +123,22 @@ vramp5 ramp5 0 pwl(0 0 {lead+4*cycle+0.5n} 0 {lead+4*cycle+0.5n+edge} 1)
 vramp6 ramp6 0 pwl(0 0 {lead+5*cycle+0.5n} 0 {lead+5*cycle+0.5n+edge} 1)
 vramp7 ramp7 0 pwl(0 0 {lead+6*cycle+0.5n} 0 {lead+6*cycle+0.5n+edge} 1)
 
-* the LSB up with each step, and down 0.5 ns after the next rising edge
+* the LSB up with each step, and down with the DAC's step at the next edge
 vlsb lsb 0 pwl(0 0
 +   {lead+0*cycle+0.5n} 0 {lead+0*cycle+0.5n+edge} 1
-+   {search_start+0*cycle+0.5n} 1 {search_start+0*cycle+0.5n+edge} 0
++   {search_start+0*cycle+dac_step} 1 {search_start+0*cycle+dac_step+edge} 0
 +   {lead+1*cycle+0.5n} 0 {lead+1*cycle+0.5n+edge} 1
-+   {search_start+1*cycle+0.5n} 1 {search_start+1*cycle+0.5n+edge} 0
++   {search_start+1*cycle+dac_step} 1 {search_start+1*cycle+dac_step+edge} 0
 +   {lead+2*cycle+0.5n} 0 {lead+2*cycle+0.5n+edge} 1
-+   {search_start+2*cycle+0.5n} 1 {search_start+2*cycle+0.5n+edge} 0
++   {search_start+2*cycle+dac_step} 1 {search_start+2*cycle+dac_step+edge} 0
 +   {lead+3*cycle+0.5n} 0 {lead+3*cycle+0.5n+edge} 1
-+   {search_start+3*cycle+0.5n} 1 {search_start+3*cycle+0.5n+edge} 0
++   {search_start+3*cycle+dac_step} 1 {search_start+3*cycle+dac_step+edge} 0
 +   {lead+4*cycle+0.5n} 0 {lead+4*cycle+0.5n+edge} 1
-+   {search_start+4*cycle+0.5n} 1 {search_start+4*cycle+0.5n+edge} 0
++   {search_start+4*cycle+dac_step} 1 {search_start+4*cycle+dac_step+edge} 0
 +   {lead+5*cycle+0.5n} 0 {lead+5*cycle+0.5n+edge} 1
-+   {search_start+5*cycle+0.5n} 1 {search_start+5*cycle+0.5n+edge} 0
++   {search_start+5*cycle+dac_step} 1 {search_start+5*cycle+dac_step+edge} 0
 +   {lead+6*cycle+0.5n} 0 {lead+6*cycle+0.5n+edge} 1
-+   {search_start+6*cycle+0.5n} 1 {search_start+6*cycle+0.5n+edge} 0)
++   {search_start+6*cycle+dac_step} 1 {search_start+6*cycle+dac_step+edge} 0)
 
 abridge_search [comp search_clock1 search_clock2 search_clock3 search_clock4
 +               search_clock5 search_clock6 search_clock7]

@@ -4,7 +4,10 @@ offset_history bench: residual offset after each full-scale history
 * =============================================================================
 * A latch decision read to 0.1 mV needs reltol of 1e-4 or tighter, as in
 * the offset bench, whose search this deck repeats.
-.options reltol=1e-4
+* Device bypass skips the models of devices whose terminals have not moved
+* since the last iteration, about a third less time a run (design note on
+* the CPU time of the revised benches).
+.options reltol=1e-4 bypass=1
 
 * -----------------------------------------------------------------------------
 * Conversions

@@ -20,10 +20,13 @@ rclock      clock_source clk_in 100
 * Timing
 * -----------------------------------------------------------------------------
 * controller_delay is the routed controller's clock-to-output at the flow's
-* slow end, from the buffered clock's edge to each output at half supply.
+* slow end, from the buffered clock's edge to each output at half supply:
+* 2.58 ns on its worst output in the flow's own report, the figure that
+* the top level gives d_cosim (design note on the controller's
+* clock-to-output).
 .param cycle            = 62.5n
 .param edge             = 0.2n
-.param controller_delay = 2.7n
+.param controller_delay = 2.58n
 
 * A deck sets, before this include, the start of up to four conversions
 * (first_start to fourth_start, each at cycle 14 rising on a rising edge of
