@@ -17,3 +17,13 @@ The circuit fault is now in a block that stays a schematic. `tests/faults/short_
 | t_ns with the fault (ns) | 69.9 | 71.1 | 70.7 | 69.6 |
 
 Each exceeds the limit of 30 ns, because the strobe comes before the preamplifiers have recovered from the +0.5 V trial and the held decision is right only one cycle later.
+
+## 4 Row moved to the latch bench
+
+Once the comparator decks ran a whole full-scale conversion before each measured one and drove the DAC through the real gating cell, the decision deck grew to 3.26 us and about 100 CPU seconds a corner, and a fault reruns its row at every corner. The same patch also fails the latch row, whose deck is half as long, so the fault now names that row. On a copy of commit 875ef13 with the patch, `signoff sim signoff/adc.toml latch --corner tt,ss_cold,ss_hot,ff_hot` gave the wrong decisions below against a limit of 0.
+
+| Corner | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Wrong decisions with the fault | 1 | 1 | 1 | 2 |
+
+The decision row still fails with the patch (69.8 ns at tt and 71.0 ns at ss_cold on the revised decks, design note on the comparator benches in continuous operation), but no sign-off run checks that.
