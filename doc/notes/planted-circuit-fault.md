@@ -26,4 +26,4 @@ Once the comparator decks ran a whole full-scale conversion before each measured
 |---|---|---|---|---|
 | Wrong decisions with the fault | 1 | 1 | 1 | 2 |
 
-The decision row still fails with the patch (69.8 ns at tt and 71.0 ns at ss_cold on the revised decks, design note on the comparator benches in continuous operation), but no sign-off run checks that.
+The decision row also failed with the patch on the revised decks before bypass was set (69.8 ns at tt and 71.0 ns at ss_cold, `signoff sim` on a patched copy of the decks at commit 6b5a330), but no sign-off run checks that.
