@@ -1,5 +1,7 @@
 # Comparator benches
 
+Sections 1 to 3 describe the decks of the first conversion after power-up, before the back-to-back sequence. The decks now hold the real gating cell, the controller's delay and a full-scale history, as the design note on the comparator benches in continuous operation gives, and the offset search makes each measured strobe the first after a 1 LSB step, as the design note on the full offset search gives. The later sections still hold for the revised decks where they do not say otherwise.
+
 ## 1 Benches
 
 The offset, decision and latch benches hold the bias cell, the DAC array (`cdac`), the comparator and the sequencer, and leave out the array's gating cell (`cdac_gating`). Their supplies, clock, controller phases and the forty driver gates come from one include, `bench/phases.spice`, so each deck holds only its codes, its input and its measurements. The benches and their figures are listed below.

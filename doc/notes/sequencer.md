@@ -6,11 +6,11 @@ The sequencer turns the controller's phase levels into the switch phases of the 
 
 Apart from the clock buffer (a sky130_fd_sc_hd clkbuf_4, which the architecture keeps as a kit cell), every device is a kit transistor drawn in the schematics with its junction areas (ad, as, pd, ps). A gate that a kit cell builds from parallel fingers is one device of the total width, so it costs the simulator one transistor. The kit's delay cells are gone. The break-before-make gaps come from slow gates and from sense inverters with long channels, and the strobe and release delays drive the logic from their detectors. The cell holds 121 transistors, against 355 in the version built from kit cells, and the converter holds 453 against 687.
 
-The strobe delay is a starved inverter. While clk is low a pfet precharges a ramp node (a cap_mim_m3_1 of 8 um square plus the detector's gate) to vdd. When clk rises, an nfet_01v8 mirror of the istrobe diode (W = 2 um, L = 2 um, 1:1) discharges it at I/C. An nfet-heavy detector (nfet 16 um, pfet 1 um) reads the ramp near 0.65 V, and its output is the cell's output. A small nfet gated by that output pulls the ramp to ground, which sharpens the edge and ends the detector's crowbar current. The delay is C (vdd − 0.65 V) / I, and the ramp starts at vdd, so the low supply of the slow corners offsets their high capacitance. The release delay is the same stage scaled to 6 ns.
+The strobe delay is a starved inverter. Its input was the buffered clock and is now the output of the trigger's gating replica, which follows the controller's trigger (design note on the strobe trigger). While the input is low a pfet precharges a ramp node (a cap_mim_m3_1 of 8 um square plus the detector's gate) to vdd. When it rises, an nfet_01v8 mirror of the istrobe diode (W = 2 um, L = 2 um, 1:1) discharges it at I/C. An nfet-heavy detector (nfet 16 um, pfet 1 um) reads the ramp near 0.65 V, and its output is the cell's output. A small nfet gated by that output pulls the ramp to ground, which sharpens the edge and ends the detector's crowbar current. The delay is C (vdd − 0.65 V) / I, and the ramp starts at vdd, so the low supply of the slow corners offsets their high capacitance. The release delay is the same stage scaled to 6 ns.
 
 ## 2 Ports
 
-The ports are listed below in netlist order. They are those of the version built from kit cells.
+The ports are listed below in netlist order. They are those of the version built from kit cells, with `trigger` added after `strobe_enable` when the strobe delay moved from the clock to the controller's trigger.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -18,6 +18,7 @@ The ports are listed below in netlist order. They are those of the version built
 | clk_in | in | bench clock, 16 MHz |
 | istrobe | inout | strobe bias current, 10 uA nominal, into an nfet_01v8 diode (W = 2 um, L = 2 um), 0.85 V at tt |
 | reset_phase, track_phase, sample_phase, strobe_enable | in | controller phases, 0/vdd levels |
+| trigger | in | strobe trigger of the controller, high in the first half of each trial cycle, launched beside the bits |
 | rst1, rst1b, rst2, rst2b, rst3, rst3b | out | reset switches, high (complement low) closes |
 | iso, isob | out | isolation switches, low (isob high) while the strobe is high |
 | strobe | out | latch enable |
@@ -37,8 +38,8 @@ The outputs follow the phases as the table below gives.
 | track_phase rises or falls | rst1 follows through its phase driver alone, so the sampling instant is one driver delay after the edge |
 | sample_phase rises | sampleb falls at once, then sample rises about 1 ns after sampleb has fallen |
 | sample_phase falls | sample falls about 1.7 ns later, after rst1 has opened, then sampleb rises about 1 ns after sample has fallen |
-| clk rises, strobe_enable high | iso falls, then the strobe rises, Td after clk |
-| clk falls | the strobe falls, then iso rises |
+| trigger rises, strobe_enable high | iso falls, then the strobe rises, Td after the gating replica's output (design note on the strobe trigger) |
+| trigger falls | the strobe falls, then iso rises |
 | outn rises | comp is set |
 | outp rises | comp is cleared |
 
