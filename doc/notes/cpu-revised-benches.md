@@ -1,0 +1,27 @@
+# CPU time of the revised benches
+
+## 1 Problem
+
+The comparator decks of the back-to-back sequence hold the real gating cell, the routed controller's delay and a full-scale history before each measured conversion. The gating cell's 172 transistors raise the cost of a time point by about 43 %, and the controller's edges, which now follow the clock's edges by 2.58 ns, add about 17 % more points a cycle (design note on the comparator benches in continuous operation). An offset sample took 78 to 81 CPU seconds at tt, against 43 to 53 s on the decks it replaced. With 80 samples, the decision deck at 3.26 us, the new offset_history deck and the model bench's own offset run, the whole CI run was projected at 190 to 236 CPU minutes, against the limit of 150.
+
+## 2 Simulator options
+
+Each option below was tried on copies of decks that signoff wrote at tt, at commit 70c392c, run by hand with one ngspice thread while one or two other runs shared the machine. The figures are given below.
+
+| Deck | Option | Analysis time (s) | Figures |
+|---|---|---|---|
+| offset, sample 1 | none | 81.0 | vos_mv -0.2355, bracket 0.050 mV |
+| offset, sample 1 | bypass=1 | 53.0 | vos_mv -0.2246, bracket 0.051 mV |
+| offset, sample 2 | none | 80.1 | vos_mv -0.1694, bracket 0.050 mV |
+| offset, sample 2 | bypass=1 | 52.5 | vos_mv -0.1738, bracket 0.044 mV |
+| offset, sample 1 | bypass=1, method=gear | 74.4 | vos_mv -0.2341 |
+| offset, sample 1 | bypass=1, each bit's unit capacitors merged into one instance | 61.0 | other mismatch draws, not compared |
+| offset, sample 1 | bypass=1, itl4=30 | 58.9 | the same iterations and time points as bypass alone |
+| latch | none | 65.6 | no wrong decision, x at the small trials -0.9135 mV |
+| latch | bypass=1 | 53.0 | no wrong decision, x at the small trials -0.9041 mV |
+
+Device bypass, which skips the model of a device whose terminal voltages have not moved beyond the tolerances since its last evaluation, saves about a third of the offset deck's time and a fifth of the latch deck's. It moved the offset figure of the two samples by 0.011 and 0.004 mV, under the search's resolution of 0.05 mV, and the latch deck's top-plate reading by 9 uV. Every transient deck of the converter's configuration therefore sets `bypass=1` beside its other options. Gear integration cost more than the default trapezoidal rule, the 2048 unit capacitors cost nothing that merging them saves, and a larger iteration limit changed nothing, since the 27 % of time points that ngspice rejects in the offset deck (5199 of 19457) are rejected for their truncation error, not for want of iterations.
+
+## 3 Planted fault
+
+The strobe delay's planted fault reran the decision deck at every corner. The same patch fails the latch row at every corner with a deck half as long, so the fault now names that row (design note on the planted circuit fault).
