@@ -104,7 +104,8 @@ signoff: all
 # Comparator runs outside sign-off
 # -----------------------------------------------------------------------------
 # A full search of each offset sample's flip, one conversion a step (about
-# six CPU hours for 20 samples), and a ramp through the sampling instant.
+# nine CPU minutes a sample at tt, three CPU hours for 20 samples), and a
+# ramp through the sampling instant.
 # Results go to build/offset_full_search and build/tracking_ramp.
 offset_full_search: all
 	python3 scripts/comparator_runs.py full_search --corner $(CORNER) --samples $(SAMPLES) \

@@ -119,5 +119,9 @@ The offset row at 80 samples therefore takes about 140 to 170 CPU minutes agains
 | tracking ramp, commit f5c5f69 | make tracking_ramp | stage 1 input 5.23 mV at rst1 opening, input 1.50 mV at the gates, so the top plates lag by 3.7 mV |
 | tracking ramp, commit f5c5f69, ss_cold | make tracking_ramp CORNER=ss_cold | stage 1 input 11.14 mV at rst1 opening, input 1.71 mV at the gates, so the top plates lag by 9.4 mV, just inside the plan's 10 mV |
 | full search, samples 1 and 2 | make offset_full_search SAMPLES=1-2 | flips at -0.164 and -0.042 mV, brackets 0.030 mV, 11 conversions each, 18 min on two threads |
+| tracking ramp, revised decks, commit a84d606 | make tracking_ramp | stage 1 input 5.26 mV at rst1 opening (1358.19 ns), input 3.73 mV at the gates |
+| tracking ramp, revised decks, commit a84d606, ss_cold | make tracking_ramp CORNER=ss_cold | stage 1 input 11.18 mV at rst1 opening (1358.38 ns), input 4.40 mV at the gates |
 
 The in-run search of the same two samples (reltol 1e-4) read -0.125 mV (bracket -0.150 to -0.100 mV) and -0.042 mV. The full search's bracket for sample 1, -0.179 to -0.149 mV, meets the in-run bracket at its low end, so the two agree within their resolutions. Both were run on an earlier schematic. All twenty samples were later run on the extracted core, as the note on the full offset search records.
+
+On the revised decks (the sequence of the architecture's section 3 as revised, the routed controller's clock-to-output, the real DAC gating and a full-scale conversion before the measured one), the ramp starts from the latch deck as signoff writes it, keeps its conversion of +0.95 V, and moves both input sides onto the ramp a quarter cycle into the measured conversion, while the resets hold the top plates and the input gates are off. The ramp passes zero differential at the sampling instant that the deck's parameters give, 1356.83 ns, which is cycle 3 falling of the measured conversion (`second_start` plus 5.5 cycles) with half the clock source's edge and the controller's delay added. rst1 crossed half supply 1.4 and 1.6 ns after that, so the input at the gates had passed zero by 3.7 and 4.4 mV. Stage 1's input at rst1's opening, 5.26 mV at tt and 11.18 mV at ss_cold, lies within 0.05 mV of the figures of commit f5c5f69. At ss_cold it exceeds the 10 mV that the architecture's budget (section 4) allows for 2 R(rst1) C dV/dt at ss_cold and 1.7 V. The row of commit f5c5f69 took the input at the gates off that figure and stayed inside it, but the input at the gates depends on where the ramp crosses zero and the top-plate differential does not, so that margin is not shown by these runs. The two runs took 111 and 109 s of CPU time, the nominal latch run that supplies each deck included.

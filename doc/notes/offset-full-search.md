@@ -100,3 +100,18 @@ The revised deck simulates the same 1448 ns with the same step cap, and adds one
 | 2 | 40.3 | 42.0 | +1.7 |
 
 The revision adds about 1 s a sample, about 1.3 CPU minutes over the offset row's 80 samples, within the spread between repeats of the same deck.
+
+## 7 Revised sequence and decks
+
+The comparator decks now run the revised conversion sequence of the architecture's section 3 (rst2 opens at cycle 0 rising, the sampling instant is at cycle 3 falling) with the routed controller's clock-to-output of 2.58 ns, the real DAC gating cell, device bypass, and a one-cycle full-scale history before the measured conversion. In the offset deck the measured conversion starts from cycle 14 at 72.5 ns and its trials run from 447.5 to 1010 ns. The full search now takes its times from the deck's own parameters. The tenth trial's edge is the start of the measured conversion (`first_start`) plus fifteen cycles (`cycle`), and the input level it bisects is the deck's `trial_level`. It keeps the deck's history, replaces only the input level and the control section, reads x 0.5 ns before the tenth trial's first strobe and the held decision 0.5 ns before the next rising edge, and stops there, at 1072.5 ns, before the in-run search's first measured strobe. The in-run search's injection starts about 1048 ns, after the tenth strobe has fallen, and the SR latch holds the tenth decision until the next strobe, so the injection does not reach the figure.
+
+The two searches were run at tt on commit a84d606 (decks of commit 875ef13), one simulation at a time, with the extracted core. The full search of sample 1 was `make offset_full_search SAMPLES=1 WORKERS=1`. The in-run search was `signoff sim signoff/adc.toml offset --corner tt --samples 2 -j 1`, since `signoff sim` takes `--samples` of 0, or 2 or more, and refuses 1. The step of the full search with no input shift read x of +0.0027 mV at the tenth strobe, as the in-run search's first step did, so both ran the same circuit and seed. The results are given below.
+
+| Sample | Full search (mV) | In-run search (mV) | In-run less full (mV) |
+|---|---|---|---|
+| 1 | -0.289, bracket 0.029 (-0.304 held high, -0.275 held low) | -0.271, bracket 0.049 (-0.296 held high, -0.247 held low) | +0.018 |
+| 2 | not run | -0.218, bracket 0.054 | |
+
+On sample 1 the two searches agree within 0.05 mV, and their brackets overlap from -0.296 to -0.275 mV. That is the comparison on one sample only. The other nineteen samples of the full search were not run on the revised decks. Both figures lie about 0.08 to 0.1 mV less negative than those of section 5 on the former decks (-0.368 and -0.370 mV).
+
+The full search took 11 conversions and 516 s of CPU time in all (user and system, the nominal run that supplies its deck included). The two offset samples took 69.3 and 56.0 s of analysis, 135 s of CPU time with the run of signoff.
