@@ -126,7 +126,7 @@ The in-run search of the same two samples (reltol 1e-4) read -0.125 mV (bracket 
 
 On the revised decks (the sequence of the architecture's section 3 as revised, the routed controller's clock-to-output, the real DAC gating and a full-scale conversion before the measured one), the ramp starts from the latch deck as signoff writes it, keeps its conversion of +0.95 V, and moves both input sides onto the ramp a quarter cycle into the measured conversion, while the resets hold the top plates and the input gates are off. The ramp passes zero differential at the sampling instant that the deck's parameters give, 1356.83 ns, which is cycle 3 falling of the measured conversion (`second_start` plus 5.5 cycles) with half the clock source's edge and the controller's delay added. rst1 crossed half supply 1.4 and 1.6 ns after that, so the input at the gates had passed zero by 3.7 and 4.4 mV. Stage 1's input at rst1's opening, 5.26 mV at tt and 11.18 mV at ss_cold, lies within 0.05 mV of the figures of commit f5c5f69. At ss_cold it exceeds the 10 mV that the architecture's budget (section 4) allows for 2 R(rst1) C dV/dt at ss_cold and 1.7 V. The row of commit f5c5f69 took the input at the gates off that figure, but the input at the gates depends on where the ramp crosses zero and the top-plate differential does not. The two runs took 111 and 109 s of CPU time, the nominal latch run that supplies each deck included.
 
-Each ramp deck was run once more by hand, with its control section also reading x from 20 ns to 0.5 ns before rst1's opening. The figures are given below. While rst1 is fully on, x holds steady at the drop that the tracking current makes across it, 0.41 mV at tt and 4.89 mV at ss_cold, inside the budget's 10 mV. The rest of the figure at the opening comes in its last nanosecond, while rst1 turns off and the top plates start to follow the input through the array.
+Each ramp deck of those runs was run once more in ngspice by hand, with its control section also reading x from 20 ns to 0.5 ns before rst1's opening. The figures are given below. While rst1 is fully on, x holds steady at the drop that the tracking current makes across it, 0.41 mV at tt and 4.89 mV at ss_cold, inside the budget's 10 mV. The rest of the figure at the opening comes in its last nanosecond, while rst1 turns off.
 
 | Corner | x 20 ns before (mV) | x 2 ns before (mV) | x 1 ns before (mV) | x 0.5 ns before (mV) | x at the opening (mV) |
 |---|---|---|---|---|---|
