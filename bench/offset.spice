@@ -18,10 +18,10 @@ offset bench: residual offset at the last trial and the raw offset
 * 72.5 ns, trials 9 to 0 from 447.5 to 1010 ns. The codes are the path of
 * an input at code 665 (0.298828 V): the ninth trial compares it against
 * 666, one LSB above, and the tenth against 665 itself, which the DAC then
-* holds for the offset search's seven further strobes.
+* holds for the offset search's five further strobes.
 .param first_start  = 72.5n   second_start = 1
 .param third_start  = 1       fourth_start = 1
-.param code_before  = 998     extra_trials = 7
+.param code_before  = 998     extra_trials = 5
 .param first_hold   = 0       second_hold  = 0     third_hold = 0     fourth_hold = 0
 .param first_1  = 512  first_2  = 768  first_3  = 640  first_4  = 704  first_5  = 672
 .param first_6  = 656  first_7  = 664  first_8  = 668  first_9  = 666  first_10 = 665
@@ -72,101 +72,11 @@ xsequencer  vdd 0 clk_in istrobe reset_phase track_phase sample_phase
 * -----------------------------------------------------------------------------
 * Offset search
 * -----------------------------------------------------------------------------
-* After the tenth trial the code stays at 665 and the strobe repeats seven
-* times. Each measured strobe is made the first after a 1 LSB step down, as
-* at the tenth trial of a conversion: the chain is still settling from that
-* step when the strobe comes, by about 0.1 mV at the input at tt, and a
-* strobe after a small step alone does not see it (design note on the full
-* offset search). Once each strobe has fallen, the bench raises the top-
-* plate differential x by one LSB and by the search step through a 10 um
-* kit capacitor on each top plate, and takes the LSB away again after the
-* next rising edge, where the DAC's own step comes in a conversion (the
-* controller's delay and about 1 ns of clock buffer, gating and drivers at
-* tt). The
-* search step moves x up where the held decision said x lay below the flip
-* (comp high) and down otherwise, halving from 3.2 mV to 0.05 mV, so the
-* search spans +/- 6.35 mV around the tenth trial. Flip-flops of the bench
-* take the held decision once the strobe has fallen, 4 ns after the
-* controller's delay past each falling edge, since the strobe now falls
-* with the trigger.
-* injection_gain is the top-plate differential a volt of injection moves,
-* and lsb_step the tenth trial's own step, both as the nominal run at tt
-* on the extracted core read them; the figure needs only x as read.
-.param injection_gain = 0.01334
-.param lsb_step = {1.82m / injection_gain}
-.param step_1 = {3.2m / injection_gain}    step_2 = {1.6m / injection_gain}
-.param step_3 = {0.8m / injection_gain}    step_4 = {0.4m / injection_gain}
-.param step_5 = {0.2m / injection_gain}    step_6 = {0.1m / injection_gain}
-.param step_7 = {0.05m / injection_gain}
+* After the tenth trial the code stays at 665 and the strobe repeats five
+* times, each the first after a 1 LSB step as the tenth trial is. The
+* search starts at the rising edge after the tenth trial.
 .param search_start = {first_start + 16 * cycle}
-.param lead         = {search_start - cycle / 2 + controller_delay + 4n}
-.param dac_step     = {controller_delay + 1n}
-
-xinjectp topp injectp sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-xinjectn topn injectn sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-rinjectp injectp_source injectp 1k
-rinjectn injectn_source injectn 1k
-
-* flip-flop clocks after each strobe has fallen, the step ramps 0.5 ns later
-vsearch_clock1 search_clock1 0 pwl(0 0 {lead+0*cycle} 0 {lead+0*cycle+edge} {vdd})
-vsearch_clock2 search_clock2 0 pwl(0 0 {lead+1*cycle} 0 {lead+1*cycle+edge} {vdd})
-vsearch_clock3 search_clock3 0 pwl(0 0 {lead+2*cycle} 0 {lead+2*cycle+edge} {vdd})
-vsearch_clock4 search_clock4 0 pwl(0 0 {lead+3*cycle} 0 {lead+3*cycle+edge} {vdd})
-vsearch_clock5 search_clock5 0 pwl(0 0 {lead+4*cycle} 0 {lead+4*cycle+edge} {vdd})
-vsearch_clock6 search_clock6 0 pwl(0 0 {lead+5*cycle} 0 {lead+5*cycle+edge} {vdd})
-vsearch_clock7 search_clock7 0 pwl(0 0 {lead+6*cycle} 0 {lead+6*cycle+edge} {vdd})
-vramp1 ramp1 0 pwl(0 0 {lead+0*cycle+0.5n} 0 {lead+0*cycle+0.5n+edge} 1)
-vramp2 ramp2 0 pwl(0 0 {lead+1*cycle+0.5n} 0 {lead+1*cycle+0.5n+edge} 1)
-vramp3 ramp3 0 pwl(0 0 {lead+2*cycle+0.5n} 0 {lead+2*cycle+0.5n+edge} 1)
-vramp4 ramp4 0 pwl(0 0 {lead+3*cycle+0.5n} 0 {lead+3*cycle+0.5n+edge} 1)
-vramp5 ramp5 0 pwl(0 0 {lead+4*cycle+0.5n} 0 {lead+4*cycle+0.5n+edge} 1)
-vramp6 ramp6 0 pwl(0 0 {lead+5*cycle+0.5n} 0 {lead+5*cycle+0.5n+edge} 1)
-vramp7 ramp7 0 pwl(0 0 {lead+6*cycle+0.5n} 0 {lead+6*cycle+0.5n+edge} 1)
-
-* the LSB up with each step, and down with the DAC's step at the next edge
-vlsb lsb 0 pwl(0 0
-+   {lead+0*cycle+0.5n} 0 {lead+0*cycle+0.5n+edge} 1
-+   {search_start+0*cycle+dac_step} 1 {search_start+0*cycle+dac_step+edge} 0
-+   {lead+1*cycle+0.5n} 0 {lead+1*cycle+0.5n+edge} 1
-+   {search_start+1*cycle+dac_step} 1 {search_start+1*cycle+dac_step+edge} 0
-+   {lead+2*cycle+0.5n} 0 {lead+2*cycle+0.5n+edge} 1
-+   {search_start+2*cycle+dac_step} 1 {search_start+2*cycle+dac_step+edge} 0
-+   {lead+3*cycle+0.5n} 0 {lead+3*cycle+0.5n+edge} 1
-+   {search_start+3*cycle+dac_step} 1 {search_start+3*cycle+dac_step+edge} 0
-+   {lead+4*cycle+0.5n} 0 {lead+4*cycle+0.5n+edge} 1
-+   {search_start+4*cycle+dac_step} 1 {search_start+4*cycle+dac_step+edge} 0
-+   {lead+5*cycle+0.5n} 0 {lead+5*cycle+0.5n+edge} 1
-+   {search_start+5*cycle+dac_step} 1 {search_start+5*cycle+dac_step+edge} 0
-+   {lead+6*cycle+0.5n} 0 {lead+6*cycle+0.5n+edge} 1
-+   {search_start+6*cycle+dac_step} 1 {search_start+6*cycle+dac_step+edge} 0)
-
-abridge_search [comp search_clock1 search_clock2 search_clock3 search_clock4
-+               search_clock5 search_clock6 search_clock7]
-+              [held search_edge1 search_edge2 search_edge3 search_edge4
-+               search_edge5 search_edge6 search_edge7] search_sense
-aheld1 held search_edge1 null null taken1 taken1b search_flop
-aheld2 held search_edge2 null null taken2 taken2b search_flop
-aheld3 held search_edge3 null null taken3 taken3b search_flop
-aheld4 held search_edge4 null null taken4 taken4b search_flop
-aheld5 held search_edge5 null null taken5 taken5b search_flop
-aheld6 held search_edge6 null null taken6 taken6b search_flop
-aheld7 held search_edge7 null null taken7 taken7b search_flop
-abridge_taken [taken1 taken2 taken3 taken4 taken5 taken6 taken7]
-+             [sign1 sign2 sign3 sign4 sign5 sign6 sign7] search_level
-
-.model search_sense adc_bridge (in_low = {0.5*vdd} in_high = {0.5*vdd}
-+                               rise_delay = 10p fall_delay = 10p)
-.model search_flop  d_dff (clk_delay = 10p rise_delay = 10p fall_delay = 10p ic = 0)
-.model search_level dac_bridge (out_low = -1 out_high = 1 out_undef = 0
-+                               t_rise = 0.1n t_fall = 0.1n)
-
-* differential injection, half on each side about mid-supply
-binject inject 0 v = {step_1} * v(sign1) * v(ramp1) + {step_2} * v(sign2) * v(ramp2)
-+                  + {step_3} * v(sign3) * v(ramp3) + {step_4} * v(sign4) * v(ramp4)
-+                  + {step_5} * v(sign5) * v(ramp5) + {step_6} * v(sign6) * v(ramp6)
-+                  + {step_7} * v(sign7) * v(ramp7) + {lsb_step} * v(lsb)
-binjectp injectp_source 0 v = {vdd / 2} + v(inject) / 2
-binjectn injectn_source 0 v = {vdd / 2} - v(inject) / 2
+.include bench/offset_search.spice
 
 .control
 set num_threads=1
@@ -176,7 +86,7 @@ save v(vdd) v(rst2) v(strobe) v(comp) v(topp) v(topn) v(inject)
 * The time step is capped at 1 ns on purpose, apart from the print step:
 * with steps up to 5 ns the integration lost a quarter of the latch input
 * after a saturating trial (design note on the comparator benches).
-tran 10n 1512n 0 1n
+tran 10n 1387n 0 1n
 
 * -----------------------------------------------------------------------------
 * Trials and search steps
@@ -194,12 +104,12 @@ let xdiff   = v(topp) - v(topn)
 let s1diff  = v(xcomparator.o1p) - v(xcomparator.o1n)
 let s2diff  = v(xcomparator.o2p) - v(xcomparator.o2n)
 let s3diff  = v(xcomparator.o3p) - v(xcomparator.o3n)
-let edges   = 1010e-9 + 62.5e-9 * vector(8)
-let xs      = vector(8)
-let helds   = vector(8)
+let edges   = 1010e-9 + 62.5e-9 * vector(6)
+let xs      = vector(6)
+let helds   = vector(6)
 let missing = 0
 let k = 0
-repeat 8
+repeat 6
   let start_at = edges[k]
   let strobe_at = -1
   meas tran strobe_at when v(strobe)=$&half rise=1 td=$&start_at
@@ -276,7 +186,7 @@ meas tran s1_settled find s1diff at=416.25n
 let below = -1
 let above = 1
 let k = 0
-repeat 8
+repeat 6
   if helds[k] > 0.5
     if xs[k] > below
       let below = xs[k]
@@ -315,10 +225,10 @@ if missing > 0
   echo "offset search: $&missing strobes or held decisions not found, no figure"
 else
   if below < -0.5
-    echo "offset search: no step held high, the flip lies above the search, no figure"
+    echo "offset search: no step held high, the flip lies below the search, no figure"
   else
     if above > 0.5
-      echo "offset search: no step held low, the flip lies below the search, no figure"
+      echo "offset search: no step held low, the flip lies above the search, no figure"
     else
       if bracket_mv > 0.1
         echo "offset search: bracket of $&bracket_mv mV, wider than 0.1 mV, no figure"

@@ -3,7 +3,7 @@ offset_history bench: residual offset after each full-scale history
 * offset_history.spice  residual offset after opposite full-scale conversions
 * =============================================================================
 * A latch decision read to 0.1 mV needs reltol of 1e-4 or tighter, as in
-* the offset bench, whose search this deck repeats.
+* the offset bench, whose search this deck shares.
 * Device bypass skips the models of devices whose terminals have not moved
 * since the last iteration, about a third less time a run (design note on
 * the CPU time of the revised benches).
@@ -15,13 +15,13 @@ offset_history bench: residual offset after each full-scale history
 * A whole conversion of +0.95 V (history 1) or -0.95 V (history -1), with
 * the codes that the controller takes for it, then the offset bench's
 * measured conversion of code 665 from 1010 ns, trials 9 to 0 from 1385 to
-* 1947.5 ns, and its seven further strobes with 665 held. measured_hold
+* 1947.5 ns, and its five further strobes with 665 held. measured_hold
 * holds the measured conversion's resets 500 ns longer for the rerun that
 * gives stage 1's settled output. Nominal devices only.
 .param history = 1  measured_hold = 0
 .param first_start  = 10n     second_start = 1010n
 .param third_start  = 1       fourth_start = 1
-.param code_before  = 512     extra_trials = 7
+.param code_before  = 512     extra_trials = 5
 .param first_hold   = 0       second_hold  = {measured_hold}  third_hold = 0  fourth_hold = 0
 .param first_1  = 512
 .param first_2  = {history > 0 ? 768  : 256}  first_3  = {history > 0 ? 896  : 128}
@@ -77,71 +77,10 @@ xsequencer  vdd 0 clk_in istrobe reset_phase track_phase sample_phase
 * -----------------------------------------------------------------------------
 * Offset search
 * -----------------------------------------------------------------------------
-* After the tenth trial the code stays at 665 and the strobe repeats seven
-* times. Before each repeat the bench moves the top-plate differential by a
-* known step through a 10 um kit capacitor on each top plate: up where the
-* held decision said the top plates sat below the flip (comp high), down
-* otherwise, halving the step each time from 3.2 mV to 0.05 mV. The search
-* spans +/- 6.35 mV around the tenth trial. The held decision is taken at
-* each rising edge, as the controller takes it, by flip-flops of the bench.
-* injection_gain is the top-plate differential a volt of injection moves,
-* as the offset bench's first nominal run at tt read it; the figure needs
-* only x as read.
-.param injection_gain = 0.0137
-.param step_1 = {3.2m / injection_gain}    step_2 = {1.6m / injection_gain}
-.param step_3 = {0.8m / injection_gain}    step_4 = {0.4m / injection_gain}
-.param step_5 = {0.2m / injection_gain}    step_6 = {0.1m / injection_gain}
-.param step_7 = {0.05m / injection_gain}
+* The offset bench's search, from the rising edge after the measured
+* conversion's tenth trial.
 .param search_start = {second_start + 16 * cycle}
-
-xinjectp topp injectp sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-xinjectn topn injectn sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-rinjectp injectp_source injectp 1k
-rinjectn injectn_source injectn 1k
-
-* flip-flop clocks at the seven rising edges, and the step ramps after them
-vsearch_clock1 search_clock1 0 pwl(0 0 {search_start+0*cycle} 0 {search_start+0*cycle+edge} {vdd})
-vsearch_clock2 search_clock2 0 pwl(0 0 {search_start+1*cycle} 0 {search_start+1*cycle+edge} {vdd})
-vsearch_clock3 search_clock3 0 pwl(0 0 {search_start+2*cycle} 0 {search_start+2*cycle+edge} {vdd})
-vsearch_clock4 search_clock4 0 pwl(0 0 {search_start+3*cycle} 0 {search_start+3*cycle+edge} {vdd})
-vsearch_clock5 search_clock5 0 pwl(0 0 {search_start+4*cycle} 0 {search_start+4*cycle+edge} {vdd})
-vsearch_clock6 search_clock6 0 pwl(0 0 {search_start+5*cycle} 0 {search_start+5*cycle+edge} {vdd})
-vsearch_clock7 search_clock7 0 pwl(0 0 {search_start+6*cycle} 0 {search_start+6*cycle+edge} {vdd})
-vramp1 ramp1 0 pwl(0 0 {search_start+0*cycle+0.5n} 0 {search_start+0*cycle+0.5n+edge} 1)
-vramp2 ramp2 0 pwl(0 0 {search_start+1*cycle+0.5n} 0 {search_start+1*cycle+0.5n+edge} 1)
-vramp3 ramp3 0 pwl(0 0 {search_start+2*cycle+0.5n} 0 {search_start+2*cycle+0.5n+edge} 1)
-vramp4 ramp4 0 pwl(0 0 {search_start+3*cycle+0.5n} 0 {search_start+3*cycle+0.5n+edge} 1)
-vramp5 ramp5 0 pwl(0 0 {search_start+4*cycle+0.5n} 0 {search_start+4*cycle+0.5n+edge} 1)
-vramp6 ramp6 0 pwl(0 0 {search_start+5*cycle+0.5n} 0 {search_start+5*cycle+0.5n+edge} 1)
-vramp7 ramp7 0 pwl(0 0 {search_start+6*cycle+0.5n} 0 {search_start+6*cycle+0.5n+edge} 1)
-
-abridge_search [comp search_clock1 search_clock2 search_clock3 search_clock4
-+               search_clock5 search_clock6 search_clock7]
-+              [held search_edge1 search_edge2 search_edge3 search_edge4
-+               search_edge5 search_edge6 search_edge7] search_sense
-aheld1 held search_edge1 null null taken1 taken1b search_flop
-aheld2 held search_edge2 null null taken2 taken2b search_flop
-aheld3 held search_edge3 null null taken3 taken3b search_flop
-aheld4 held search_edge4 null null taken4 taken4b search_flop
-aheld5 held search_edge5 null null taken5 taken5b search_flop
-aheld6 held search_edge6 null null taken6 taken6b search_flop
-aheld7 held search_edge7 null null taken7 taken7b search_flop
-abridge_taken [taken1 taken2 taken3 taken4 taken5 taken6 taken7]
-+             [sign1 sign2 sign3 sign4 sign5 sign6 sign7] search_level
-
-.model search_sense adc_bridge (in_low = {0.5*vdd} in_high = {0.5*vdd}
-+                               rise_delay = 10p fall_delay = 10p)
-.model search_flop  d_dff (clk_delay = 10p rise_delay = 10p fall_delay = 10p ic = 0)
-.model search_level dac_bridge (out_low = -1 out_high = 1 out_undef = 0
-+                               t_rise = 0.1n t_fall = 0.1n)
-
-* differential injection, half on each side about mid-supply
-binject inject 0 v = {step_1} * v(sign1) * v(ramp1) + {step_2} * v(sign2) * v(ramp2)
-+                  + {step_3} * v(sign3) * v(ramp3) + {step_4} * v(sign4) * v(ramp4)
-+                  + {step_5} * v(sign5) * v(ramp5) + {step_6} * v(sign6) * v(ramp6)
-+                  + {step_7} * v(sign7) * v(ramp7)
-binjectp injectp_source 0 v = {vdd / 2} + v(inject) / 2
-binjectn injectn_source 0 v = {vdd / 2} - v(inject) / 2
+.include bench/offset_search.spice
 
 .control
 set num_threads=1
@@ -154,7 +93,8 @@ save v(vdd) v(rst2) v(strobe) v(comp) v(topp) v(topn) v(inject)
 * -----------------------------------------------------------------------------
 * One run after each history, measured as the offset bench measures its
 * sample: x at each strobe 0.5 ns before it crosses half supply, the held
-* decision 0.5 ns before the next rising edge, and the flip in the middle
+* decision 0.5 ns before the next rising edge, x 0.2 ns after each rising
+* edge for the LSB step in front of the strobe, and the flip in the middle
 * of the final bracket. Figures pass between runs as variables, since each
 * run has its own vectors. A measure that fails leaves its old value, so
 * each is preset to a mark that the checks below catch.
@@ -170,17 +110,20 @@ repeat 2
 * The time step is capped at 1 ns on purpose, apart from the print step:
 * with steps up to 5 ns the integration lost a quarter of the latch input
 * after a saturating trial (design note on the comparator benches).
-  tran 10n 2450n 0 1n
+  tran 10n 2325n 0 1n
+
+* CPU time of each run, for the CPU table
+  rusage time
 
   let half    = v(vdd)[1] / 2
   let xdiff   = v(topp) - v(topn)
   let s1diff  = v(xcomparator.o1p) - v(xcomparator.o1n)
-  let edges   = 1947.5e-9 + 62.5e-9 * vector(8)
-  let xs      = vector(8)
-  let helds   = vector(8)
+  let edges   = 1947.5e-9 + 62.5e-9 * vector(6)
+  let xs      = vector(6)
+  let helds   = vector(6)
   let missing = 0
   let k = 0
-  repeat 8
+  repeat 6
     let start_at = edges[k]
     let strobe_at = -1
     meas tran strobe_at when v(strobe)=$&half rise=1 td=$&start_at
@@ -188,15 +131,21 @@ repeat 2
       let missing = missing + 1
     end
     let read_at = strobe_at - 0.5e-9
+    let lead_read = start_at + 0.2e-9
     let held_read = start_at + 62e-9
     let x_at = -9
+    let x_lead = -9
     let held_at = -1
     meas tran x_at find xdiff at=$&read_at
+    meas tran x_lead find xdiff at=$&lead_read
     meas tran held_at find v(comp) at=$&held_read
     if held_at < -0.5
       let missing = missing + 1
     end
     if x_at < -1
+      let missing = missing + 1
+    end
+    if x_lead < -1
       let missing = missing + 1
     end
     let xs[k] = x_at
@@ -205,15 +154,16 @@ repeat 2
       let helds[k] = 1
     end
     let step_mv = 1e3 * xs[k]
+    let lead_mv = 1e3 * (x_lead - x_at)
     let step_held = helds[k]
-    echo "history $&run search step $&k x_mv $&step_mv held $&step_held"
+    echo "history $&run search step $&k x_mv $&step_mv held $&step_held lsb_step_mv $&lead_mv"
     let k = k + 1
   end
 
   let below = -1
   let above = 1
   let k = 0
-  repeat 8
+  repeat 6
     if helds[k] > 0.5
       if xs[k] > below
         let below = xs[k]
@@ -276,11 +226,16 @@ end
 * Stage 1 settled
 * -----------------------------------------------------------------------------
 * The rerun after +0.95 V holds the measured conversion's resets eight
-* cycles (500 ns) longer and stops once rst2 has opened.
+* cycles (500 ns) longer and stops 6 ns after rst2 has opened, well before
+* the measured conversion's trials and the search.
 alterparam history = 1
 alterparam measured_hold = 8
 reset
 tran 10n 1645n 0 1n
+
+* CPU time of the run, for the CPU table
+rusage time
+
 let half   = v(vdd)[1] / 2
 let s1diff = v(xcomparator.o1p) - v(xcomparator.o1n)
 let release_at = 1635e-9
@@ -320,7 +275,5 @@ else
   end
 end
 
-* CPU time of the analyses, for the CPU table
-rusage time
 .endc
 .end

@@ -179,7 +179,7 @@ def test_wider_input_device_moves_the_raw_figure_by_its_hand_value(nominal, tmp_
     base = figure(log, "vos_raw_mv")
     cells, device = widened_cells((folder / "cells.spice").read_text(), WIDTH_CHANGE)
     deck = (folder / "run.sp").read_text()
-    stop = re.compile(r"^tran 10n 1512n 0 1n$", re.MULTILINE)
+    stop = re.compile(r"^tran 10n 1387n 0 1n$", re.MULTILINE)
     if len(stop.findall(deck)) != 1:
         raise FigureError("the deck's tran line was not found once")
     probe = f"@m.xcomparator.x1.{device.lower()}.msky130_fd_pr__nfet_01v8"

@@ -18,9 +18,9 @@ from test_offset_bench import FigureError, figure
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "offset_history.spice"
 
-# Search of each history (mV): x at the eight strobes and the flip
-STEPS = {1: (0, -3.2, -1.6, -0.8, -0.4, -0.2, -0.1, -0.05),
-         -1: (0, -3.2, -1.6, -0.8, -0.4, -0.2, -0.3, -0.35)}
+# Search of each history (mV): x at the six strobes and the flip
+STEPS = {1: (0, -0.8, -0.4, -0.2, -0.1, -0.05),
+         -1: (0, -0.8, -0.4, -0.2, -0.3, -0.35)}
 FLIPS = {1: -0.08, -1: -0.32}
 VOS   = {1: -0.075, -1: -0.325}
 
@@ -32,7 +32,7 @@ S1_LATER_MV   = 0.6
 S1_HELD_MV    = 0.3
 
 # Edges (ns): the tenth trial and the search, the ninth trial, rst2 opening
-EDGES  = [1947.5 + 62.5 * k for k in range(8)]
+EDGES  = [1947.5 + 62.5 * k for k in range(6)]
 NINTH  = 1885.0
 STROBE = 22.0
 RELEASE = 1138.0

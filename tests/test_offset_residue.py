@@ -16,10 +16,15 @@ from test_offset_bench import FigureError, figure
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "offset.spice"
 
-# Search (mV): x at the eight strobes, the flip and the figure
-STEPS = (0, -3.2, -1.6, -0.8, -0.4, -0.2, -0.1, -0.05)
+# Search (mV): x at the six strobes, the flip and the figure
+STEPS = (0, -0.8, -0.4, -0.2, -0.1, -0.05)
 FLIP  = -0.08
 VOS   = -0.075
+
+# Searches whose flip lies outside the span of +/- 1.55 mV: every strobe
+# is held on one side, below the span and above it
+OUTSIDE = {-2.0: (0, -0.8, -1.2, -1.4, -1.5, -1.55),
+           2.0:  (0, 0.8, 1.2, 1.4, 1.5, 1.55)}
 
 # Stage 1 (mV at its output) and its gain
 GAIN          = 12.0
@@ -28,7 +33,7 @@ S1_RELEASE_MV = -0.9
 S1_SETTLED_MV = 0.3
 
 # Edges (ns): the tenth trial and the search, the ninth trial, rst2 opening
-EDGES   = [1010.0 + 62.5 * k for k in range(8)]
+EDGES   = [1010.0 + 62.5 * k for k in range(6)]
 NINTH   = 947.5
 STROBE  = 22.0
 RELEASE = 200.5
@@ -43,10 +48,10 @@ def control_section():
     return found[0]
 
 
-def stub(control, release=True):
+def stub(control, release=True, steps=STEPS, flip=FLIP):
     """A deck of sources standing in for the converter, with control.
 
-    Without release rst2 never opens.
+    Without release rst2 never opens. steps and flip set the search.
     """
     strobe = ["0 0"]
     for at in [NINTH] + EDGES:
@@ -56,9 +61,9 @@ def stub(control, release=True):
     x = ["0 0", f"{NINTH + 1}n 0", f"{NINTH + 1.2}n {X_NINTH_MV}m"]
     held = ["0 0"]
     before, level = X_NINTH_MV, 0
-    for step, at in zip(STEPS, EDGES):
+    for step, at in zip(steps, EDGES):
         x += [f"{at + 1}n {before}m", f"{at + 1.2}n {step}m"]
-        new = 1.8 if step < FLIP else 0
+        new = 1.8 if step < flip else 0
         held += [f"{at + STROBE + 2}n {level}", f"{at + STROBE + 2.2}n {new}"]
         before, level = step, new
     x.append(f"1600n {before}m")
@@ -115,3 +120,12 @@ def test_missing_release_leaves_no_residue(tmp_path):
     log = run(stub(control_section(), release=False), tmp_path)
     with pytest.raises(FigureError):
         figure(log, "stage1_residue_mv")
+
+
+@pytest.mark.parametrize("flip", sorted(OUTSIDE))
+def test_flip_outside_the_span_leaves_no_figure(tmp_path, flip):
+    log = run(stub(control_section(), steps=OUTSIDE[flip], flip=flip), tmp_path)
+    assert figure(log, "stage1_residue_mv") == pytest.approx(
+        (S1_RELEASE_MV - S1_SETTLED_MV) / GAIN, abs=0.002)
+    with pytest.raises(FigureError):
+        figure(log, "vos_mv")

@@ -8,8 +8,8 @@ The offset, decision, latch and offset_history benches run the comparator as the
 |---|---|---|---|
 | decision | a whole conversion of +0.95 V before the first case and one of -0.95 V before the mirror case | -0.499 V (trial 8 at -1 mV after +0.5 V) and +0.499 V, each held at trial 8 for two more strobes | 3.26 us |
 | latch | a whole conversion of +0.95 V | 0.977 mV with trials at codes 768, 512, 256 and 513 | 1.636 us |
-| offset | the last trial of a conversion of +0.95 V, its code 998 held from the start of the run | code 665, ten trials and seven further strobes of the search | 1.512 us |
-| offset_history | a whole conversion of +0.95 V, then, in a second run, one of -0.95 V | as offset, in both runs, plus a third run that holds the resets 500 ns longer | 2.45, 2.45 and 1.645 us |
+| offset | the last trial of a conversion of +0.95 V, its code 998 held from the start of the run | code 665, ten trials and five further strobes of the search | 1.387 us |
+| offset_history | a whole conversion of +0.95 V, then, in a second run, one of -0.95 V | as offset, in both runs, plus a third run that holds the resets 500 ns longer | 2.325, 2.325 and 1.645 us |
 
 Each full-scale conversion plays the codes that the controller takes for its input: 512, 768, 896, 960, 992, 1008, 1000, 996, 998 and 999, result 998, for +0.95 V, and 512, 256, 128, 64, 32, 16, 24, 28, 26 and 25, result 25, for -0.95 V. The DAC keeps each result through the next conversion's reset and moves to the mid code at cycle 1 rising.
 
@@ -83,3 +83,44 @@ The projection is therefore about 192 to 236 CPU minutes, against the limit of 1
 The projection exceeds the limit, and the trades that do not touch a figure's standing do not close it. The offset bench's history before the measured conversion is already one cycle (62.5 ns, 4 % of the run). The print step of 10 ns does not bind the time step, which the 1 ns cap sets for the figures' accuracy (the design note on the comparator benches, section 4). The offset bench saves 13 vectors, which were not cut, and their cost was not measured. The eighty gated offset samples alone take about 100 to 123 CPU minutes. The remaining choices change a figure or a limit and are not made here: fewer offset samples in CI, a cheaper drawing of the gating cell, the offset search that the full search's comparison may replace, or a higher CPU limit. offset_history's third run could start from the offset bench's short history instead of a whole conversion, which would save about 2.5 CPU minutes in all.
 
 Both histories of offset_history take the same decisions at every corner, so its figure is the difference of the top-plate differentials read at the strobes, while the search resolves the flip only to its final bracket of about 0.05 mV. The stage 1 residue defined by the rerun is 10 to 60 times smaller than the in-run estimate on nominal devices, so there the estimate bounds it. Whether it does under mismatch was not checked. The scripts of the full offset search and the tracking ramp still read the old decks' times (the tenth trial at 947.5 ns, the sampling instant near 354 ns) and do not run on the revised decks.
+
+## 6 Offset search of five strobes
+
+The in-run offset search now starts at 0.8 mV and halves to 0.05 mV, so it measures five strobes after the tenth trial in place of seven and each run simulates two cycles (125 ns) less. Over the 80 samples of a whole sign-off run, the largest distance between the flip and the tenth trial's top-plate differential x was 0.385 mV. The search spans ±1.55 mV around the tenth trial, four times that distance, and closes on the same final bracket of about 0.05 mV. A flip outside the span leaves every step held on one side, and the deck's checks then print no figure, so such a sample fails the offset row rather than passing it.
+
+The search's sources (the injection capacitors, the bench's flip-flops, the step ramps and the LSB source) are one include, `bench/offset_search.spice`, which each deck reads after setting the rising edge at which its search starts. The offset_history bench therefore takes the offset bench's first-strobe search (design note on the full offset search, section 4) in place of its former repeated strobes with no LSB step, and the injection gain of 0.01334 read on the extracted core in place of 0.0137. The control sections stay in their decks, since the tests and the full search's script run or replace the offset deck's control section on its own, but both read and print the same quantities at each strobe. The simulated time of each run is given below.
+
+| Deck | Run | Former (ns) | Now (ns) |
+|---|---|---|---|
+| offset | one sample | 1512 | 1387 |
+| offset_history | after +0.95 V | 2450 | 2325 |
+| offset_history | after -0.95 V | 2450 | 2325 |
+| offset_history | rerun with the resets held 500 ns longer | 1645 | 1645 |
+
+The rerun reads stage 1's output only as rst2 opens, at 1638.7 ns, and already stops 6 ns later, about 340 ns before the search's first event. It keeps the whole conversion of +0.95 V in front of it, since its figure is that history's settled output.
+
+The figures below come from `signoff sim signoff/adc.toml offset --corner tt --samples 2` and `signoff sim signoff/adc.toml offset_history --corner tt,ss_cold`, run with the extracted core on the former decks of commit 188f0ac and on the decks of this section's commit.
+
+| Figure | Former decks | These decks |
+|---|---|---|
+| offset, sample 1, vos_mv (bracket_mv) | -0.271 (0.049) | -0.291 (0.050) |
+| offset, sample 2, vos_mv (bracket_mv) | -0.218 (0.054) | -0.210 (0.052) |
+| offset, stage1_residue_mv, samples 1 and 2 | -0.0143, +0.0106 | -0.0150, +0.0105 |
+| offset_history at tt, after +0.95 V and after -0.95 V (mV) | -0.112, -0.079 | -0.176, -0.171 |
+| offset_history at tt, difference_mv | 0.033 | 0.005 |
+| offset_history at tt, stage1_residue_mv and in-run estimate | -0.0002, -0.0135 | +0.0001, -0.0125 |
+| offset_history at ss_cold, after +0.95 V and after -0.95 V (mV) | -0.063, -0.077 | -0.167, -0.202 |
+| offset_history at ss_cold, difference_mv | 0.014 | 0.035 |
+| offset_history at ss_cold, stage1_residue_mv and in-run estimate | -0.0009, -0.0126 | +0.0017, -0.0118 |
+
+The offset bench's brackets before and after overlap, from -0.296 to -0.266 mV for sample 1 and from -0.236 to -0.191 mV for sample 2, so the two searches agree within their resolution. offset_history's figures moved about 0.06 to 0.13 mV more negative, as the offset bench's did when it took the first-strobe search. Its difference stays within the final bracket. At ss_cold the two histories' brackets overlap from -0.191 to -0.179 mV, so one flip inside that overlap fits the decisions of both searches. Up to the search's first event the two forms differ only in the stop time and in sources whose terms are zero until then, yet x at the ninth and tenth trials of the offset bench moved by 4 to 14 uV and stage 1's residues by under 3 uV at the input. These differences are the simulator's, from a different sequence of time steps on a changed netlist at a reltol of 1e-4, and lie well inside the search's bracket.
+
+The CPU times below are ngspice's analysis times, from the former and the new deck run side by side as a pair on the same run folders, while other sessions ran their own simulations.
+
+| Run | Former deck (s) | New deck (s) | Saved (s) |
+|---|---|---|---|
+| offset, sample 1 at tt, first pair | 62.0 | 57.3 | 4.7 |
+| offset, sample 1 at tt, second pair | 55.8 | 49.6 | 6.1 |
+| offset_history at tt, three runs | 78.9, 75.2 and 35.1 (189.2) | 74.9, 69.6 and 35.5 (180.1) | 9.1 |
+
+The runs behind the figures above agree with the pairs. offset_history took 216.4 s at tt and 224.3 s at ss_cold in the former deck (its run folders of the table above, rerun with the analysis time printed after each run) against 198.7 and 206.9 s in the new one. Over CI the shorter search saves about 6 to 8 CPU minutes on the offset row's 80 samples and about 1 CPU minute on offset_history at four corners. The figures of section 3 came from decks before the first-strobe search and have not been repeated at every corner on these.
