@@ -22,7 +22,7 @@ The include's controller stand-in is given below. Every output comes from a flip
 | Levels | behavioural sources of the run's time, one node a quantity (conversion start, position, half cycle, code), each set a quarter cycle before the edge that takes it |
 | Flip-flops | XSPICE d_dff clocked on both edges of the buffered clock (a 1 ns pulse from each edge), clk_delay of controller_delay less 0.13 ns |
 | Outputs | dac_bridge, 0.2 ns edges, 1 kOhm (a buf_2 port buffer of the routed controller) into 20 fF of route |
-| controller_delay | 2.7 ns, the flow's slow end, one `.param` in the include |
+| controller_delay | 2.7 ns in the runs of sections 3 and 4, and 2.58 ns since, the worst output of the flow's own report at its slow end (design note on the controller's clock-to-output), one `.param` in the include |
 | Outputs so driven | reset_phase, track_phase, sample_phase, trigger, bit9 to bit0; strobe_enable rises at the first rising edge and stays high |
 
 The decision bench prints the delay it sees, from the buffered clock to bit 8 at half supply: 2.72 to 2.73 ns at the four corners. The bits reach the gating cell, which drives the forty driver gates and the input gates from the sequencer's sample and sampleb, so no behavioural source stands in for a block of the converter.
@@ -80,9 +80,9 @@ The projection is therefore about 192 to 236 CPU minutes, against the limit of 1
 
 ## 5 Trades and open items
 
-The projection exceeds the limit, and the trades that do not touch a figure's standing do not close it. The offset bench's history before the measured conversion is already one cycle (62.5 ns, 4 % of the run). The print step of 10 ns does not bind the time step, which the 1 ns cap sets for the figures' accuracy (the design note on the comparator benches, section 4). The offset bench saves 13 vectors, which were not cut, and their cost was not measured. The eighty gated offset samples alone take about 100 to 123 CPU minutes. The remaining choices change a figure or a limit and are not made here: fewer offset samples in CI, a cheaper drawing of the gating cell, the offset search that the full search's comparison may replace, or a higher CPU limit. offset_history's third run could start from the offset bench's short history instead of a whole conversion, which would save about 2.5 CPU minutes in all.
+The projection of this section exceeded the limit, and the trades named here that do not touch a figure's standing did not close it. Device bypass, the planted fault moved to the latch row and the search of five strobes of section 6 followed (design note on the CPU time of the revised benches), and the whole run's CPU time is in the README. The offset bench's history before the measured conversion is already one cycle (62.5 ns, 4 % of the run). The print step of 10 ns does not bind the time step, which the 1 ns cap sets for the figures' accuracy (the design note on the comparator benches, section 4). The offset bench saves 13 vectors, which were not cut, and their cost was not measured. The eighty gated offset samples alone take about 100 to 123 CPU minutes. The remaining choices change a figure or a limit and are not made here: fewer offset samples in CI, a cheaper drawing of the gating cell, the offset search that the full search's comparison may replace, or a higher CPU limit. offset_history's third run could start from the offset bench's short history instead of a whole conversion, which would save about 2.5 CPU minutes in all.
 
-Both histories of offset_history take the same decisions at every corner, so its figure is the difference of the top-plate differentials read at the strobes, while the search resolves the flip only to its final bracket of about 0.05 mV. The stage 1 residue defined by the rerun is 10 to 60 times smaller than the in-run estimate on nominal devices, so there the estimate bounds it. Whether it does under mismatch was not checked. The scripts of the full offset search and the tracking ramp still read the old decks' times (the tenth trial at 947.5 ns, the sampling instant near 354 ns) and do not run on the revised decks.
+Both histories of offset_history take the same decisions at every corner, so its figure is the difference of the top-plate differentials read at the strobes, while the search resolves the flip only to its final bracket of about 0.05 mV. The stage 1 residue defined by the rerun is 10 to 60 times smaller than the in-run estimate on nominal devices, so there the estimate bounds it. Whether it does under mismatch was not checked. The scripts of the full offset search and the tracking ramp have since been changed to take their times from the decks' own parameters (design note on the full offset search, section 7).
 
 ## 6 Offset search of five strobes
 

@@ -115,3 +115,10 @@ The two searches were run at tt on commit a84d606 (decks of commit 875ef13), one
 On sample 1 the two searches agree within 0.05 mV, and their brackets overlap from -0.296 to -0.275 mV. That is the comparison on one sample only. The other nineteen samples of the full search were not run on the revised decks. Both figures lie about 0.08 to 0.1 mV less negative than those of section 5 on the former decks (-0.368 and -0.370 mV).
 
 The full search took 11 conversions and 516 s of CPU time in all (user and system, the nominal run that supplies its deck included). The two offset samples took 69.3 and 56.0 s of analysis, 135 s of CPU time with the run of signoff.
+
+## 8 Search of five strobes
+
+Sections 4 and 6 describe the search as it was first revised, on the decks of the former sequence. On the revised decks the bench's flip-flops take the held decision once the strobe has fallen (the controller's delay plus 4 ns after the falling edge, since the strobe now falls with the trigger), and the LSB is taken away at the DAC's own step, the controller's delay plus 1 ns after the rising edge. The search was then cut to five strobes from 0.8 mV down to 0.05 mV, a span of ±1.55 mV around the tenth trial and 1387 ns of simulation, and moved into one include, `bench/offset_search.spice`, that the offset and offset_history decks share (design note on the comparator benches in continuous operation, section 6). The largest distance between the flip and the tenth trial's x over the 80 samples of a whole run had been 0.385 mV.
+
+The five-strobe search read -0.291 mV on sample 1 at tt (bracket 0.050 mV) on commit 35b28f3, against -0.289 mV from the full search of section 7. The two agree within 0.002 mV on that sample.
+
