@@ -116,7 +116,7 @@ make convert
 make test
 ```
 
-`make signoff` runs the converter's sign-off, `make layout` draws the comparator core into `build/layout`, `make crossings` runs the crossing corners, and `.ci/run` runs what CI runs. `make logic` runs the controller's bench and reset test in Icarus, and `make flow` routes the controller into `build/flow`. `make tracking_ramp` and `make offset_full_search` run the longer comparator records outside CI, and `make linearity` runs the model's DNL, INL and long spectrum into `build/linearity` (it installs matplotlib into `build/plot-venv` for the plots).
+`make signoff` runs the converter's sign-off, `make layout` draws the comparator core into `build/layout`, `make crossings` runs the crossing corners, and `.ci/run` runs what CI runs. `make logic` runs the controller's bench and reset test in Icarus, and `make flow` routes the controller into `build/flow`. `make tracking_ramp` and `make offset_full_search` run the longer comparator records outside CI, `make overrange` converts inputs of ±1.3 V between in-range ones at tt and ss_cold, and `make linearity` runs the model's DNL, INL and long spectrum into `build/linearity` (it installs matplotlib into `build/plot-venv` for the plots).
 
 ## 6 Departures from the plan
 
@@ -133,3 +133,8 @@ The design departs from the plan where the kit or the corners did not allow it, 
 | Offset storage | input gates on during offset storage | bottom plates on the references until rst2 and rst3 have opened | an input edge during the storage was stored as offset |
 | Layout symmetry | two halves mirrored about the core's vertical centre line | one row of blocks in signal order, each block mirrored about its own centre | a single row keeps every signal track short; the p and n loads differ by about 3 % |
 | Planted circuit fault | C12 at a tenth of its area | the strobe delay's ramp capacitor at a tenth of its area | on the extracted core the C12 slip stays under the noise limit |
+| Planted circuit fault's row | decision | latch_after_full_scale | the latch deck is half as long as the decision deck and also fails at every corner with the fault |
+| Controller delay in the benches | 2.7 ns | 2.58 ns | the worst output of the routed controller in the flow's own report at its slow end |
+| Stage 1's residue against a rerun with rst2 held 500 ns longer | printed by the offset deck | printed by offset_history, which runs on nominal devices; the offset deck prints an in-run estimate for every sample | a rerun for each of the 80 mismatch samples would double the offset deck's cost |
+| Simulator options | reltol of 1e-4 in the comparator decks | reltol of 1e-4 and device bypass in every transient deck | bypass cuts about a third of the offset deck's time and moved its figure by less than the search's resolution |
+| Offset search | seven strobes, ±6.35 mV | five strobes from 0.8 mV, ±1.55 mV, each measured strobe the first after a 1 LSB step | the flip lay at most 0.385 mV from the tenth trial over 80 samples, and a strobe after a small step missed the chain's settling from the tenth trial's step |
