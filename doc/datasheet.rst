@@ -695,20 +695,59 @@ is named.
    * - V10
      - offset resolved only to 1 LSB
      - residual offset row and its known-answer test, met and passed
+   * - W1, W9
+     - stored offset following the previous conversion
+     - offset_history row, met; residual offset row on conversions that
+       follow a full-scale one, met; stage 1's residue at rst2's opening,
+       printed
+   * - W2, W11
+     - decision passed only with no controller delay
+     - decision and latch rows with the routed controller's delay and the
+       real gating, met; recovery margin printed
+   * - W3, W10
+     - references from ideal sources, no decoupling
+     - open, section 8
+   * - W4
+     - bias current subtracted from the power
+     - power row and its project test, met and passed
+   * - W5
+     - open row blamed on the command
+     - pending list, section 8
+   * - W6
+     - figures labelled extracted that ran on schematics
+     - netlist column of section 4.3
+   * - W7
+     - in-run offset search reading 0.1 mV low
+     - residual offset row on first strobes, and the full search of one
+       sample (design note on the full offset search)
+   * - W8
+     - measurements with no tests
+     - project tests of the full search and the linearity bench, passed
+   * - W12
+     - CI over its CPU limit with history before every sample
+     - CPU table of the README
+   * - W13
+     - sequencer and gating not drawable from standard cells
+     - open, section 8
 
 8 Open items
 ============
 
 The pending list of the sign-off holds every item that is not yet met, and
-CI prints it. With the model, the controller benches and the flow in
-place, one row remains there.
+CI prints it. One row and two parts not yet built stand there.
 
-The noise row of the drawn core's own configuration runs on the extracted
-core at every corner and meets its limit there, with the figures of section
-4.3. signoff does not credit it while the bias cell and the DAC array of
-the deck have no layout. It stands open with a reason that names the tool,
-and the noise row of the converter, on the same extracted core, stands in
-for it.
+The noise row of the drawn core's own configuration needs the bias cell and
+the DAC array beside the core, and neither is drawn yet. signoff therefore
+holds the row on the schematic, as its help states for a row whose deck
+holds an undrawn cell, and the row closes once both blocks are drawn and
+extracted. The noise row of the converter runs the same deck with the
+extracted core and meets its limit at every corner (section 4.3).
+
+The references still reach the DAC from ideal bench sources, with no
+package model and no on-chip decoupling or damping, so no bench exercises
+reference settling at the strobes. The bias cell, the DAC array, its gating
+and the sequencer are not drawn yet, so every figure of the converter runs
+on their schematics.
 
 The stretch noise figure of 80 uV is missed at ss_hot and ff_hot. A
 stretch row is printed and gates nothing, and the attempts toward it are
