@@ -134,3 +134,6 @@ Each ramp deck of those runs was run once more in ngspice by hand, with its cont
 |---|---|---|---|---|---|
 | tt | 0.411 | 0.410 | 0.405 | 2.10 | 5.26 |
 | ss_cold | 4.90 | 4.89 | 4.86 | 8.80 | 11.18 |
+
+
+The excess at ss_cold stays open. Faster turn-off of rst1 or less capacitance on its gate would shorten the last nanosecond, and no change was made here, because the model's SNDR at ss_cold (61.53 dB in the whole run on commit 825ad5e), which the budget protects, holds 5.5 dB over its limit.
