@@ -44,7 +44,7 @@ The main figures are given below. The power is that of run A (section 4.2).
    * - Supply and temperature
      - 1.7 to 1.9 V, -20 to 110 C
    * - Power at tt, 1.8 V, 27 C and 1 MS/s
-     - 0.563 mW (extracted, run A)
+     - 0.575 mW (core extracted, run A)
    * - DAC capacitance a side
      - 14.38 pF at tt, 1024 units of 2.5 um square
 
@@ -157,8 +157,8 @@ switch is closed, the input gates are on, the reference drivers are off,
 the strobe is disabled, valid is low and dout is 0. The testbenches hold
 rst_n low over the first two rising clock edges. The controller holds
 cycle 13 during reset. The first rising edge after rst_n rises starts
-cycle 14, the next one stores the offsets, and the first conversion samples
-at the falling edge of the following cycle 3. That first cycle 14 edge
+cycle 14, the third opens rst2 at cycle 0 and stores the offsets, and the
+first conversion samples at the falling edge of the following cycle 3. That first cycle 14 edge
 leaves valid low, since no conversion has run.
 
 4 Electrical characteristics
@@ -217,34 +217,41 @@ Every figure of this datasheet names one of the runs below.
    * - Run
      - Description
    * - A
-     - The whole CI run (``.ci/run``) on a clean clone of commit 0baf890
-       with an empty HOME. It ran ``signoff run`` on both configurations
-       and the 87 tests of the project, which passed. The converter's
-       configuration ended SIGNOFF PASS with its three planted faults
-       caught, and the drawn core's configuration ended open on the row
-       of section 8. Its converter benches simulate the extracted
-       comparator core and every other cell from its schematic. The model
-       bench takes its parameters from block simulations at each corner
-       and converts the six DC inputs again on the whole converter. The
-       transistor figures equal, row for row, those of the earlier whole
-       run on commit 7ed4e99.
+     - The whole CI run (``.ci/run``) on a clean clone of commit 825ad5e
+       with an empty HOME and nothing else running. It ran ``signoff run``
+       on both configurations and the 159 tests of the project, which
+       passed. The converter's configuration ended SIGNOFF PASS with its
+       three planted faults caught, and the drawn core's configuration
+       ended open on the row of section 8. Its converter benches simulate
+       the extracted comparator core and every other cell from its
+       schematic, every comparator figure on a conversion that follows a
+       full-scale one, with the routed controller's delay and the real
+       DAC gating. The model bench takes its parameters from block
+       simulations at each corner and converts the six DC inputs again on
+       the whole converter.
    * - B
      - ``make linearity`` at tt with two fixed-seed mismatch draws, outside
        CI, as recorded in the design note on the real-number model at
-       commit 5914632, whose model and benches are those of run A.
+       commit 5914632. Its model runs the conversion sequence of the
+       earlier design, in which the DAC moved to the mid code as the
+       resets closed. It was not run again on the present sequence.
    * - C
-     - ``make crossings`` on commit e16fda1, outside CI, with the extracted
-       core (design note on the crossings).
+     - ``make crossings`` on commit 875ef13, outside CI, with the extracted
+       core and the comparator decks of run A before their offset search
+       was cut to five strobes, one simulation at a time (design note on
+       the crossings, section 3).
 
 4.3 Characteristics over corners
 --------------------------------
 
 The table below holds every row of the specification and the project's own
-rows, with the limit and the figure at each corner. A netlist of
-"extracted" means the extracted comparator core with every other cell as a
-schematic. signoff labels these figures "met on the schematic" because the
-bias cell, the DAC and the sequencer have no layout. A blank cell is a
-corner that the row does not name.
+rows, with the limit and the figure at each corner. A netlist of "core
+extracted" means the comparator core from its extraction, with the bias
+cell, the DAC array, its gating and the sequencer as schematics. signoff
+labels these figures "met on the schematic" because those cells have no
+layout yet. Every comparator figure is taken on a conversion that follows
+a full-scale one, with the routed controller's delay in the path. A blank
+cell is a corner that the row does not name.
 
 .. list-table::
    :header-rows: 1
@@ -264,30 +271,30 @@ corner that the row does not name.
      - 69.2
      - 81.6
      - 92.3
-     - extracted, A
+     - core extracted, A
    * - Residual offset after auto-zero at the last trial, \|mean\| + 3
        sigma of 20 mismatch samples (mV)
      - 1.5 at most
-     - 0.28
-     - 0.23
-     - 0.23
-     - 0.42
-     - extracted, A
+     - 0.38
+     - 0.35
+     - 0.45
+     - 0.54
+     - core extracted, A
    * - Offset before auto-zero, sigma of 20 mismatch samples (mV)
      - reported
-     - 2.10
-     - 2.02
-     - 2.15
-     - 2.17
-     - extracted, A
+     - 1.92
+     - 1.88
+     - 1.94
+     - 1.97
+     - core extracted, A
    * - Correct decision on -1 mV after a +0.5 V trial, from the DAC step,
        nominal devices (ns)
      - 30 at most
      - 20.6
-     - 23.7
-     - 22.8
+     - 23.0
+     - 22.5
      - 19.7
-     - extracted, A
+     - core extracted, A
    * - Six DC inputs, worst distance from the line through the outermost
        two (LSB)
      - 2 at most, at tt
@@ -295,42 +302,42 @@ corner that the row does not name.
      -
      -
      -
-     - extracted, A
+     - core extracted, A
    * - Four inner DC inputs, worst distance from the end-point line (LSB)
      - 3 at most
      - 0.4
      - 0.4
      - 0.8
      - 0.4
-     - extracted, A
+     - core extracted, A
    * - Gain error at full scale (LSB)
      - reported
      - 0.21
      - 0.21
      - 0.21
      - 0.21
-     - extracted, A
+     - core extracted, A
    * - Power from supply, references and bias at 1 MS/s (mW)
      - 0.9 at most, at tt
-     - 0.563
+     - 0.575
      -
      -
      -
-     - extracted, A
+     - core extracted, A
    * - Model SNDR, coherent sine near Nyquist at -0.5 dBFS (dB)
      - 56 at least, stretch 59
-     - 61.25
-     - 61.57
-     - 61.55
+     - 61.33
+     - 61.53
+     - 61.48
      -
      - model, A
    * - Model against transistor codes for the same DC inputs (LSB)
      - 1 at most
      - 0
      - 0
-     - 1
      - 0
-     - model and extracted, A
+     - 0
+     - model and core extracted, A
    * - Self-checking controller bench around the model, failures
      - 0
      - 0
@@ -348,7 +355,7 @@ corner that the row does not name.
    * - Controller flow, routing DRC and antenna violations, worst setup
        and hold slack
      - 0, and 0 ns at least
-     - 0, 0.250 and 0.242 ns, section 6
+     - 0, 0.219 and 0.245 ns, section 6
      -
      -
      -
@@ -360,7 +367,7 @@ corner that the row does not name.
      -
      -
      -
-     - extracted, A
+     - core extracted, A
    * - Wrong decisions on 1 mV right after a full-scale opposite trial,
        both directions, project row
      - 0
@@ -368,19 +375,43 @@ corner that the row does not name.
      - 0
      - 0
      - 0
-     - extracted, A
+     - core extracted, A
+   * - Residual offset after a +0.95 V conversion less that after a
+       -0.95 V one, nominal devices (mV), project row
+     - 0.1 at most
+     - 0.005
+     - 0.035
+     - 0.001
+     - 0.002
+     - core extracted, A
+   * - Recovery margin, the strobe less the last instant of a wrong sign
+       at the latch input, worse of the two decision cases (ns)
+     - 3 at ss_cold, plan
+     - 8.09
+     - 3.63
+     - 4.75
+     - 6.76
+     - core extracted, A
+   * - Stage 1's output at rst2's opening against a rerun with rst2 held
+       500 ns longer, input-referred, nominal devices (mV)
+     - 0.1 at most, plan
+     - 0.0001
+     - 0.0017
+     - -0.0001
+     - 0.0003
+     - core extracted, A
 
 The residual offset row comes from the offset bench's search within one
-run. A full search of the twenty samples at tt, one conversion a step and
-outside CI, gave 0.44 mV as \|mean\| + 3 sigma against the bench's
-0.28 mV, with every sample about 0.1 mV more negative. The stretch noise
-figure of 80 uV is met at tt and ss_cold and missed at ss_hot and ff_hot. The stretch SNDR of 59 dB is met at every corner of its
-row, and the model gave 61.03 dB at ff_hot, outside the row. The predicted
-SNR of the error budget is 61.35 to 61.40 dB at -0.5 dBFS (nasartelemetry
-error budget, section 6). The codes of the six DC inputs of the linearity
-rows in run A are listed below. They were the same at every corner except
-ss_hot, where -0.19 V gave 415, the nearer code to its ideal value of
-414.7.
+run, in which every measured strobe is the first after a 1 LSB step, as the
+tenth trial of a conversion is. A full search of sample 1 at tt, one
+conversion a step and outside CI, gave -0.289 mV against the bench's
+-0.291 mV on the same sample (design note on the full offset search). The
+stretch noise figure of 80 uV is met at tt and ss_cold and missed at ss_hot
+and ff_hot. The stretch SNDR of 59 dB is met at every corner of its row,
+and the model gave 61.15 dB at ff_hot, outside the row. The predicted SNR
+of the error budget is given in the nasartelemetry error budget, section 6.
+The codes of the six DC inputs of the linearity rows in run A are listed
+below. They were the same at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -400,17 +431,10 @@ ss_hot, where -0.19 V gave 415, the nearer code to its ideal value of
      - 609.3
      - 803.8
      - 998.4
-   * - Code, tt, ss_cold and ff_hot
+   * - Code, every corner
      - 25
      - 220
      - 414
-     - 609
-     - 803
-     - 998
-   * - Code, ss_hot
-     - 25
-     - 220
-     - 415
      - 609
      - 803
      - 998
@@ -473,8 +497,12 @@ The crossings of the specification's ranges were run once outside CI
 (run C). They take slow and cold devices at 1.7 V with nominal passives,
 fast and hot devices at 1.7 V, and slow or fast devices at 1.8 V and 27 C
 with the opposite passives. Every row held at every crossing. The noise
-figure ranged from 70.9 to 93.3 uV rms, the decision from 18.0 to 22.6 ns,
-the linearity error was 0.4 LSB and the power 0.504 to 0.578 mW.
+figure ranged from 70.9 to 93.3 uV rms, the decision from 18.1 to 22.6 ns,
+the linearity error from 0.4 to 0.6 LSB and the power from 0.516 to
+0.587 mW. The latch took no wrong decision. The thinnest figure was the
+mirror case's recovery margin of 2.22 ns at the slow, cold, low-supply
+crossing, under the plan's 3 ns for ss_cold, with the decision there at
+21.07 ns.
 
 5 Curves
 ========
@@ -538,7 +566,7 @@ below against their limits.
    :width: 600px
 
    Comparator noise and residual offset (\|mean\| + 3 sigma of 20 samples)
-   over the corners (extracted, run A). Generated by
+   over the corners (core extracted, run A). Generated by
    ``doc/corner_figures.py`` from that run's values.
 
 5.4 Comparator core layout
@@ -563,7 +591,7 @@ The routed controller is shown below.
 .. figure:: controller_layout.png
    :width: 400px
 
-   Controller after the stock OpenROAD flow on sky130_fd_sc_hd, 62.9 um
+   Controller after the stock OpenROAD flow on sky130_fd_sc_hd, 64.8 um
    square (run A, generated by ``doc/controller_layout.py`` from the final
    GDS).
 
@@ -575,8 +603,11 @@ the stock OpenROAD flow of the kit on sky130_fd_sc_hd. It is timed with a
 5 % derate for the 16 MHz clock at a slow end (ss, -40 C, 1.60 V) and a fast
 end (ff, 100 C, 1.95 V) of the cell libraries, which lie outside the
 converter's supply range and bound it. The analog outputs are held to 3 ns
-after their launching edge, so that the DAC and the preamplifiers settle
-inside the shortest Td. The figures of the routed design (run A) are given
+after their launching edge. The worst of them, 2.58 ns at the slow end,
+is the delay that every transistor bench puts between the clock and the
+analog blocks (design note on the controller's clock-to-output), and the
+strobe's trigger leaves beside the bits, so the delay does not take time
+from the preamplifiers. The figures of the routed design (run A) are given
 below.
 
 .. list-table::
@@ -591,23 +622,25 @@ below.
      - 0
    * - Worst setup slack, slow end, 5 % derate (ns)
      - 0 at least
-     - 0.250
+     - 0.219
    * - Worst hold slack, fast end, 5 % derate (ns)
      - 0 at least
-     - 0.242
-   * - Cells, taps included
+     - 0.245
+   * - Cells
      - none
-     - 233, of which 46 taps and 30 registers
+     - 201, and 48 taps
    * - Cell area and core area (um²)
      - none
-     - 1823 and 3442
+     - 1932 and 3716
+   * - Worst clock-to-output of an analog output, slow end (ns)
+     - 3
+     - 2.58, track_phase
    * - CPU time of the flow's steps (min)
      - 10, budget of the plan
-     - 2.6
+     - 1.6
 
 The worst setup path is track_phase, from the falling-edge register that
-opens rst1, against the 3 ns budget of the analog outputs. The worst hold
-path is dout0 at the fast end.
+opens rst1, against the 3 ns budget of the analog outputs.
 
 7 Design review
 ===============
