@@ -18,9 +18,11 @@ predicted SNR for a full-scale sine at each sign-off corner, which is set
 beside the SNDR of the model.
 
 The transistor and model figures come from the whole CI run on commit
-0baf890, whose transistor figures equal those of the earlier whole run on
-commit 7ed4e99. Its converter configuration simulates the comparator core
-from the extracted layout and every other cell from its schematic. The
+825ad5e, whose noise figures equal those of the earlier whole runs on
+commits 0baf890 and 7ed4e99. Its converter configuration simulates the
+comparator core from the extracted layout and every other cell from its
+schematic, and takes every comparator figure on a conversion that follows a
+full-scale one. The
 capacitances come from the netlist of the cdac cell and the kit model of
 cap_mim_m3_1 at the capacitance setting of each corner.
 
@@ -76,12 +78,12 @@ and refers it to the input by the ratio above.
 
 The residual offset after auto-zero is the offset row of the
 specification, \|mean\| + 3 sigma of 20 mismatch samples at the last bit
-trial. It reads 0.28, 0.23, 0.23 and 0.42 mV, which is 0.12 to 0.15 LSB at
-tt and the slow corners and 0.22 LSB at ff_hot. An offset is a static
+trial. It reads 0.38, 0.35, 0.45 and 0.54 mV at tt, ss_cold, ss_hot and
+ff_hot, which is 0.18 to 0.28 LSB. An offset is a static
 error. It shifts each code transition of a part by the same voltage, which
 moves the transfer curve and the codes of DC inputs but adds nothing to the
-noise of a sine. The offset before auto-zero, with a sigma of 2.02 to
-2.17 mV, is reported beside it, and the auto-zero of each conversion
+noise of a sine. The offset before auto-zero, with a sigma of 1.88 to
+1.97 mV, is reported beside it, and the auto-zero of each conversion
 removes all of it but the residual.
 
 6 Predicted SNR
@@ -141,13 +143,13 @@ figure at ff_hot is given for comparison.
      - 19.7
      - 24.9
      - 28.8
-     - noise bench, extracted core, whole CI run on commit 0baf890
+     - noise bench, extracted core, whole CI run on commit 825ad5e
    * - Comparator noise without the hold term (uV rms)
      - 76.0
      - 67.4
      - 79.0
      - 89.8
-     - noise bench, extracted core, whole CI run on commit 0baf890
+     - noise bench, extracted core, whole CI run on commit 825ad5e
    * - Root-sum-square (uV rms)
      - 569.4
      - 568.2
@@ -167,28 +169,29 @@ figure at ff_hot is given for comparison.
      - 61.35
      - as above, 0.5 dB less signal
    * - Model SNDR, sine of 509 cycles in 1024 conversions at -0.5 dBFS (dB)
-     - 61.25
-     - 61.57
-     - 61.55
-     - 61.03
-     - model bench, whole CI run on commit 0baf890
+     - 61.33
+     - 61.53
+     - 61.48
+     - 61.15
+     - model bench, whole CI run on commit 825ad5e
    * - Residual offset, static, not summed (mV)
-     - 0.28
-     - 0.23
-     - 0.23
-     - 0.42
-     - offset bench, extracted core, whole CI run on commit 0baf890
+     - 0.38
+     - 0.35
+     - 0.45
+     - 0.54
+     - offset bench, extracted core, whole CI run on commit 825ad5e
 
 Quantization sets the predicted SNR at each corner, and the comparator and
 the sampling kT/C together take 0.07 to 0.12 dB from it. Counting the whole
 noise row, hold term included, on top of the computed kT/C lowers each
 prediction by 0.01 dB or less.
 
-At -0.5 dBFS the model lies within 0.2 dB of the prediction at tt, ss_cold
-and ss_hot and 0.3 dB under it at ff_hot. A record of 1024 conversions
+At -0.5 dBFS the model lies within 0.15 dB of the prediction at tt, ss_cold
+and ss_hot and 0.2 dB under it at ff_hot. A record of 1024 conversions
 estimates its noise from about 510 bins, which leaves a spread near 0.2 dB
 (one sigma). The longer record of the model's linearity run (8192
-conversions at tt, with the kit's MIM mismatch drawn twice) gave 61.37 dB
+conversions at tt, with the kit's MIM mismatch drawn twice, on commit
+5914632 with the earlier conversion sequence) gave 61.37 dB
 for both draws, against 61.38 dB predicted. The specification asks the model
 for 56 dB (stretch 59 dB), which the model meets at every corner of the row
 with 2 dB or more to spare on the stretch figure.
