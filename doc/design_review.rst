@@ -111,8 +111,11 @@ The findings are listed in the order of the review.
        the sampling instant for a full-scale 500 kHz sine.
      - degrades the model SNDR
      - R(rst1) C at most 2 ns at ss_cold and 1.7 V.
-     - make target tracking_ramp, which read 2.54 mV at stage 1's input
-       when rst1 opened at tt (design note on the comparator benches)
+     - make target tracking_ramp, which read 5.26 mV at tt and 11.18 mV at
+       ss_cold at stage 1's input when rst1 opened on the revised benches,
+       0.41 and 4.89 mV while rst1 was fully on (design note on the
+       comparator benches, section 8); the ss_cold figure exceeds the 10 mV
+       budget in rst1's last nanosecond and stays open there
    * - R11
      - A binary search of each offset sample costs about 13 CPU hours.
      - blocks landing
@@ -246,8 +249,9 @@ The findings are listed in the order of the review.
      - offset_history, a project row: the residual offset after a conversion
        at +0.95 V less that after one at -0.95 V, nominal devices, every
        corner, at most 0.1 mV; and the offset row measured on a conversion
-       that follows a full-scale one. Both are being built with the revised
-       sequence and have no figure yet.
+       that follows a full-scale one. In the whole run on commit 825ad5e
+       offset_history read 0.005, 0.035, 0.001 and 0.002 mV at tt, ss_cold,
+       ss_hot and ff_hot, and the offset row 0.38 to 0.54 mV.
    * - W2
      - The converter's controller reached the DAC 10 ps after the clock and
        the decision bench played each code 0.3 ns after it, against the
@@ -260,8 +264,10 @@ The findings are listed in the order of the review.
        gating, and the strobe delay starts from a trigger that passes a
        replica of one bit's gating (W11).
      - decision and latch rows at every corner with the controller's delay
-       in the path, and the fast end's delay once at ff_hot as a crossing;
-       being built, no figure yet
+       of 2.58 ns in the path: 19.7 to 23.0 ns and no wrong decision in the
+       whole run on commit 825ad5e; the fast end's delay once at ff_hot,
+       19.66 ns (design note on the comparator benches in continuous
+       operation)
    * - W3
      - The references reached the DAC from ideal sources in every transient
        bench, while the DAC switches up to about 7 pF a side at each trial,
@@ -283,7 +289,9 @@ The findings are listed in the order of the review.
      - The bias current is counted once, in the supply current, and a bias
        meter that reads no current from the supply fails the figure.
      - power row, 0.581 mW at tt in a run of the convert bench alone at tt
-       on commit f3d67ab, and the project test of the power sum, in which a
+       on commit f3d67ab and 0.575 mW in the whole run on commit 825ad5e,
+       where the latch is strobed only in the trial cycles, and the project
+       test of the power sum, in which a
        bias current left out, counted twice or of the wrong sign misses the
        known answer
    * - W5
@@ -320,8 +328,9 @@ The findings are listed in the order of the review.
        next rising edge, where the DAC steps in a conversion.
      - offset row, and the in-run and full searches of samples 1 and 2 at
        tt, which agree within 0.01 mV against the 0.05 mV asked (design note
-       on the full offset search); the sign-off run on the revised deck is
-       not made yet
+       on the full offset search); on the revised decks the search of five
+       first strobes read -0.291 mV on sample 1 at tt against -0.289 mV from
+       the full search
    * - W8
      - The full search behind the 0.44 mV and the linearity bench behind the
        model's DNL, INL and 61.37 dB on 8192 points had no tests.
@@ -342,8 +351,9 @@ The findings are listed in the order of the review.
        0 falling for 187.5 ns.
      - offset row over 20 samples at every corner on the revised sequence,
        offset_history, and the offset deck's print of stage 1's residue at
-       rst2's opening against its settled offset output; being built, no
-       figure yet
+       rst2's opening against its settled offset output, printed by the
+       offset_history bench against a rerun with rst2 held 500 ns longer:
+       under 0.002 mV at every corner in the whole run on commit 825ad5e
    * - W10
      - A trial moves about 8 pC a side between the references, and behind
        2 nH of bond wire an undamped on-chip capacitor rings for 8 to 20 ns
@@ -366,7 +376,10 @@ The findings are listed in the order of the review.
        replica of one bit's gating, and the recovery keeps 3 ns of margin at
        ss_cold.
      - decision and latch rows at every corner with the controller's delay
-       in the path; being built, no figure yet
+       in the path, met in the whole run on commit 825ad5e, with a recovery
+       margin of 3.63 ns at ss_cold and 4.75 to 8.09 ns elsewhere; 2.22 ns
+       at the slow, cold, low-supply crossing (design note on the
+       crossings)
    * - W12
      - A whole conversion of history before every offset sample would cost
        73 to 90 s a sample and about 150 to 180 CPU minutes for the whole
@@ -375,8 +388,10 @@ The findings are listed in the order of the review.
      - A whole conversion of history only in offset_history, decision and
        latch; each offset sample starts at the previous conversion's last
        trial with its full-scale code held.
-     - CPU table in the README, measured again on the revised benches; no
-       figure yet
+     - CPU table in the README: 147 CPU minutes for the whole run on
+       commit 825ad5e, with device bypass, the planted fault on the latch
+       row and a search of five strobes (design note on the CPU time of the
+       revised benches)
    * - W13
      - The sequencer has channels of 0.6 to 4 um, a starved mirror and a MIM
        ramp capacitor, and the gating has widths scaled to each bit, which no
@@ -397,8 +412,8 @@ repairs of V1 to V11 are in the circuits and benches, the comparator core is
 drawn, and the converter's benches simulate its extracted netlist. The
 results of the sign-off run on the repaired design are given in the README.
 
-The repairs of W4, W7 and W8 are in the measurements and their tests. W1,
-W2, W9, W11 and W12 are being built into the revised sequence and the
-benches, and their rows give no figure until a run has made one. W3, W5,
-W10 and W13 stand open in the pending list of the sign-off configuration
-with the work that closes them.
+The repairs of W1, W2, W4, W6 to W9, W11 and W12 are in the sequence, the
+sequencer, the benches, the measurements and their tests, and the whole run
+on commit 825ad5e met every row that covers them. W3, W5, W10 and W13 stand
+open in the pending list of the sign-off configuration with the work that
+closes them.
