@@ -25,3 +25,18 @@ Device bypass, which skips the model of a device whose terminal voltages have no
 ## 3 Planted fault
 
 The strobe delay's planted fault reran the decision deck at every corner. The same patch fails the latch row at every corner with a deck half as long, so the fault now names that row (design note on the planted circuit fault).
+
+## 4 Search of five strobes
+
+The offset search was cut from seven strobes to five, from 0.8 mV down to 0.05 mV, since the flip had lain at most 0.385 mV from the tenth trial over the 80 samples of a whole run, and the offset and offset_history decks now share it (design note on the comparator benches in continuous operation, section 6). That saves two cycles of the offset deck's 24 and about 4 to 6 CPU seconds a sample.
+
+## 5 Whole runs
+
+The whole runs of `.ci/run` on clean clones with an empty HOME gave the CPU times below, user and system time of the whole script.
+
+| Commit | Offset search | Machine | CPU (min) | Wall (min) | Offset sample, mean (s) |
+|---|---|---|---|---|---|
+| b377943 | seven strobes | shared with other simulations, up to ten at once | 166 | 35 | 82.4 |
+| 825ad5e | five strobes | nothing else running | 147 | 28 | 56.8 |
+
+The limit of 150 CPU minutes holds on commit 825ad5e with about 2 % to spare. The first run shows how much the machine's load moves the figure: the same offset deck less two strobes took 45 % more CPU time a sample while other simulations ran beside the eight of CI. A run on a loaded or slower machine can therefore pass the limit, and no further trade that leaves every figure's standing as it is was found here. The eighty offset samples are half of the whole run.
