@@ -7,11 +7,10 @@
 
 import pathlib
 import re
-import subprocess
 
 import pytest
 
-from test_offset_bench import FigureError, figure
+from test_offset_bench import FigureError, figure, run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "decision.spice"
@@ -102,16 +101,8 @@ def stub(control, strobes=STROBE, after_strobe=None):
     return "\n".join(lines)
 
 
-def run(deck, folder):
-    """Runs deck under ngspice in folder and returns its log."""
-    (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    return result.stdout
-
-
 def test_margin_and_delays_read_their_known_values(tmp_path):
-    log = run(stub(control_section()), tmp_path)
+    log = run_deck(stub(control_section()), tmp_path)
     first = STROBE[0] - LAST_WRONG[0]
     second = STROBE[1] - LAST_WRONG[1]
     assert figure(log, "recovery_margin_first_ns") == pytest.approx(first, abs=TOLERANCE_NS)
@@ -126,13 +117,13 @@ def test_margin_and_delays_read_their_known_values(tmp_path):
 
 def test_margin_is_negative_when_the_strobe_comes_first(tmp_path):
     late = STROBE[0] + 5.0
-    log = run(stub(control_section(), after_strobe=late), tmp_path)
+    log = run_deck(stub(control_section(), after_strobe=late), tmp_path)
     assert figure(log, "recovery_margin_first_ns") == pytest.approx(STROBE[0] - late,
                                                                     abs=TOLERANCE_NS)
 
 
 def test_missing_strobe_leaves_no_margin(tmp_path):
-    log = run(stub(control_section(), strobes=(STROBE[0],)), tmp_path)
+    log = run_deck(stub(control_section(), strobes=(STROBE[0],)), tmp_path)
     with pytest.raises(FigureError):
         figure(log, "recovery_margin_ns")
 
@@ -141,6 +132,6 @@ def test_margin_counts_from_the_step_when_never_wrong(tmp_path):
     deck = stub(control_section()).replace(f"0 0.2 {STEP[0]}n 0.2", f"0 -0.2 {STEP[0]}n -0.2")
     deck = deck.replace(f"{LAST_WRONG[0] - 0.1}n 0.01 {LAST_WRONG[0] + 0.1}n -0.01",
                         f"{LAST_WRONG[0] - 0.1}n -0.01 {LAST_WRONG[0] + 0.1}n -0.01")
-    log = run(deck, tmp_path)
+    log = run_deck(deck, tmp_path)
     assert figure(log, "recovery_margin_first_ns") == pytest.approx(STROBE[0] - STEP[0],
                                                                     abs=TOLERANCE_NS)

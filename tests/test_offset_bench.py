@@ -74,6 +74,12 @@ def run_ngspice(folders):
     return logs
 
 
+def run_deck(deck, folder):
+    """Writes deck to run.sp in folder, runs it and returns the log."""
+    (pathlib.Path(folder) / "run.sp").write_text(deck)
+    return run_ngspice([folder])[0]
+
+
 # The schematic of the comparator is run, so that stage 1's input device
 # stands in the preamp1 subcircuit where the width test finds it. The tests
 # judge the bench's measurement, which is the same on the extracted core.

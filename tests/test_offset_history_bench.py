@@ -9,11 +9,10 @@
 
 import pathlib
 import re
-import subprocess
 
 import pytest
 
-from test_offset_bench import FigureError, figure
+from test_offset_bench import FigureError, figure, run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "offset_history.spice"
@@ -115,16 +114,8 @@ def stub(control, found_second=True, release=True):
     return "\n".join(lines)
 
 
-def run(deck, folder):
-    """Runs deck under ngspice in folder and returns its log."""
-    (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    return result.stdout
-
-
 def test_difference_and_residue_read_their_known_values(tmp_path):
-    log = run(stub(control_section(DECK.read_text())), tmp_path)
+    log = run_deck(stub(control_section(DECK.read_text())), tmp_path)
     assert figure(log, "vos_plus_mv") == pytest.approx(VOS[1], abs=0.002)
     assert figure(log, "vos_minus_mv") == pytest.approx(VOS[-1], abs=0.002)
     assert figure(log, "difference_mv") == pytest.approx(abs(VOS[1] - VOS[-1]), abs=0.002)
@@ -136,12 +127,12 @@ def test_difference_and_residue_read_their_known_values(tmp_path):
 
 
 def test_missing_strobe_leaves_no_difference(tmp_path):
-    log = run(stub(control_section(DECK.read_text()), found_second=False), tmp_path)
+    log = run_deck(stub(control_section(DECK.read_text()), found_second=False), tmp_path)
     with pytest.raises(FigureError):
         figure(log, "difference_mv")
 
 
 def test_missing_release_leaves_no_residue(tmp_path):
-    log = run(stub(control_section(DECK.read_text()), release=False), tmp_path)
+    log = run_deck(stub(control_section(DECK.read_text()), release=False), tmp_path)
     with pytest.raises(FigureError):
         figure(log, "stage1_residue_mv")

@@ -7,11 +7,10 @@
 
 import pathlib
 import re
-import subprocess
 
 import pytest
 
-from test_offset_bench import FigureError, figure
+from test_offset_bench import FigureError, figure, run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "offset.spice"
@@ -100,16 +99,8 @@ def stub(control, release=True, steps=STEPS, flip=FLIP):
     return "\n".join(lines)
 
 
-def run(deck, folder):
-    """Runs deck under ngspice in folder and returns its log."""
-    (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    return result.stdout
-
-
 def test_residue_and_figure_read_their_known_values(tmp_path):
-    log = run(stub(control_section()), tmp_path)
+    log = run_deck(stub(control_section()), tmp_path)
     assert figure(log, "vos_mv") == pytest.approx(VOS, abs=0.002)
     assert figure(log, "a1") == pytest.approx(GAIN, rel=0.01)
     assert figure(log, "stage1_residue_mv") == pytest.approx(
@@ -117,14 +108,14 @@ def test_residue_and_figure_read_their_known_values(tmp_path):
 
 
 def test_missing_release_leaves_no_residue(tmp_path):
-    log = run(stub(control_section(), release=False), tmp_path)
+    log = run_deck(stub(control_section(), release=False), tmp_path)
     with pytest.raises(FigureError):
         figure(log, "stage1_residue_mv")
 
 
 @pytest.mark.parametrize("flip", sorted(OUTSIDE))
 def test_flip_outside_the_span_leaves_no_figure(tmp_path, flip):
-    log = run(stub(control_section(), steps=OUTSIDE[flip], flip=flip), tmp_path)
+    log = run_deck(stub(control_section(), steps=OUTSIDE[flip], flip=flip), tmp_path)
     assert figure(log, "stage1_residue_mv") == pytest.approx(
         (S1_RELEASE_MV - S1_SETTLED_MV) / GAIN, abs=0.002)
     with pytest.raises(FigureError):
