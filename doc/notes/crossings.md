@@ -67,3 +67,5 @@ The convert bench's codes of the six DC inputs are given below. At fast_hot_low,
 | fast_hot_low | 25 | 219 | 414 | 609 | 803 | 998 |
 
 The droop row, a code shift from a droop of 100 mV across the offset-storage edges, runs at tt only and is not among the crossings. It was run once beside them by `signoff sim signoff/adc.toml droop --corner tt` on commit a84d606, whose decks and cells equal those of commit 875ef13. rst2 opened at 263.83 ns and rst3 at 269.50 ns, inside the droop, and the drooped and the steady conversion both gave code 614, a shift of 0 LSB against the limit of 1 LSB. The run took 40.7 s of analysis.
+
+The decision bench was also run once at ff_hot with the controller's delay at the flow's fast end in place of its slow end, on the revised decks at the commit of the design note on the comparator benches in continuous operation. The flow reports no clock-to-output at its fast corner, so half the slow end's delay stood in (1.35 ns against 2.7 ns). The decision took 19.661 ns against 19.663 ns with the slow end's delay, and the recovery margins were 7.06 and 7.52 ns against 6.96 and 7.55 ns, since the strobe's trigger passes the same delay as the bits (that note, section 3).
