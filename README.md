@@ -20,7 +20,7 @@ The converter is built from the blocks below. Each leaf cell is an xschem schema
 
 ## 2 Results
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit 825ad5e, with an empty HOME and nothing else running, which exited 0 with 159 of 159 project tests passed. The converter's configuration ended SIGNOFF PASS with its three planted faults caught, and the drawn core's configuration ended SIGNOFF OPEN on the one row that `signoff/pending` lists as not met. Later commits change only documents and figures.
+The figures below come from one whole run of `.ci/run` on a clean clone of commit 825ad5e, with an empty HOME and nothing else running, which exited 0 with 159 of 159 project tests passed. The converter's configuration ended SIGNOFF PASS with its three planted faults caught, and the drawn core's configuration ended SIGNOFF OPEN on the one row that `signoff/pending` lists as not met. A second whole run on a clean clone of commit f237312, which changes only documents, figures and a helper of the project's tests, exited 0 with the same figure for every row and 159 of 159 tests.
 
 Every comparator figure is taken on a conversion that follows a full-scale one, never on the first conversion after power-up. The routed controller's clock-to-output at the flow's slow end (2.58 ns) stands between the clock and the DAC in every transistor bench, and the comparator decks drive the DAC through its real gating cell. The benches simulate the comparator core from its extracted layout (the netlist that Magic extracts from the drawn core, with its parallel fingers merged by `scripts/merge_fingers.py`), while the bias cell, the DAC array, its gating and the sequencer are schematics with junction areas and estimated wire loads. signoff therefore reports each transistor row as met "on the schematic", and the table says "core extracted" for those rows. The references are still ideal bench sources. The model takes its parameters from block simulations at each corner, and the controller's rows come from its benches in Icarus and its run through the stock OpenROAD flow. Each figure is the worst over the corners that the row names unless the table says otherwise.
 
@@ -74,7 +74,7 @@ The CPU time of each bench in the same run is given below against the plan's bud
 | logic | 1 | 1.5 s | 2 min | 0.0 min |
 | flow | 1 | 93 s | 10 min | 1.6 min |
 
-The whole of `.ci/run`, build, both configurations, the planted faults and the project's tests included, took 147 CPU minutes (8814 s of user and system time) and 28 minutes on 8 cores, against the limit of 150 CPU minutes. The margin is therefore about 2 %, while whole runs of the same commit have differed by up to a quarter with the machine's load: an earlier whole run of commit 875ef13, with seven-strobe offset searches and while other simulations shared the machine, took 166 CPU minutes (9942 s) and 35 minutes. The offset bench exceeds its own budget a sample, since it holds the gating cell, runs at reltol 1e-4 with its time step capped at 1 ns, and starts from a full-scale history, and the decision bench runs two whole full-scale conversions of history besides its two cases.
+The whole of `.ci/run`, build, both configurations, the planted faults and the project's tests included, took 147 CPU minutes (8814 s of user and system time) and 28 minutes on 8 cores, against the limit of 150 CPU minutes. The second whole run, on commit f237312, took 138 CPU minutes (8297 s) and 28 minutes. The margin is therefore 2 to 8 %, while whole runs of the same decks have differed by up to a quarter with the machine's load: an earlier whole run of commit 875ef13, with seven-strobe offset searches and while other simulations shared the machine, took 166 CPU minutes (9942 s) and 35 minutes. The offset bench exceeds its own budget a sample, since it holds the gating cell, runs at reltol 1e-4 with its time step capped at 1 ns, and starts from a full-scale history, and the decision bench runs two whole full-scale conversions of history besides its two cases.
 
 ## 3 Operation
 
