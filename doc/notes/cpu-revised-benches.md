@@ -38,6 +38,6 @@ The whole runs of `.ci/run` on clean clones with an empty HOME gave the CPU time
 |---|---|---|---|---|---|
 | b377943 | seven strobes | shared with other simulations, up to ten at once | 166 | 35 | 82.4 |
 | 825ad5e | five strobes | nothing else running | 147 | 28 | 56.8 |
-| f237312 | five strobes, documents and a test helper changed | nothing else running | 138 | 28 | 50.6 |
+| f237312 | five strobes, documents and a test helper changed | nothing else running | 138 | 28 | 50.8 |
 
 The limit of 150 CPU minutes holds on commits 825ad5e and f237312 with 2 to 8 % to spare. The first run shows how much the machine's load moves the figure: the same offset deck less two strobes took 45 % more CPU time a sample while other simulations ran beside the eight of CI. A run on a loaded or slower machine can therefore pass the limit, and no further trade that leaves every figure's standing as it is was found here. The eighty offset samples are half of the whole run.
