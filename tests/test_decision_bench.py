@@ -6,11 +6,10 @@
 # the decision time have known values.
 
 import pathlib
-import re
 
 import pytest
 
-from test_offset_bench import FigureError, figure, run_deck
+from test_offset_bench import FigureError, control_section, figure, run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "decision.spice"
@@ -25,14 +24,6 @@ STROBE       = (1472.0, 3097.0)
 COMP         = (1473.0, 3098.5)
 LAST_WRONG   = (1465.0, 3093.0)
 TOLERANCE_NS = 0.2
-
-
-def control_section():
-    """The decision deck's control section, as the bench runs it."""
-    found = re.findall(r"^\.control\n.*?^\.endc\n", DECK.read_text(), re.MULTILINE | re.DOTALL)
-    if len(found) != 1:
-        raise FigureError("the decision deck has no single control section")
-    return found[0]
 
 
 def rising(name, at, low=0.0, high=1.8):
@@ -102,7 +93,7 @@ def stub(control, strobes=STROBE, after_strobe=None):
 
 
 def test_margin_and_delays_read_their_known_values(tmp_path):
-    log = run_deck(stub(control_section()), tmp_path)
+    log = run_deck(stub(control_section(DECK.read_text())), tmp_path)
     first = STROBE[0] - LAST_WRONG[0]
     second = STROBE[1] - LAST_WRONG[1]
     assert figure(log, "recovery_margin_first_ns") == pytest.approx(first, abs=TOLERANCE_NS)
@@ -117,19 +108,19 @@ def test_margin_and_delays_read_their_known_values(tmp_path):
 
 def test_margin_is_negative_when_the_strobe_comes_first(tmp_path):
     late = STROBE[0] + 5.0
-    log = run_deck(stub(control_section(), after_strobe=late), tmp_path)
+    log = run_deck(stub(control_section(DECK.read_text()), after_strobe=late), tmp_path)
     assert figure(log, "recovery_margin_first_ns") == pytest.approx(STROBE[0] - late,
                                                                     abs=TOLERANCE_NS)
 
 
 def test_missing_strobe_leaves_no_margin(tmp_path):
-    log = run_deck(stub(control_section(), strobes=(STROBE[0],)), tmp_path)
+    log = run_deck(stub(control_section(DECK.read_text()), strobes=(STROBE[0],)), tmp_path)
     with pytest.raises(FigureError):
         figure(log, "recovery_margin_ns")
 
 
 def test_margin_counts_from_the_step_when_never_wrong(tmp_path):
-    deck = stub(control_section()).replace(f"0 0.2 {STEP[0]}n 0.2", f"0 -0.2 {STEP[0]}n -0.2")
+    deck = stub(control_section(DECK.read_text())).replace(f"0 0.2 {STEP[0]}n 0.2", f"0 -0.2 {STEP[0]}n -0.2")
     deck = deck.replace(f"{LAST_WRONG[0] - 0.1}n 0.01 {LAST_WRONG[0] + 0.1}n -0.01",
                         f"{LAST_WRONG[0] - 0.1}n -0.01 {LAST_WRONG[0] + 0.1}n -0.01")
     log = run_deck(deck, tmp_path)

@@ -74,6 +74,14 @@ def run_ngspice(folders):
     return logs
 
 
+def control_section(deck):
+    """The one control section of deck's text, as the bench runs it."""
+    found = re.findall(r"^\.control\n.*?^\.endc\n", deck, re.MULTILINE | re.DOTALL)
+    if len(found) != 1:
+        raise FigureError("the deck has no single control section")
+    return found[0]
+
+
 def run_deck(deck, folder):
     """Writes deck to run.sp in folder, runs it and returns the log."""
     (pathlib.Path(folder) / "run.sp").write_text(deck)

@@ -8,11 +8,10 @@
 # resets 500 ns longer.
 
 import pathlib
-import re
 
 import pytest
 
-from test_offset_bench import FigureError, figure, run_deck
+from test_offset_bench import FigureError, control_section, figure, run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "offset_history.spice"
@@ -35,14 +34,6 @@ EDGES  = [1947.5 + 62.5 * k for k in range(6)]
 NINTH  = 1885.0
 STROBE = 22.0
 RELEASE = 1138.0
-
-
-def control_section(deck):
-    """The deck's control section, as the bench runs it."""
-    found = re.findall(r"^\.control\n.*?^\.endc\n", deck, re.MULTILINE | re.DOTALL)
-    if len(found) != 1:
-        raise FigureError("the deck has no single control section")
-    return found[0]
 
 
 def choose(first, second):

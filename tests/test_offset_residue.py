@@ -6,11 +6,10 @@
 # stage 1's output takes known values as rst2 opens and before rst1 opens.
 
 import pathlib
-import re
 
 import pytest
 
-from test_offset_bench import FigureError, figure, run_deck
+from test_offset_bench import FigureError, control_section, figure, run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "bench" / "offset.spice"
@@ -37,14 +36,6 @@ NINTH   = 947.5
 STROBE  = 22.0
 RELEASE = 200.5
 LATER   = 416.25
-
-
-def control_section():
-    """The offset deck's control section, as the bench runs it."""
-    found = re.findall(r"^\.control\n.*?^\.endc\n", DECK.read_text(), re.MULTILINE | re.DOTALL)
-    if len(found) != 1:
-        raise FigureError("the offset deck has no single control section")
-    return found[0]
 
 
 def stub(control, release=True, steps=STEPS, flip=FLIP):
@@ -100,7 +91,7 @@ def stub(control, release=True, steps=STEPS, flip=FLIP):
 
 
 def test_residue_and_figure_read_their_known_values(tmp_path):
-    log = run_deck(stub(control_section()), tmp_path)
+    log = run_deck(stub(control_section(DECK.read_text())), tmp_path)
     assert figure(log, "vos_mv") == pytest.approx(VOS, abs=0.002)
     assert figure(log, "a1") == pytest.approx(GAIN, rel=0.01)
     assert figure(log, "stage1_residue_mv") == pytest.approx(
@@ -108,14 +99,14 @@ def test_residue_and_figure_read_their_known_values(tmp_path):
 
 
 def test_missing_release_leaves_no_residue(tmp_path):
-    log = run_deck(stub(control_section(), release=False), tmp_path)
+    log = run_deck(stub(control_section(DECK.read_text()), release=False), tmp_path)
     with pytest.raises(FigureError):
         figure(log, "stage1_residue_mv")
 
 
 @pytest.mark.parametrize("flip", sorted(OUTSIDE))
 def test_flip_outside_the_span_leaves_no_figure(tmp_path, flip):
-    log = run_deck(stub(control_section(), steps=OUTSIDE[flip], flip=flip), tmp_path)
+    log = run_deck(stub(control_section(DECK.read_text()), steps=OUTSIDE[flip], flip=flip), tmp_path)
     assert figure(log, "stage1_residue_mv") == pytest.approx(
         (S1_RELEASE_MV - S1_SETTLED_MV) / GAIN, abs=0.002)
     with pytest.raises(FigureError):
