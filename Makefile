@@ -117,6 +117,8 @@ tracking_ramp: all
 # Each block's shortest benches at the crossings of the specification's
 # ranges, outside CI. Results go to build/crossings.
 CROSSINGS := slow_cold_low,fast_hot_low,slow_passives_low,fast_passives_high
+CROSSINGS := $(CROSSINGS),slow_cold_passives_low,slow_hot_passives_low
+CROSSINGS := $(CROSSINGS),fast_cold_passives_high,fast_hot_passives_high
 
 crossings: all
 	signoff sim bench/crossings.toml noise latch decision convert \

@@ -30,7 +30,7 @@ module sar_adc_model (
     // delay counts from the trigger, whose replica of the gating cancels the
     // gating's own delay, so it stands alone.
     localparam real RELEASE_DELAY   = 6.0;
-    localparam real STROBE_DELAY    = 19.0;
+    localparam real STROBE_DELAY    = 21.0;
     localparam real DRIVE_OFF_DELAY = 0.7;
     localparam real PASS_ON_DELAY   = 1.6;
     localparam real PASS_OFF_DELAY  = 1.5;
