@@ -8,10 +8,11 @@ T {=====================================================================
 release_delay.sch  current-starved delay of the rst3 release
 =====================================================================} -40 -440 0 0 0.3 0.3 {}
 
-T {The same starved stage as the strobe delay, scaled to 6 ns. in is
-reset_phase inverted, so out rises 6 ns after reset_phase falls and
-falls at once when reset_phase rises. The tolerance is loose, so the
-detector is smaller than the strobe delay's.} -40 -320 0 0 0.25 0.25 {}
+T {A starved stage on a MIM ramp precharged to vdd, scaled to 6 ns. in
+is reset_phase inverted, so out rises 6 ns after reset_phase falls and
+falls at once when reset_phase rises. The delay only orders the resets
+and its tolerance is loose, so its passive and supply corners are kept
+and the detector is smaller than the strobe delay's.} -40 -320 0 0 0.25 0.25 {}
 
 C {iopin.sym} -20 -140 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -20 -110 0 0 {name=p2 lab=vss}

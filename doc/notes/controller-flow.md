@@ -25,7 +25,7 @@ The SDC `flow/sar_ctrl.sdc` sets a 62.5 ns clock (16 MHz) with 0.2 ns of setup a
 | Port | Delay from its clock edge | Reason |
 |---|---|---|
 | clk | driven by a clkbuf_4 | the sequencer's clock buffer, which also clocks the strobe delay |
-| comp (in) | 15 ns to 30 ns after rising | the hold latch changes at the strobe, Td of 16.3 ns at the earliest crossing, and by the decision row's 30 ns at the latest |
+| comp (in) | 15 ns to 30 ns after rising | the hold latch changes at the strobe, Td of 17.9 ns at the earliest corner or crossing, and by the decision row's 30 ns at the latest |
 | rst_n (in) | 0 to 12.5 ns after rising | taken as a register on the same clock in the system |
 | reset_phase, track_phase, sample_phase, strobe_enable, trigger, bits (out) | settled within 3 ns of the launching edge, rising or falling | the DAC settles in 3 ns and the preamplifiers recover in 10 ns inside the shortest Td of 16 ns (architecture section 4) |
 | dout, valid (out) | within 50 ns of rising (12.5 ns output delay) | to the system, a fifth of the period |

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The model `model/sar_adc_model.sv` runs the unchanged controller `sar_ctrl` in Icarus and models in real numbers what the transistors do around it. The sequencer derives rst1 from track_phase, rst2 from reset_phase and rst3 from reset_phase with a 6 ns release delay, and strobes the comparator 19 ns after each rising edge while strobe_enable is high. The gating turns the drivers off 0.7 ns before the input gates turn on, and turns the input gates off 1.5 ns after rst1 opens and 1.5 ns before the drivers set the code.
+The model `model/sar_adc_model.sv` runs the unchanged controller `sar_ctrl` in Icarus and models in real numbers what the transistors do around it. The sequencer derives rst1 from track_phase, rst2 from reset_phase and rst3 from reset_phase with a 6 ns release delay, and strobes the comparator 21 ns after each rising edge while strobe_enable is high. The gating turns the drivers off 0.7 ns before the input gates turn on, and turns the input gates off 1.5 ns after rst1 opens and 1.5 ns before the drivers set the code.
 
 Each side's bottom plates track their input through the gate resistance R(vin) and the 50 Ohm source onto the plate capacitance C(vin), as a first-order lag whose time constant follows the input. rst1 opening is the sampling instant. It fixes each top plate's charge and adds the kT/C noise of that side's whole top-plate capacitance. With the drivers on, each top plate moves from vcm by the sum of each plate's weight times its step from the sampled input, the dummy included, so the top-plate load enters as attenuation. The comparator takes the top-plate difference with a Gaussian draw of its input-referred noise at each strobe (fixed seed), and its held decision is high when that difference lies below the residual offset.
 

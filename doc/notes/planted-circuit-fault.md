@@ -27,3 +27,11 @@ Once the comparator decks ran a whole full-scale conversion before each measured
 | Wrong decisions with the fault | 1 | 1 | 1 | 2 |
 
 The decision row also failed with the patch on the revised decks before bypass was set (69.8 ns at tt and 71.0 ns at ss_cold, `signoff sim` on a patched copy of the decks at commit 6b5a330), but no sign-off run checks that.
+
+## 5 Ramp on a MOS capacitor
+
+When the strobe delay's ramp became an nfet_01v8 capacitor of 5.5 um square (design note on the strobe delay against slow devices with low passives), the patch followed it and draws that capacitor 1.75 um square, a tenth of its area. On a copy of commit a19f3e2 with the patch, `signoff sim signoff/adc.toml latch --corner tt,ss_cold,ss_hot,ff_hot` gave the wrong decisions below against a limit of 0.
+
+| Corner | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Wrong decisions with the fault | 2 | 2 | 2 | 2 |

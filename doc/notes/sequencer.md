@@ -6,7 +6,7 @@ The sequencer turns the controller's phase levels into the switch phases of the 
 
 Apart from the clock buffer (a sky130_fd_sc_hd clkbuf_4, which the architecture keeps as a kit cell), every device is a kit transistor drawn in the schematics with its junction areas (ad, as, pd, ps). A gate that a kit cell builds from parallel fingers is one device of the total width, so it costs the simulator one transistor. The kit's delay cells are gone. The break-before-make gaps come from slow gates and from sense inverters with long channels, and the strobe and release delays drive the logic from their detectors. The cell holds 121 transistors, against 355 in the version built from kit cells, and the converter holds 453 against 687.
 
-The strobe delay is a starved inverter. Its input was the buffered clock and is now the output of the trigger's gating replica, which follows the controller's trigger (design note on the strobe trigger). While the input is low a pfet precharges a ramp node (a cap_mim_m3_1 of 8 um square plus the detector's gate) to vdd. When it rises, an nfet_01v8 mirror of the istrobe diode (W = 2 um, L = 2 um, 1:1) discharges it at I/C. An nfet-heavy detector (nfet 16 um, pfet 1 um) reads the ramp near 0.65 V, and its output is the cell's output. A small nfet gated by that output pulls the ramp to ground, which sharpens the edge and ends the detector's crowbar current. The delay is C (vdd − 0.65 V) / I, and the ramp starts at vdd, so the low supply of the slow corners offsets their high capacitance. The release delay is the same stage scaled to 6 ns.
+The strobe delay is a current-starved ramp. Its input is the output of the trigger's gating replica, which follows the controller's trigger (design note on the strobe trigger). While the input is low an nfet holds the ramp node at vss. When it rises, a pfet copy of istrobe (an nfet_01v8 mirror of the istrobe diode, W = 2 um, L = 2 um, into a pfet_01v8 diode and source, W = 4 um, L = 2 um, all 1:1) charges the ramp through a pfet switch. The ramp capacitor is an nfet_01v8 of 5.5 um square with its gate on vdd, in inversion over the whole swing. An nfet-heavy detector (nfet 16 um, pfet 1 um) reads the ramp at the nfet threshold, and an inverter after it drives the cell's output. A minimum pfet gated by the detector pulls the ramp to vdd, which sharpens the edge and ends the detector's crowbar current. The delay is C Vth / I, so it follows the device corner and neither the supply nor the passive corners (design note on the strobe delay against slow devices with low passives). The release delay is the earlier form of the stage, a cap_mim_m3_1 ramp precharged to vdd and discharged by a copy of istrobe, scaled to 6 ns.
 
 ## 2 Ports
 
@@ -77,7 +77,7 @@ The wire loads are cwire capacitors in the schematic, as given below. The benche
 
 ## 5 Results
 
-The figures in this section come from a development deck that is not committed: the latch bench's deck (`signoff sim signoff/adc.toml latch`) with every node saved and the timings measured, so the sequencer drives the real comparator and its istrobe comes from the bias cell. The corner headers are those that signoff writes. Td is read from clk rising to the strobe at 50 % for the first, second and fourth strobe of the conversion, and the first is the longest. The earlier figures of this note came from a deck with 50 fF loads and a bench current source, so they differ from these, and the kit-cell version was run in the same deck for comparison.
+The figures in this section come from a development deck that is not committed: the latch bench's deck (`signoff sim signoff/adc.toml latch`) with every node saved and the timings measured, so the sequencer drives the real comparator and its istrobe comes from the bias cell. The corner headers are those that signoff writes. Td is read from clk rising to the strobe at 50 % for the first, second and fourth strobe of the conversion, and the first is the longest. The earlier figures of this note came from a deck with 50 fF loads and a bench current source, so they differ from these, and the kit-cell version was run in the same deck for comparison. Every figure of this section and of section 6 was taken with the strobe delay started from the clock and built on a MIM ramp precharged to vdd. Td of the present strobe delay over the corners and crossings is given in the design note on the strobe delay against slow devices with low passives.
 
 The figures at the four corners are given below, for the version of kit cells (kit) and the drawn version (drawn).
 

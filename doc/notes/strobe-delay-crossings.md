@@ -26,3 +26,7 @@ A nominal of 18.0 ns returns with a capacitor of 7.5 um square, at the cost of t
 ## 4 With the bias cell's istrobe
 
 In the latch bench's deck, where istrobe comes from the bias cell and the sequencer drives the real comparator, the kit-cell sequencer gave 15.78 to 16.14 ns at the fast, low-supply crossing, and the drawn one 15.67 to 16.03 ns with the same capacitor. The drawn strobe delay therefore has a ramp capacitor of 8 um square. The sequencer note gives Td at every corner and crossing, from 16.29 ns (ff, low capacitance, 1.7 V, 110 C) to 22.97 ns (ff, high capacitance, 1.9 V, 110 C).
+
+## 5 Later change
+
+The ramp was later rebuilt on an nfet_01v8 capacitor charged from vss and read at the same detector, so Td no longer follows the MIM corner or the supply (design note on the strobe delay against slow devices with low passives).

@@ -24,3 +24,7 @@ Longer channels in the detector (0.3 to 1 um) were worse (spreads of 1.15 to 1.2
 ## 4 Fix
 
 The detector is an nfet_01v8 of 16 um against a pfet_01v8 of 1 um. Its threshold stays near the nfet's (about 0.65 V) at every corner and its strong pull-down reads the ramp with little lag. Its gate adds about 25 fF to the ramp, and the MIM was resized for the delay. The regenerative nfet ends its crowbar current once the output has risen. In the schematic, Td at constant current ran from 18.71 ns (ff_hot) to 20.20 ns (ss_cold). The drawn sequencer takes the detector's output as the cell's output without the two kit inverters that followed it, and gates the regenerative nfet from it.
+
+## 5 Later change
+
+The ramp was later rebuilt on an nfet_01v8 capacitor charged from vss and read at the same detector, so Td no longer follows the MIM corner or the supply (design note on the strobe delay against slow devices with low passives).
