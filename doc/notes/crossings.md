@@ -55,7 +55,7 @@ The convert bench's codes of the six DC inputs are given below. At fast_hot_low 
 
 At fast_cold_passives_high (ff, 1.9 V, -20 C, high passives) the convert bench's first conversion, the first after reset, gave 896 for -0.95 V, against 25.6, and the five conversions after it were right. The bench starts from the operating point that ngspice finds before the transient. At this crossing the direct solution failed and gmin stepping ended with nbias at 0.01 V and vcm at 0.35 V, while the noise bench's own operating point at the same crossing gives vcm of 0.910 V. In a development copy of the convert deck cut to 1.3 us, nbias rose slowly from there, through 0.49 V at 250 ns to 0.66 V at 0.8 us, and vcm through 0.52 V at 250 ns to 0.93 V at 0.8 us and 1.02 V at 1 us, so the first conversion stored its offsets (rst2 opens near 260 ns) and sampled while the bias was still settling. The same deck on commit 5833240, with the earlier strobe delay, gave 960 for the same input, so the repair of the strobe delay does not cause it. The decision and latch benches run a whole conversion of history first and were right at this crossing.
 
-The case is listed in `signoff/pending` under the crossings' linearity rows. Whether the bias cell has a second state at this crossing, or the simulator reaches a point that is not a solution, was not settled here. A converter must in any case wait for its bias to settle after power-up before its first result is used, and the datasheet's reset section does not yet give that wait.
+The case is listed in `signoff/pending` under the crossings' linearity rows. The bias cell alone at this crossing, in a development deck with the bench's 10 uA and istrobe on a 0.85 V source, has one operating point (nbias 0.663 V) and reached it from all nodes at zero in about 1 us (0.020 V at 5 ns, 0.663 V at 1 us). The point from gmin stepping is therefore not a second state of the circuit but a start from which the bias settles as it does after power-up. A converter must wait for its bias to settle after power-up before its first result is used, and the datasheet's reset section does not yet give that wait.
 
 ## 4 Earlier runs
 
