@@ -44,7 +44,7 @@ The main figures are given below. The power is that of run A (section 4.2).
    * - Supply and temperature
      - 1.7 to 1.9 V, -20 to 110 C
    * - Power at tt, 1.8 V, 27 C and 1 MS/s
-     - 0.575 mW (core extracted, run A)
+     - 0.592 mW (core extracted, run A)
    * - DAC capacitance a side
      - 14.38 pF at tt, 1024 units of 2.5 um square
 
@@ -217,7 +217,7 @@ Every figure of this datasheet names one of the runs below.
    * - Run
      - Description
    * - A
-     - The whole CI run (``.ci/run``) on a clean clone of commit 825ad5e
+     - The whole CI run (``.ci/run``) on a clean clone of commit 4c07b5c
        with an empty HOME and nothing else running. It ran ``signoff run``
        on both configurations and the 159 tests of the project, which
        passed. The converter's configuration ended SIGNOFF PASS with its
@@ -236,10 +236,9 @@ Every figure of this datasheet names one of the runs below.
        earlier design, in which the DAC moved to the mid code as the
        resets closed. It was not run again on the present sequence.
    * - C
-     - ``make crossings`` on commit 875ef13, outside CI, with the extracted
-       core and the comparator decks of run A before their offset search
-       was cut to five strobes, one simulation at a time (design note on
-       the crossings, section 3).
+     - ``make crossings`` on commit a19f3e2, outside CI, with the extracted
+       core, four simulations at a time, at the eight crossings of section
+       4.5 (design note on the crossings, section 2).
 
 4.3 Characteristics over corners
 --------------------------------
@@ -275,10 +274,10 @@ cell is a corner that the row does not name.
    * - Residual offset after auto-zero at the last trial, \|mean\| + 3
        sigma of 20 mismatch samples (mV)
      - 1.5 at most
-     - 0.38
      - 0.35
-     - 0.45
-     - 0.54
+     - 0.35
+     - 0.44
+     - 0.53
      - core extracted, A
    * - Offset before auto-zero, sigma of 20 mismatch samples (mV)
      - reported
@@ -290,10 +289,10 @@ cell is a corner that the row does not name.
    * - Correct decision on -1 mV after a +0.5 V trial, from the DAC step,
        nominal devices (ns)
      - 30 at most
-     - 20.6
-     - 23.0
-     - 22.5
-     - 19.7
+     - 22.4
+     - 25.7
+     - 22.8
+     - 19.3
      - core extracted, A
    * - Six DC inputs, worst distance from the line through the outermost
        two (LSB)
@@ -307,8 +306,8 @@ cell is a corner that the row does not name.
      - 3 at most
      - 0.4
      - 0.4
-     - 0.8
      - 0.4
+     - 0.8
      - core extracted, A
    * - Gain error at full scale (LSB)
      - reported
@@ -319,7 +318,7 @@ cell is a corner that the row does not name.
      - core extracted, A
    * - Power from supply, references and bias at 1 MS/s (mW)
      - 0.9 at most, at tt
-     - 0.575
+     - 0.592
      -
      -
      -
@@ -336,7 +335,7 @@ cell is a corner that the row does not name.
      - 0
      - 0
      - 0
-     - 0
+     - 1
      - model and core extracted, A
    * - Self-checking controller bench around the model, failures
      - 0
@@ -379,26 +378,26 @@ cell is a corner that the row does not name.
    * - Residual offset after a +0.95 V conversion less that after a
        -0.95 V one, nominal devices (mV), project row
      - 0.1 at most
-     - 0.005
-     - 0.035
      - 0.001
+     - 0.032
+     - 0.003
      - 0.002
      - core extracted, A
    * - Recovery margin, the strobe less the last instant of a wrong sign
        at the latch input, worse of the two decision cases (ns)
-     - 3 at ss_cold, plan
-     - 8.09
-     - 3.63
-     - 4.75
-     - 6.76
+     - 3, plan
+     - 9.77
+     - 6.62
+     - 4.98
+     - 6.32
      - core extracted, A
    * - Stage 1's output at rst2's opening against a rerun with rst2 held
        500 ns longer, input-referred, nominal devices (mV)
      - 0.1 at most, plan
      - 0.0001
-     - 0.0017
-     - -0.0001
-     - 0.0003
+     - 0.0007
+     - -0.0011
+     - -0.0002
      - core extracted, A
 
 The residual offset row comes from the offset bench's search within one
@@ -408,10 +407,11 @@ conversion a step and outside CI, gave -0.289 mV against the bench's
 -0.291 mV on the same sample (design note on the full offset search). The
 stretch noise figure of 80 uV is met at tt and ss_cold and missed at ss_hot
 and ff_hot. The stretch SNDR of 59 dB is met at every corner of its row,
-and the model gave 61.15 dB at ff_hot, outside the row. The predicted SNR
+and the model gave 61.14 dB at ff_hot, outside the row. The predicted SNR
 of the error budget is given in the nasartelemetry error budget, section 6.
 The codes of the six DC inputs of the linearity rows in run A are listed
-below. They were the same at every corner.
+below. At ff_hot the input of 0.19 V gave 608, where the model gave 609,
+so the agreement row reads its limit of 1 LSB there.
 
 .. list-table::
    :header-rows: 1
@@ -431,11 +431,18 @@ below. They were the same at every corner.
      - 609.3
      - 803.8
      - 998.4
-   * - Code, every corner
+   * - Code, tt, ss_cold and ss_hot
      - 25
      - 220
      - 414
      - 609
+     - 803
+     - 998
+   * - Code, ff_hot
+     - 25
+     - 220
+     - 414
+     - 608
      - 803
      - 998
 
@@ -494,15 +501,74 @@ The values of run A are given below (extracted core).
 -------------
 
 The crossings of the specification's ranges were run once outside CI
-(run C). They take slow and cold devices at 1.7 V with nominal passives,
-fast and hot devices at 1.7 V, and slow or fast devices at 1.8 V and 27 C
-with the opposite passives. Every row held at every crossing. The noise
-figure ranged from 70.9 to 93.3 uV rms, the decision from 18.1 to 22.6 ns,
-the linearity error from 0.4 to 0.6 LSB and the power from 0.516 to
-0.587 mW. The latch took no wrong decision. The thinnest figure was the
-mirror case's recovery margin of 2.22 ns at the slow, cold, low-supply
-crossing, under the plan's 3 ns for ss_cold, with the decision there at
-21.07 ns.
+(run C), with the noise, latch, decision and convert benches. The kit's
+device and passive corners are independent, so slow devices meet low
+passives and fast devices high passives at both ends of the temperature
+range. The crossings and their main figures are given below. The recovery
+margin is the strobe's time less the last instant at which the latch input
+had the wrong sign, the worse of the decision bench's two cases, and the
+crossings' configuration holds it to 3 ns as a project row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 26 14 16 18
+
+   * - Crossing
+     - Devices, supply, temperature, passives
+     - Decision (ns)
+     - Recovery margin (ns)
+     - Linearity, four inner inputs (LSB)
+   * - slow_cold_low
+     - ss, 1.7 V, -20 C, nominal
+     - 25.73
+     - 7.29
+     - 0.4
+   * - fast_hot_low
+     - ff, 1.7 V, 110 C, low
+     - 19.73
+     - 5.86
+     - 0.6
+   * - slow_passives_low
+     - ss, 1.8 V, 27 C, low
+     - 23.79
+     - 10.64
+     - 0.4
+   * - fast_passives_high
+     - ff, 1.8 V, 27 C, high
+     - 21.17
+     - 8.49
+     - 0.4
+   * - slow_cold_passives_low
+     - ss, 1.7 V, -20 C, low
+     - 25.76
+     - 7.96
+     - 0.4
+   * - slow_hot_passives_low
+     - ss, 1.7 V, 110 C, low
+     - 22.79
+     - 6.27
+     - 0.4
+   * - fast_cold_passives_high
+     - ff, 1.9 V, -20 C, high
+     - 21.72
+     - 9.88
+     - 697.4, failing
+   * - fast_hot_passives_high
+     - ff, 1.9 V, 110 C, high
+     - 19.28
+     - 4.98
+     - 0.4
+
+Every row held at every crossing except the linearity rows at
+fast_cold_passives_high. There the first conversion after reset converted
+-0.95 V to 896, because the simulator's starting point put the bias
+current's mirror near zero and the bias settled about 0.8 us into the
+run, after the first offsets were stored. The five conversions after it
+were right, and the case stands open in section 8. The noise figure ranged
+from 70.9 to 93.3 uV rms, the power from 0.531 to 0.669 mW, and the latch
+took no wrong decision. The strobe delay follows the device corner alone,
+from 17.95 to 23.82 ns after the DAC step, so the thinnest recovery margin
+was 4.98 ns and the longest decision 25.76 ns.
 
 5 Curves
 ========
@@ -762,12 +828,24 @@ is named.
    * - W13
      - sequencer and gating not drawable from standard cells
      - open, section 8
+   * - X2
+     - strobe delay shortened by low passives and low supply, latch wrong
+       with slow devices
+     - decision and latch rows at the crossings, and the crossings'
+       recovery margin row, met in run C (section 4.5)
 
 8 Open items
 ============
 
 The pending list of the sign-off holds every item that is not yet met, and
-CI prints it. One row and two parts not yet built stand there.
+CI prints it. Three rows and two parts not yet built stand there.
+
+The linearity rows miss at the crossing of fast devices, 1.9 V, -20 C and
+high passives, outside CI (run C, section 4.5). The first conversion after
+reset converted -0.95 V to 896, since the simulator's starting point held
+the bias near zero and the bias settled after the first offsets were
+stored. The conversions after it were right. The converter's wait after
+power-up before its first result is used is not yet stated in section 3.2.
 
 The noise row of the drawn core's own configuration needs the bias cell and
 the DAC array beside the core, and neither is drawn yet. signoff therefore

@@ -401,6 +401,12 @@ The findings are listed in the order of the review.
        clock buffer the one standard cell.
      - open: LVS of the sequencer and the gating, which comes when both are
        drawn in a later change
+   * - X2
+     - Td's MIM ramp shortened at low passives and 1.7 V, and slow devices
+       there took a latch decision wrong.
+     - misses the latch row
+     - nfet capacitor charged from vss, read at an nfet threshold
+     - recovery margin row of the crossings
 
 3 Status
 ========

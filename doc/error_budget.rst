@@ -18,8 +18,8 @@ predicted SNR for a full-scale sine at each sign-off corner, which is set
 beside the SNDR of the model.
 
 The transistor and model figures come from the whole CI run on commit
-825ad5e, whose noise figures equal those of the earlier whole runs on
-commits 0baf890 and 7ed4e99. Its converter configuration simulates the
+4c07b5c, whose noise figures equal those of the earlier whole runs on
+commits 0baf890, 7ed4e99 and 825ad5e. Its converter configuration simulates the
 comparator core from the extracted layout and every other cell from its
 schematic, and takes every comparator figure on a conversion that follows a
 full-scale one. The
@@ -78,8 +78,8 @@ and refers it to the input by the ratio above.
 
 The residual offset after auto-zero is the offset row of the
 specification, \|mean\| + 3 sigma of 20 mismatch samples at the last bit
-trial. It reads 0.38, 0.35, 0.45 and 0.54 mV at tt, ss_cold, ss_hot and
-ff_hot, which is 0.18 to 0.28 LSB. An offset is a static
+trial. It reads 0.35, 0.35, 0.44 and 0.53 mV at tt, ss_cold, ss_hot and
+ff_hot, which is 0.18 to 0.27 LSB. An offset is a static
 error. It shifts each code transition of a part by the same voltage, which
 moves the transfer curve and the codes of DC inputs but adds nothing to the
 noise of a sine. The offset before auto-zero, with a sigma of 1.88 to
@@ -143,13 +143,13 @@ figure at ff_hot is given for comparison.
      - 19.7
      - 24.9
      - 28.8
-     - noise bench, extracted core, whole CI run on commit 825ad5e
+     - noise bench, extracted core, whole CI run on commit 4c07b5c
    * - Comparator noise without the hold term (uV rms)
      - 76.0
      - 67.4
      - 79.0
      - 89.8
-     - noise bench, extracted core, whole CI run on commit 825ad5e
+     - noise bench, extracted core, whole CI run on commit 4c07b5c
    * - Root-sum-square (uV rms)
      - 569.4
      - 568.2
@@ -172,14 +172,14 @@ figure at ff_hot is given for comparison.
      - 61.33
      - 61.53
      - 61.48
-     - 61.15
-     - model bench, whole CI run on commit 825ad5e
+     - 61.14
+     - model bench, whole CI run on commit 4c07b5c
    * - Residual offset, static, not summed (mV)
-     - 0.38
      - 0.35
-     - 0.45
-     - 0.54
-     - offset bench, extracted core, whole CI run on commit 825ad5e
+     - 0.35
+     - 0.44
+     - 0.53
+     - offset bench, extracted core, whole CI run on commit 4c07b5c
 
 Quantization sets the predicted SNR at each corner, and the comparator and
 the sampling kT/C together take 0.07 to 0.12 dB from it. Counting the whole

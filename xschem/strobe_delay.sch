@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {=====================================================================
-strobe_delay.sch  current-starved delay of the strobe after clock
+strobe_delay.sch  current-starved delay of the strobe after its trigger
 =====================================================================} -40 -440 0 0 0.3 0.3 {}
 
 T {While in is low the ramp node is held at vss. When in rises, a pfet
@@ -78,9 +78,9 @@ C {lab_pin.sym} 380 200 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 420 200 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 420 230 0 1 {name=l14 lab=ramp}
 T {ramp capacitor, 21 ns at 10 uA with
-the detector's gate; the gate on vdd
-keeps the channel inverted over the
-whole swing at ss, -20 C and 1.7 V} 440 190 0 0 0.2 0.2 {}
+the detector's gate. Its gate sits on
+vdd, which keeps the channel inverted
+over the swing at ss, -20 C and 1.7 V} 440 190 0 0 0.2 0.2 {}
 
 T {Threshold detector} 600 20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 660 100 0 0 {name=M_detect_p L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}

@@ -20,38 +20,38 @@ The converter is built from the blocks below. Each leaf cell is an xschem schema
 
 ## 2 Results
 
-The figures below come from one whole run of `.ci/run` on a clean clone of commit 825ad5e, with an empty HOME and nothing else running, which exited 0 with 159 of 159 project tests passed. The converter's configuration ended SIGNOFF PASS with its three planted faults caught, and the drawn core's configuration ended SIGNOFF OPEN on the one row that `signoff/pending` lists as not met. A second whole run on a clean clone of commit f237312, which changes only documents, figures and a helper of the project's tests, exited 0 with the same figure for every row and 159 of 159 tests.
+The figures below come from one whole run of `.ci/run` on a clean clone of commit 4c07b5c, with an empty HOME and nothing else running, which exited 0 with 159 of 159 project tests passed. The converter's configuration ended SIGNOFF PASS with its three planted faults caught, and the drawn core's configuration ended SIGNOFF OPEN on its noise row, which `signoff/pending` lists as not met.
 
 Every comparator figure is taken on a conversion that follows a full-scale one, never on the first conversion after power-up. The routed controller's clock-to-output at the flow's slow end (2.58 ns) stands between the clock and the DAC in every transistor bench, and the comparator decks drive the DAC through its real gating cell. The benches simulate the comparator core from its extracted layout (the netlist that Magic extracts from the drawn core, with its parallel fingers merged by `scripts/merge_fingers.py`), while the bias cell, the DAC array, its gating and the sequencer are schematics with junction areas and estimated wire loads. signoff therefore reports each transistor row as met "on the schematic", and the table says "core extracted" for those rows. The references are still ideal bench sources. The model takes its parameters from block simulations at each corner, and the controller's rows come from its benches in Icarus and its run through the stock OpenROAD flow. Each figure is the worst over the corners that the row names unless the table says otherwise.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Ran on | Status |
 |---|---|---|---|---|---|---|---|
 | Comparator noise, .noise estimate (uV rms) | 150 | 78.0 | 69.2 | 81.6 | 92.3 | core extracted | met, stretch 80 missed at ss_hot and ff_hot |
-| Residual offset, abs(mean) + 3 sigma of 20 samples (mV) | 1.5 | 0.38 | 0.35 | 0.45 | 0.54 | core extracted | met |
-| Mean and 3 sigma of the residual offset (mV) | | -0.22, 0.16 | -0.19, 0.15 | -0.28, 0.17 | -0.27, 0.26 | core extracted | reported |
+| Residual offset, abs(mean) + 3 sigma of 20 samples (mV) | 1.5 | 0.35 | 0.35 | 0.44 | 0.53 | core extracted | met |
+| Mean and 3 sigma of the residual offset (mV) | | -0.19, 0.16 | -0.16, 0.19 | -0.27, 0.17 | -0.28, 0.25 | core extracted | reported |
 | Offset before auto-zero, sigma of 20 samples (mV) | reported | 1.92 | 1.88 | 1.94 | 1.97 | core extracted | reported |
-| Decision, -1 mV after a +0.5 V trial (ns) | 30 | 20.6 | 23.0 | 22.5 | 19.7 | core extracted | met |
-| Recovery margin, the strobe less the last wrong sign at the latch input, worse case (ns) | 3 at ss_cold, plan | 8.09 | 3.63 | 4.75 | 6.76 | core extracted | met at ss_cold |
+| Decision, -1 mV after a +0.5 V trial (ns) | 30 | 22.4 | 25.7 | 22.8 | 19.3 | core extracted | met |
+| Recovery margin, the strobe less the last wrong sign at the latch input, worse case (ns) | 3, plan and crossings' project row | 9.77 | 6.62 | 4.98 | 6.32 | core extracted | met |
 | Linearity, six DC inputs, end-point line (LSB) | 2 at tt | 0.4 | | | | core extracted | met |
-| Linearity, every corner (LSB) | 3 | 0.4 | 0.4 | 0.4 | 0.4 | core extracted | met |
+| Linearity, every corner (LSB) | 3 | 0.4 | 0.4 | 0.4 | 0.8 | core extracted | met |
 | Gain error at full scale (LSB) | reported | 0.21 | 0.21 | 0.21 | 0.21 | core extracted | reported |
-| Power at 1 MS/s from supply, references and bias, bias counted once (mW) | 0.9 at tt | 0.575 | | | | core extracted | met |
+| Power at 1 MS/s from supply, references and bias, bias counted once (mW) | 0.9 at tt | 0.592 | | | | core extracted | met |
 | Code shift from a droop during auto-zero (LSB) | 1, project row | 0 | | | | core extracted | met |
 | Wrong decisions on 1 mV after a full-scale opposite trial | 0, project row | 0 | 0 | 0 | 0 | core extracted | met |
-| Residual offset after a +0.95 V conversion less that after a -0.95 V one, nominal devices (mV) | 0.1, project row | 0.005 | 0.035 | 0.001 | 0.002 | core extracted | met |
-| Stage 1 at rst2's opening against a rerun with rst2 held 500 ns longer, input-referred, nominal devices (mV) | 0.1, plan | 0.0001 | 0.0017 | -0.0001 | 0.0003 | core extracted | met |
-| Model SNDR, sine of 509 cycles in 1024 conversions at -0.5 dBFS (dB) | 56 (tt and slow corners) | 61.33 | 61.53 | 61.48 | 61.15 | model | met, stretch 59 met |
-| Model against transistor codes, six DC inputs (LSB) | 1 | 0 | 0 | 0 | 0 | model, core extracted | met |
+| Residual offset after a +0.95 V conversion less that after a -0.95 V one, nominal devices (mV) | 0.1, project row | 0.001 | 0.032 | 0.003 | 0.002 | core extracted | met |
+| Stage 1 at rst2's opening against a rerun with rst2 held 500 ns longer, input-referred, nominal devices (mV) | 0.1, plan | 0.0001 | 0.0007 | -0.0011 | -0.0002 | core extracted | met |
+| Model SNDR, sine of 509 cycles in 1024 conversions at -0.5 dBFS (dB) | 56 (tt and slow corners) | 61.33 | 61.53 | 61.48 | 61.14 | model | met, stretch 59 met |
+| Model against transistor codes, six DC inputs (LSB) | 1 | 0 | 0 | 0 | 1 | model, core extracted | met |
 | Controller bench around the model, failures | 0 | 0 | | | | RTL and model | met |
 | Icarus reset test, unknown outputs | 0 | 0 | | | | RTL and model | met |
 | Routed controller, DRC and antenna violations | 0 | 0 | | | | routed controller | met |
 | Routed controller, worst setup and hold slack, slow and fast ends, 5 % derate (ns) | 0 | 0.219, 0.245 | | | | routed controller | met |
 
-The offset_history figure is the difference of the two searches' flips. At tt and ss_hot both histories took the same decisions at every step of the search, so there the true difference is bounded only by the search's final bracket of about 0.05 mV, half the limit. At ff_hot the tenth trial's top-plate differential itself differed by 0.041 mV between the histories, which the figure, read at the top plates, leaves out. The recovery margin's limit is the plan's 3 ns at ss_cold, where the mirror case binds. The configuration of the drawn core, `signoff/comparator.toml`, gave zero DRC errors in Magic and KLayout, an LVS match, a capacitance-only extraction and a core area of 33,432 um2 in the same run, and its planted layout fault (one C12 with its plates exchanged) was caught by LVS. Its noise row holds on the schematic only, since the deck's bias cell and DAC array are not drawn yet, and it stands open in `signoff/pending` until they are.
+The offset_history figure is the difference of the two searches' flips. Where both histories take the same decisions at every step of the search, as they did at tt and ss_hot in the whole run on commit 825ad5e, the true difference is bounded only by the search's final bracket of about 0.05 mV, half the limit. This run was not read for it. The recovery margin's limit is the plan's 3 ns at ss_cold, which the crossings' configuration holds as a project row at every corner and crossing (design note on the crossings, section 1). The configuration of the drawn core, `signoff/comparator.toml`, gave zero DRC errors in Magic and KLayout, an LVS match, a capacitance-only extraction and a core area of 33,432 um2 in the same run, and its planted layout fault (one C12 with its plates exchanged) was caught by LVS. Its noise row holds on the schematic only, since the deck's bias cell and DAC array are not drawn yet, and it stands open in `signoff/pending` until they are.
 
-The codes of the six DC inputs were 25, 220, 414, 609, 803 and 998 at every corner, against ideal codes of 25.6, 220.2, 414.7, 609.3, 803.8 and 998.4, and the model gave the same codes. The planted faults were caught as follows: the strobe delay's ramp capacitor at a tenth of its area failed the latch row at every corner, one p-side DAC plate on its neighbour's driver failed the model's SNDR, and a trial bit off by one failed the controller's bench.
+The codes of the six DC inputs were 25, 220, 414, 609, 803 and 998 at tt, ss_cold and ss_hot, against ideal codes of 25.6, 220.2, 414.7, 609.3, 803.8 and 998.4, and the model gave the same codes. At ff_hot the input of 0.19 V gave 608, where the model gave 609, so the agreement row reads its limit of 1 LSB there. The same input gave 609 at ff_hot before the strobe delay's repair, which moved Td there from 18.35 to 17.95 ns, and the cause of the step was not traced further. The planted faults were caught as follows: the strobe delay's ramp capacitor at a tenth of its area failed the latch row at every corner with two wrong decisions, one p-side DAC plate on its neighbour's driver failed the model's SNDR, and a trial bit off by one failed the controller's bench.
 
-The full offset search of one sample at tt (`make offset_full_search SAMPLES=1`, outside CI, one conversion a step) gave -0.289 mV on the revised decks, against -0.291 mV from the offset bench's search of five first strobes on the same sample, so the two agree within 0.002 mV (design note on the full offset search). The other nineteen samples were not searched in full on the revised decks. The crossings of the specification's ranges were run once outside CI on the revised decks by `make crossings`, one simulation at a time, and every row held there. The thinnest figure was the mirror case's recovery margin of 2.22 ns at the slow, cold, low-supply crossing, under the plan's 3 ns, while the decision there took 21.07 ns against its 30 ns limit (design note on the crossings). `make overrange` gave 1023 and 0 for ±1.3 V at tt and ss_cold, and the in-range codes between them equalled those of the convert bench (design note on over-range inputs). `make tracking_ramp` read 5.26 mV at tt and 11.18 mV at ss_cold at stage 1's input when rst1 opened, of which 0.41 and 4.89 mV were there while rst1 was fully on. The ss_cold figure exceeds the plan's 10 mV budget for the tracking residue, in the last nanosecond of rst1's turn-off, as the design note on the comparator benches records in its section 8, and stays open there. The model's SNDR at ss_cold, which the budget protects, is 61.53 dB. `make linearity` gave the model's DNL and INL over every code with the kit's MIM mismatch at two fixed seeds on an earlier commit (worst DNL 0.125 LSB, worst INL 0.094 LSB, no missing code, 61.37 dB on 8192 points), as the design note on the model records, and was not run again here.
+The full offset search of one sample at tt (`make offset_full_search SAMPLES=1`, outside CI, one conversion a step) gave -0.289 mV on the revised decks, against -0.291 mV from the offset bench's search of five first strobes on the same sample, so the two agree within 0.002 mV (design note on the full offset search). The other nineteen samples were not searched in full on the revised decks. The eight crossings of the specification's ranges were run once outside CI by `make crossings` on commit a19f3e2: slow devices at 1.7 V with nominal passives at -20 C and with low passives at -20 C and 110 C, fast devices at 1.7 V and 110 C with low passives and at 1.9 V with high passives at -20 C and 110 C, and slow or fast devices at 1.8 V and 27 C with the opposite passives. Every row held there except the linearity rows at fast devices, 1.9 V, -20 C and high passives. There the first conversion after reset converted -0.95 V to 896 while the bias was still settling from the simulator's starting point, the five conversions after it were right, and the case stands in `signoff/pending`. The recovery margin was 4.98 ns or more and the decision 25.76 ns at most at the crossings (design note on the crossings). `make overrange` gave 1023 and 0 for ±1.3 V at tt and ss_cold, and the in-range codes between them equalled those of the convert bench (design note on over-range inputs). `make tracking_ramp` read 5.26 mV at tt and 11.18 mV at ss_cold at stage 1's input when rst1 opened, of which 0.41 and 4.89 mV were there while rst1 was fully on. The ss_cold figure exceeds the plan's 10 mV budget for the tracking residue, in the last nanosecond of rst1's turn-off, as the design note on the comparator benches records in its section 8, and stays open there. The model's SNDR at ss_cold, which the budget protects, is 61.53 dB. `make linearity` gave the model's DNL and INL over every code with the kit's MIM mismatch at two fixed seeds on an earlier commit (worst DNL 0.125 LSB, worst INL 0.094 LSB, no missing code, 61.37 dB on 8192 points), as the design note on the model records, and was not run again here.
 
 The datasheet, `doc/datasheet.rst`, gives the characteristics over corners with the main curves, and the error budget, `doc/error_budget.rst`, sums quantization, sampling kT/C and comparator noise to a predicted SNR for a full-scale sine, beside the model's SNDR.
 
@@ -64,17 +64,17 @@ The CPU time of each bench in the same run is given below against the plan's bud
 | Bench | Runs | CPU a run | Budget a run | CPU in all |
 |---|---|---|---|---|
 | noise | 4 | 4 s | 10 s | 0.3 min |
-| offset | 80 | 57 s | 30 s | 75.7 min |
-| decision | 4 | 116 s | 1 min | 7.7 min |
-| latch | 4, and 4 for its planted fault | 52 s | 20 s | 6.7 min |
-| offset_history | 4 | 193 s | | 12.9 min |
-| convert | 4 | 118 s | 5 min | 7.9 min |
-| droop | 1 | 41 s | 3 min | 0.7 min |
-| model | 4, and 3 for its planted fault | 187 s | 7 min | 21.9 min |
-| logic | 1 | 1.5 s | 2 min | 0.0 min |
-| flow | 1 | 93 s | 10 min | 1.6 min |
+| offset | 80 | 148 s | 30 s | 197.4 min |
+| decision | 4 | 264 s | 1 min | 17.6 min |
+| latch | 4, and 4 for its planted fault | 143 s | 20 s | 18.1 min |
+| offset_history | 4 | 589 s | | 39.3 min |
+| convert | 4 | 273 s | 5 min | 18.2 min |
+| droop | 1 | 104 s | 3 min | 1.7 min |
+| model | 4, and 3 for its planted fault | 501 s | 7 min | 52.5 min |
+| logic | 1 | 0.5 s | 2 min | 0.0 min |
+| flow | 1 | 138 s | 10 min | 2.3 min |
 
-The whole of `.ci/run`, build, both configurations, the planted faults and the project's tests included, took 147 CPU minutes (8814 s of user and system time) and 28 minutes on 8 cores, against the limit of 150 CPU minutes. The second whole run, on commit f237312, took 138 CPU minutes (8297 s) and 28 minutes. The margin is therefore 2 to 8 %, while whole runs of the same decks have differed by up to a quarter with the machine's load: an earlier whole run of commit 875ef13, with seven-strobe offset searches and while other simulations shared the machine, took 166 CPU minutes (9942 s) and 35 minutes. The offset bench exceeds its own budget a sample, since it holds the gating cell, runs at reltol 1e-4 with its time step capped at 1 ns, and starts from a full-scale history, and the decision bench runs two whole full-scale conversions of history besides its two cases.
+The whole of `.ci/run`, build, both configurations, the planted faults and the project's tests included, took 370 CPU minutes (22206 s of user and system time) and 68 minutes on 8 cores, against the limit of 180 CPU minutes, which it misses on this machine. The logic bench's figure was measured outside the run. The machine ran the same decks about twice as slowly as the one of the earlier whole runs, which measured 147 and 138 CPU minutes and 28 minutes on commits 825ad5e and f237312, with 57 s an offset sample, 116 s a decision run and 193 s an offset_history run. The repair of the strobe delay does not account for the difference. Side by side on this machine, the decks of commit 5833240, before the repair, took 254 s for the decision at tt against 221 s after it, 95 and 121 s for two offset samples at tt against 116 and 126 s, and 417 and 434 s for offset_history at tt and ss_cold against 415 and 449 s. The offset bench exceeds its own budget a sample, since it holds the gating cell, runs at reltol 1e-4 with its time step capped at 1 ns, and starts from a full-scale history, and the decision bench runs two whole full-scale conversions of history besides its two cases.
 
 ## 3 Operation
 
