@@ -406,7 +406,7 @@ The findings are listed in the order of the review.
        there took a latch decision wrong.
      - misses the latch row
      - nfet capacitor charged from vss, read at an nfet threshold
-     - recovery margin row of the crossings
+     - recovery margin row, make crossings on a19f3e2
 
 3 Status
 ========

@@ -104,7 +104,7 @@ C {lab_pin.sym} 680 350 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 640 380 0 0 {name=l24 lab=detect}
 C {lab_pin.sym} 680 380 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 680 410 0 1 {name=l26 lab=ramp}
-T {minimum, the reset overrides it;
+T {minimum, the reset overrides it,
 ends the detector's crowbar current} 700 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 660 500 0 0 {name=M_output_p L=0.15 W=1 nf=1 ad="0.29" pd="2.58" as="0.29" ps="2.58" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 470 0 1 {name=l27 lab=vdd}
