@@ -16,7 +16,7 @@ CORNER    ?= tt
 SAMPLES   ?= 1-20
 WORKERS   ?= 2
 
-.PHONY: all netlists cosim layout extracted convert test signoff clean offset_full_search tracking_ramp crossings linearity overrange
+.PHONY: all netlists cosim layout extracted convert test signoff clean offset_full_search tracking_ramp crossings linearity overrange startup
 
 all: netlists cosim extracted
 
@@ -129,6 +129,15 @@ crossings: all
 overrange: all
 	signoff sim bench/overrange.toml convert overrange --corner tt,ss_cold -j 2 \
 	    --out $(BUILD)/overrange
+
+# The converter from a supply ramp of 10 ns with no operating point, rst_n
+# released 27.5 ns after the 2nd, 10th, 18th, 26th, 34th, 42nd and 50th
+# rising clock edge, at tt and ss_cold, outside CI. Results go to build/startup.
+STARTUP_RELEASE := 100n,600n,1100n,1600n,2100n,2600n,3100n
+
+startup: all
+	signoff sim bench/startup.toml startup --corner tt,ss_cold --at release=$(STARTUP_RELEASE) \
+	    -j 4 --out $(BUILD)/startup
 
 # -----------------------------------------------------------------------------
 # Model

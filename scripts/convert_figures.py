@@ -135,11 +135,16 @@ def converter_power(time, columns, start, stop):
     ], start, stop)
 
 
-def power_window(time, columns):
-    """The last whole conversion before the last result: valid to valid."""
+def valid_rises(time, columns):
+    """Times at which valid rises through half the supply."""
     threshold = 0.5 * np.median(columns["vdd"])
     high = columns["valid"] > threshold
-    rises = time[np.flatnonzero(~high[:-1] & high[1:]) + 1]
+    return time[np.flatnonzero(~high[:-1] & high[1:]) + 1]
+
+
+def power_window(time, columns):
+    """The last whole conversion before the last result: valid to valid."""
+    rises = valid_rises(time, columns)
     if rises.size < 2:
         raise MeasurementError("fewer than two results, no conversion window")
     return rises[-2], rises[-1]
