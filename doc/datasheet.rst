@@ -79,7 +79,8 @@ The top level ``sar_adc`` has the ports below.
      - supply of 1.7 to 1.9 V, and ground
    * - vinp, vinn
      - input
-     - differential input, 0.4 to 1.4 V a side, full scale ±1.0 V
+     - differential input, 0.4 to 1.4 V a side, full scale ±1.0 V, driven
+       through 50 Ohm a side as in every testbench that tracks the input
    * - vrefp, vrefn
      - input
      - references of 1.4 V and 0.4 V
@@ -91,7 +92,8 @@ The top level ``sar_adc`` has the ports below.
      - 16 MHz clock, sixteen cycles a conversion
    * - rst_n
      - input
-     - controller reset, active low
+     - controller reset, active low, held low for at least 3.1 us after
+       vdd, the references and the bias current are up (section 3.2)
    * - dout9 to dout0
      - output
      - result, offset binary, most significant bit first
@@ -154,12 +156,23 @@ out 10.5 cycles (656 ns) after its sampling instant, one each microsecond.
 
 While rst_n is low the controller holds its sampling state. Every reset
 switch is closed, the input gates are on, the reference drivers are off,
-the strobe is disabled, valid is low and dout is 0. The testbenches hold
-rst_n low over the first two rising clock edges. The controller holds
+the strobe is disabled, valid is low and dout is 0. The controller holds
 cycle 13 during reset. The first rising edge after rst_n rises starts
 cycle 14, the third opens rst2 at cycle 0 and stores the offsets, and the
-first conversion samples at the falling edge of the following cycle 3. That first cycle 14 edge
-leaves valid low, since no conversion has run.
+first conversion samples at the falling edge of the following cycle 3.
+That first cycle 14 edge leaves valid low, since no conversion has run.
+
+After power-up, rst_n is held low for at least 3.1 us, fifty clock
+cycles, from the time vdd, vrefp, vrefn and the bias current reach their
+levels. The bias cell brings vcm to its level last, and a conversion that
+starts before then gives a wrong result although valid rises for it. In
+run D, from a supply ramp of 10 ns with rst_n released after the second
+clock edge, the first result for an input of 0.19 V was 0 at tt and at
+ss_cold. The first result was right once rst_n rose at 1.6 us (tt) or
+2.1 us (ss_cold), and the stated wait keeps 1 us beyond the latter (design
+note on the wait after power-up). The whole-converter benches of section 4
+start from the settled operating point and release rst_n after the first
+two rising clock edges.
 
 4 Electrical characteristics
 ============================
@@ -239,6 +252,12 @@ Every figure of this datasheet names one of the runs below.
      - ``make crossings`` on commit a19f3e2, outside CI, with the extracted
        core, four simulations at a time, at the eight crossings of section
        4.5 (design note on the crossings, section 2).
+   * - D
+     - ``make startup`` on commit fe193be, outside CI, at tt and ss_cold.
+       The whole converter with the extracted core starts from zero with
+       no operating point, its supply, references and bias current rising
+       in 10 ns, and rst_n rises at seven times from 0.1 to 3.1 us (design
+       note on the wait after power-up).
 
 4.3 Characteristics over corners
 --------------------------------
@@ -833,6 +852,9 @@ is named.
        with slow devices
      - decision and latch rows at the crossings, and the crossings'
        recovery margin row, met in run C (section 4.5)
+   * - X3
+     - first result wrong when rst_n rises too soon after power-up
+     - wait of section 3.2, from run D
 
 8 Open items
 ============
@@ -844,8 +866,9 @@ The linearity rows miss at the crossing of fast devices, 1.9 V, -20 C and
 high passives, outside CI (run C, section 4.5). The first conversion after
 reset converted -0.95 V to 896, since the simulator's starting point held
 the bias near zero and the bias settled after the first offsets were
-stored. The conversions after it were right. The converter's wait after
-power-up before its first result is used is not yet stated in section 3.2.
+stored. The conversions after it were right. The bench there releases
+rst_n after two clock edges, without the wait that section 3.2 states after
+power-up.
 
 The noise row of the drawn core's own configuration needs the bias cell and
 the DAC array beside the core, and neither is drawn yet. signoff therefore

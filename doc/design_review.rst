@@ -407,6 +407,12 @@ The findings are listed in the order of the review.
      - misses the latch row
      - nfet capacitor charged from vss, read at an nfet threshold
      - recovery margin row, make crossings on a19f3e2
+   * - X3
+     - From zero supply, rst_n released after two clock edges, the first
+       result for 0.19 V read 0 with valid high.
+     - wrong code to firmware
+     - datasheet states a reset wait of 3.1 us
+     - make startup on fe193be
 
 3 Status
 ========
