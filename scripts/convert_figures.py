@@ -45,6 +45,15 @@ def read_wrdata(path, names=COLUMNS):
 # -----------------------------------------------------------------------------
 # Codes
 # -----------------------------------------------------------------------------
+def valid_edges(columns):
+    """Sample indices at which valid rises and falls through half the supply."""
+    threshold = 0.5 * np.median(columns["vdd"])
+    high = columns["valid"] > threshold
+    rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    falls = np.flatnonzero(high[:-1] & ~high[1:]) + 1
+    return rises, falls
+
+
 def read_codes(time, columns, input_lead_s=100e-9):
     """Codes at the middle of each valid pulse, with the input held before it.
 
@@ -52,9 +61,7 @@ def read_codes(time, columns, input_lead_s=100e-9):
     input is read input_lead_s ahead of the valid pulse, during the trials.
     """
     threshold = 0.5 * np.median(columns["vdd"])
-    high = columns["valid"] > threshold
-    rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
-    falls = np.flatnonzero(high[:-1] & ~high[1:]) + 1
+    rises, falls = valid_edges(columns)
     results = []
     for rise in rises:
         later = falls[falls > rise]
@@ -137,9 +144,7 @@ def converter_power(time, columns, start, stop):
 
 def valid_rises(time, columns):
     """Times at which valid rises through half the supply."""
-    threshold = 0.5 * np.median(columns["vdd"])
-    high = columns["valid"] > threshold
-    return time[np.flatnonzero(~high[:-1] & high[1:]) + 1]
+    return time[valid_edges(columns)[0]]
 
 
 def power_window(time, columns):

@@ -7,9 +7,10 @@ import sys
 
 import numpy as np
 
-from convert_figures import MeasurementError, read_codes, read_wrdata, valid_rises
+from convert_figures import (BITS, FULL_SCALE_V, IDEAL_SLOPE, MeasurementError,
+                             read_codes, read_wrdata, valid_rises)
 
-BITS    = 10
+# Results of one run; the deck's parameter results gives the same count.
 RESULTS = 3
 
 # Columns written by the startup bench, in wrdata order.
@@ -26,7 +27,7 @@ def code_error(vin, code):
     Offset binary over the full scale of 2 V: code k spans inputs from
     k / 512 - 1 V to (k + 1) / 512 - 1 V.
     """
-    return code + 0.5 - (vin + 1.0) * 2 ** (BITS - 1)
+    return code + 0.5 - (vin + FULL_SCALE_V / 2) * IDEAL_SLOPE
 
 
 # -----------------------------------------------------------------------------

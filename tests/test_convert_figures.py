@@ -10,6 +10,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import convert_figures as figures  # noqa: E402
+from records import put_result, write_wrdata  # noqa: E402
 
 CASES  = os.path.join(os.path.dirname(__file__), "cases")
 INPUTS = [-0.95, -0.57, -0.19, 0.19, 0.57, 0.95]
@@ -140,11 +141,7 @@ def waveform(codes, inputs, vdd=1.8):
         result = start + 0.9e-6
         held = (time >= start) & (time < result + 5e-9)
         columns["vin"][held] = vin
-        after = time >= result
-        for bit in range(figures.BITS):
-            columns[f"dout{bit}"][after] = vdd * ((code >> bit) & 1)
-        pulse = (time >= result) & (time < result + 62.5e-9)
-        columns["valid"][pulse] = vdd
+        put_result(time, columns, code, result, vdd, figures.BITS)
     return time, columns
 
 
@@ -158,10 +155,8 @@ def test_codes_and_inputs_are_read_from_the_pulses():
 
 def test_wrdata_round_trip(tmp_path):
     time, columns = waveform([5, 1000], [-0.9, 0.9])
-    table = np.column_stack(
-        [np.column_stack([time, columns[name]]) for name in figures.COLUMNS])
     path = tmp_path / "convert.txt"
-    np.savetxt(path, table)
+    write_wrdata(path, time, columns, figures.COLUMNS)
     read_time, read_columns = figures.read_wrdata(str(path))
     assert figures.read_codes(read_time, read_columns)[1][1] == 1000
 

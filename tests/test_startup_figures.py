@@ -12,6 +12,7 @@ import pytest
 SCRIPTS = os.path.join(os.path.dirname(__file__), "..", "scripts")
 sys.path.insert(0, SCRIPTS)
 import startup_figures as figures  # noqa: E402
+from records import put_result, write_wrdata  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -38,20 +39,13 @@ def record(codes, vin=0.19, vdd=1.8):
     columns["vcm"][:] = 0.5 + 0.1 * time / 1e-6
     columns["nbias"][:] = 0.66
     for index, code in enumerate(codes):
-        result = 1.1e-6 + index * 1e-6
-        after = time >= result
-        for bit in range(figures.BITS):
-            columns[f"dout{bit}"][after] = vdd * ((code >> bit) & 1)
-        pulse = (time >= result) & (time < result + 62.5e-9)
-        columns["valid"][pulse] = vdd
+        put_result(time, columns, code, 1.1e-6 + index * 1e-6, vdd, figures.BITS)
     return time, columns
 
 
 def write_record(folder, codes):
     time, columns = record(codes)
-    table = np.column_stack(
-        [np.column_stack([time, columns[name]]) for name in figures.COLUMNS])
-    np.savetxt(folder / "startup.txt", table)
+    write_wrdata(folder / "startup.txt", time, columns, figures.COLUMNS)
 
 
 def run_main(folder):
