@@ -132,12 +132,15 @@ overrange: all
 
 # The converter from a supply ramp of 10 ns with no operating point, rst_n
 # released 27.5 ns after the 2nd, 10th, 18th, 26th, 34th, 42nd and 50th
-# rising clock edge, at tt and ss_cold, outside CI. Results go to build/startup.
+# rising clock edge, at tt and ss_cold, and after the 50th at the crossings,
+# outside CI. Results go to build/startup and build/startup_crossings.
 STARTUP_RELEASE := 100n,600n,1100n,1600n,2100n,2600n,3100n
 
 startup: all
 	signoff sim bench/startup.toml startup --corner tt,ss_cold --at release=$(STARTUP_RELEASE) \
 	    -j 4 --out $(BUILD)/startup
+	signoff sim bench/startup.toml startup --corner $(CROSSINGS) --at release=3100n \
+	    -j 4 --out $(BUILD)/startup_crossings
 
 # -----------------------------------------------------------------------------
 # Model
