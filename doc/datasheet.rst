@@ -169,7 +169,8 @@ starts before then gives a wrong result although valid rises for it. In
 run D, from a supply ramp of 10 ns with rst_n released after the second
 clock edge, the first result for an input of 0.19 V was 0 at tt and at
 ss_cold. The first result was right once rst_n rose at 1.6 us (tt) or
-2.1 us (ss_cold), and the stated wait keeps 1 us beyond the latter (design
+2.1 us (ss_cold), and the stated wait keeps 1 us beyond the latter. With
+rst_n at 3.1 us every result was right at the eight crossings too (design
 note on the wait after power-up). The whole-converter benches of section 4
 start from the settled operating point and release rst_n after the first
 two rising clock edges.
@@ -256,8 +257,10 @@ Every figure of this datasheet names one of the runs below.
      - ``make startup`` on commit fe193be, outside CI, at tt and ss_cold.
        The whole converter with the extracted core starts from zero with
        no operating point, its supply, references and bias current rising
-       in 10 ns, and rst_n rises at seven times from 0.1 to 3.1 us (design
-       note on the wait after power-up).
+       in 10 ns, and rst_n rises at seven times from 0.1 to 3.1 us. Its
+       second command, added on commit 7d2d37d, ran rst_n at 3.1 us at the
+       eight crossings of section 4.5 (design note on the wait after
+       power-up).
 
 4.3 Characteristics over corners
 --------------------------------

@@ -51,7 +51,7 @@ The offset_history figure is the difference of the two searches' flips. Where bo
 
 The codes of the six DC inputs were 25, 220, 414, 609, 803 and 998 at tt, ss_cold and ss_hot, against ideal codes of 25.6, 220.2, 414.7, 609.3, 803.8 and 998.4, and the model gave the same codes. At ff_hot the input of 0.19 V gave 608, where the model gave 609, so the agreement row reads its limit of 1 LSB there. The same input gave 609 at ff_hot before the strobe delay's repair, which moved Td there from 18.35 to 17.95 ns, and the cause of the step was not traced further. The planted faults were caught as follows: the strobe delay's ramp capacitor at a tenth of its area failed the latch row at every corner with two wrong decisions, one p-side DAC plate on its neighbour's driver failed the model's SNDR, and a trial bit off by one failed the controller's bench.
 
-The full offset search of one sample at tt (`make offset_full_search SAMPLES=1`, outside CI, one conversion a step) gave -0.289 mV on the revised decks, against -0.291 mV from the offset bench's search of five first strobes on the same sample, so the two agree within 0.002 mV (design note on the full offset search). The other nineteen samples were not searched in full on the revised decks. The eight crossings of the specification's ranges were run once outside CI by `make crossings` on commit a19f3e2: slow devices at 1.7 V with nominal passives at -20 C and with low passives at -20 C and 110 C, fast devices at 1.7 V and 110 C with low passives and at 1.9 V with high passives at -20 C and 110 C, and slow or fast devices at 1.8 V and 27 C with the opposite passives. Every row held there except the linearity rows at fast devices, 1.9 V, -20 C and high passives. There the first conversion after reset converted -0.95 V to 896 while the bias was still settling from the simulator's starting point, the five conversions after it were right, and the case stands in `signoff/pending`. The recovery margin was 4.98 ns or more and the decision 25.76 ns at most at the crossings (design note on the crossings). `make overrange` gave 1023 and 0 for ±1.3 V at tt and ss_cold, and the in-range codes between them equalled those of the convert bench (design note on over-range inputs). `make startup` on commit fe193be started the whole converter from zero, its supply, references and bias current rising in 10 ns with no operating point, at tt and ss_cold. With rst_n released after the second clock edge the first result for 0.19 V was 0 with valid high, and it was 609, the convert bench's code, once rst_n rose at 1.6 us (tt) or 2.1 us (ss_cold), so the port table asks for 3.1 us. Its 14 runs took 96 to 162 s of analysis each (design note on the wait after power-up). `make tracking_ramp` read 5.26 mV at tt and 11.18 mV at ss_cold at stage 1's input when rst1 opened, of which 0.41 and 4.89 mV were there while rst1 was fully on. The ss_cold figure exceeds the plan's 10 mV budget for the tracking residue, in the last nanosecond of rst1's turn-off, as the design note on the comparator benches records in its section 8, and stays open there. The model's SNDR at ss_cold, which the budget protects, is 61.53 dB. `make linearity` gave the model's DNL and INL over every code with the kit's MIM mismatch at two fixed seeds on an earlier commit (worst DNL 0.125 LSB, worst INL 0.094 LSB, no missing code, 61.37 dB on 8192 points), as the design note on the model records, and was not run again here.
+The full offset search of one sample at tt (`make offset_full_search SAMPLES=1`, outside CI, one conversion a step) gave -0.289 mV on the revised decks, against -0.291 mV from the offset bench's search of five first strobes on the same sample, so the two agree within 0.002 mV (design note on the full offset search). The other nineteen samples were not searched in full on the revised decks. The eight crossings of the specification's ranges were run once outside CI by `make crossings` on commit a19f3e2: slow devices at 1.7 V with nominal passives at -20 C and with low passives at -20 C and 110 C, fast devices at 1.7 V and 110 C with low passives and at 1.9 V with high passives at -20 C and 110 C, and slow or fast devices at 1.8 V and 27 C with the opposite passives. Every row held there except the linearity rows at fast devices, 1.9 V, -20 C and high passives. There the first conversion after reset converted -0.95 V to 896 while the bias was still settling from the simulator's starting point, the five conversions after it were right, and the case stands in `signoff/pending`. The recovery margin was 4.98 ns or more and the decision 25.76 ns at most at the crossings (design note on the crossings). `make overrange` gave 1023 and 0 for ±1.3 V at tt and ss_cold, and the in-range codes between them equalled those of the convert bench (design note on over-range inputs). `make startup` on commit fe193be started the whole converter from zero, its supply, references and bias current rising in 10 ns with no operating point, at tt and ss_cold. With rst_n released after the second clock edge the first result for 0.19 V was 0 with valid high, and it was 609, the convert bench's code, once rst_n rose at 1.6 us (tt) or 2.1 us (ss_cold), so the port table asks for 3.1 us. Its 14 runs took 96 to 162 s of analysis each. Its second command, added on commit 7d2d37d, gave 609 for every result with rst_n at 3.1 us at the eight crossings (design note on the wait after power-up). `make tracking_ramp` read 5.26 mV at tt and 11.18 mV at ss_cold at stage 1's input when rst1 opened, of which 0.41 and 4.89 mV were there while rst1 was fully on. The ss_cold figure exceeds the plan's 10 mV budget for the tracking residue, in the last nanosecond of rst1's turn-off, as the design note on the comparator benches records in its section 8, and stays open there. The model's SNDR at ss_cold, which the budget protects, is 61.53 dB. `make linearity` gave the model's DNL and INL over every code with the kit's MIM mismatch at two fixed seeds on an earlier commit (worst DNL 0.125 LSB, worst INL 0.094 LSB, no missing code, 61.37 dB on 8192 points), as the design note on the model records, and was not run again here.
 
 The datasheet, `doc/datasheet.rst`, gives the characteristics over corners with the main curves, and the error budget, `doc/error_budget.rst`, sums quantization, sampling kT/C and comparator noise to a predicted SNR for a full-scale sine, beside the model's SNDR.
 

@@ -20,7 +20,7 @@ The replica node follows pbias within about 0.2 us. The follower gate is charged
 
 ## 3 Wait
 
-The datasheet states that rst_n is held low for at least 3.1 us, fifty clock cycles, after the supply, both references and the bias current reach their levels. That is 1 us beyond the shortest release that gave a right first result at ss_cold in the run below. The margin is kept for the corners that were not run from zero and for the 0.5 us steps between the releases. The circuit is unchanged.
+The datasheet states that rst_n is held low for at least 3.1 us, fifty clock cycles, after the supply, both references and the bias current reach their levels. That is 1 us beyond the shortest release that gave a right first result at ss_cold in the run below. The margin is kept for the corners that were not swept and for the 0.5 us steps between the releases. The circuit is unchanged.
 
 ## 4 Results
 
@@ -38,6 +38,8 @@ The datasheet states that rst_n is held low for at least 3.1 us, fifty clock cyc
 
 At ss_cold with rst_n at 1.6 us, vcm stood 33 mV under its level at the first sampling instant, still rising, and the result was still 0. Every right result was 609, the code of the convert bench for 0.19 V at both corners. The 14 runs took 1863 s of analysis in all, 96 to 162 s each, four at a time.
 
+The second command of `make startup`, run on commit 7d2d37d with eight simulations at a time, released rst_n at 3.1 us at each of the eight crossings of the specification's ranges (slow devices with low passives and fast devices with high passives among them). All three results were 609 at every crossing, and vcm at the first sampling instant lay within 1.2 mV of its level two conversions later, 901 to 958 mV. Those eight runs took 113 to 132 s of analysis each.
+
 ## 5 Open points
 
-Only tt and ss_cold were run from zero, with a supply ramp of 10 ns, the clock running through the reset and the input present from the start. A slower supply ramp was not run. The follower gate's slow charge could be shortened in the bias cell, with a start-up current or a larger level current, which this change leaves for later.
+Only tt and ss_cold were swept over the release time. The crossings ran the stated wait alone, and ss_hot and ff_hot were not run from zero. Every run used a supply ramp of 10 ns, the clock running through the reset and the input present from the start. A slower supply ramp was not run. The follower gate's slow charge could be shortened in the bias cell, with a start-up current or a larger level current, which this change leaves for later.
