@@ -59,22 +59,22 @@ The core's layout, drawn by `layout/comparator.tcl`, is shown below (generated b
 
 ![Comparator core layout](doc/comparator_layout.png)
 
-The CPU time of each bench in the same run is given below against the plan's budget. For a deck, each figure is the analysis time that ngspice printed in the bench's logs, with one thread a run while eight runs shared the machine, and every transient deck runs with device bypass (design note on the CPU time of the revised benches). The model bench prints its own CPU time, block runs and the six conversions on transistors included. The flow's figure is the sum of the CPU times that its steps printed.
+The CPU time of each bench in a later whole run of `.ci/run`, on a clean clone of commit 878c1ac with an empty HOME, is given below against the plan's budget. That run exited 0 with 166 of 166 project tests passed, the same verdicts as above, and the same figures in every row of the table above that its sign-off values hold (the circuit did not change between the two commits). For a deck, each figure is the analysis time that ngspice printed in the bench's logs, with one thread a run while eight runs shared the machine, and every transient deck runs with device bypass (design note on the CPU time of the revised benches). The model bench prints its own CPU time, block runs and the six conversions on transistors included. The flow's figure is the sum of the CPU times that its steps printed.
 
 | Bench | Runs | CPU a run | Budget a run | CPU in all |
 |---|---|---|---|---|
-| noise | 4 | 4 s | 10 s | 0.3 min |
-| offset | 80 | 148 s | 30 s | 197.4 min |
-| decision | 4 | 264 s | 1 min | 17.6 min |
-| latch | 4, and 4 for its planted fault | 143 s | 20 s | 18.1 min |
-| offset_history | 4 | 589 s | | 39.3 min |
-| convert | 4 | 273 s | 5 min | 18.2 min |
-| droop | 1 | 104 s | 3 min | 1.7 min |
-| model | 4, and 3 for its planted fault | 501 s | 7 min | 52.5 min |
+| noise | 4 | 5 s | 10 s | 0.3 min |
+| offset | 80 | 83 s | 30 s | 110.0 min |
+| decision | 4 | 149 s | 1 min | 9.9 min |
+| latch | 4, and 4 for its planted fault | 75 s | 20 s | 10.1 min |
+| offset_history | 4 | 275 s | | 18.3 min |
+| convert | 4 | 161 s | 5 min | 10.7 min |
+| droop | 1 | 68 s | 3 min | 1.1 min |
+| model | 4, and 3 for its planted fault | 260 s | 7 min | 30.3 min |
 | logic | 1 | 0.5 s | 2 min | 0.0 min |
-| flow | 1 | 138 s | 10 min | 2.3 min |
+| flow | 1 | 101 s | 10 min | 1.7 min |
 
-The whole of `.ci/run`, build, both configurations, the planted faults and the project's tests included, took 370 CPU minutes (22206 s of user and system time) and 68 minutes on 8 cores, against the limit of 180 CPU minutes, which it misses on this machine. The logic bench's figure was measured outside the run. The machine ran the same decks about twice as slowly as the one of the earlier whole runs, which measured 147 and 138 CPU minutes and 28 minutes on commits 825ad5e and f237312, with 57 s an offset sample, 116 s a decision run and 193 s an offset_history run. The repair of the strobe delay does not account for the difference. Side by side on this machine, the decks of commit 5833240, before the repair, took 254 s for the decision at tt against 221 s after it, 95 and 121 s for two offset samples at tt against 116 and 126 s, and 417 and 434 s for offset_history at tt and ss_cold against 415 and 449 s. The offset bench exceeds its own budget a sample, since it holds the gating cell, runs at reltol 1e-4 with its time step capped at 1 ns, and starts from a full-scale history, and the decision bench runs two whole full-scale conversions of history besides its two cases.
+The whole of `.ci/run`, build, both configurations, the planted faults and the project's tests included, took 208 CPU minutes (12485 s of user and system time) and 40 minutes on 8 cores, against the limit of 180 CPU minutes, which it misses on this machine. The logic bench's figure was measured outside the run. The same decks ran more slowly in the whole run on commit 4c07b5c on this machine (370 CPU minutes, 148 s an offset sample, 589 s an offset_history run) and faster in the earlier whole runs on commits 825ad5e and f237312 on another (147 and 138 CPU minutes, 57 s an offset sample, 193 s an offset_history run), so the figure follows the machine's load as much as the decks. The offset bench exceeds its own budget a sample, since it holds the gating cell, runs at reltol 1e-4 with its time step capped at 1 ns, and starts from a full-scale history, and the decision bench runs two whole full-scale conversions of history besides its two cases.
 
 ## 3 Operation
 
